@@ -1,0 +1,87 @@
+alkid_conveyor gain, flatness and linearity
+.param vdd=1.2
+.param amp=0.005
+.include ../cells/alkid_conveyor.sp
+
+* SUPPLIES AND CONTROLS
+Vdd vdd 0 {vdd}
+Vdut vddc 0 {vdd}
+Vpd pd 0 0
+Vpdb pdb 0 {vdd}
+Vset settle 0 pwl(0 0 1n {vdd} 200n {vdd} 201n 0)
+
+* BIAS STAND-IN
+Ibn vdd vbn 5u
+XMRN vbn vbn 0 0 sg13_lv_nmos w=2u l=2u ng=1
+Ibp vbp 0 5u
+XMRP vbp vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=1
+
+* TONE
+Vcm cm 0 0.6
+Vp sp cm dc 0 ac 0.5 sin(0 {amp} 25meg)
+Vn sn cm dc 0 ac 0.5 180 sin(0 {-amp} 25meg)
+Rsp sp inp 50
+Rsn sn inn 50
+
+XDUT vddc 0 vbn vbp pd pdb settle inp inn vg alkid_conveyor
+
+* SQUARER INPUTS
+XC1 vg g1 cap_cmim w=10u l=10u
+XT1 vdd g1 0 0 sg13_lv_nmos w=0.9u l=1u ng=6
+XR1 g1 b1 0 rhigh w=0.5u l=340u b=0
+Vb1 b1 0 0.3
+XC2 vg g2 cap_cmim w=21.6u l=21.6u
+XT2 0 g2 vdd vdd sg13_lv_pmos w=3.12u l=1u ng=6
+XR2 g2 b2 0 rhigh w=0.5u l=340u b=0
+Vb2 b2 0 {vdd-0.4}
+
+.control
+save vg inp inn
+
+* SMALL SIGNAL
+ac lin 3 10meg 150meg
+let h = db(mag(v(vg)/(v(inp)-v(inn))))
+let h10 = h[0]
+let h150 = h[2]
+set h10 = "$&h10"
+set h150 = "$&h150"
+ac lin 1 25meg 25meg
+let g = mag(v(vg)/(v(inp)-v(inn)))
+let flat10 = abs($h10 - db(g))
+let flat150 = abs($h150 - db(g))
+let flat_db = flat10
+if flat150 gt flat10
+  let flat_db = flat150
+end
+print g flat_db flat10 flat150
+let ampsmall = 0.045/g/2
+let amplarge = 0.45/g/2
+set ampsmall = "$&ampsmall"
+set amplarge = "$&amplarge"
+
+* LARGE SIGNAL
+alterparam amp = $ampsmall
+reset
+tran 50p 2u 1.6u
+linearize vg inp inn
+let s = sin(2*pi*25e6*time)
+let c = cos(2*pi*25e6*time)
+let vd = v(inp) - v(inn)
+let gsmall = sqrt(mean(v(vg)*s)^2 + mean(v(vg)*c)^2)/sqrt(mean(vd*s)^2 + mean(vd*c)^2)
+set gsmall = "$&gsmall"
+
+alterparam amp = $amplarge
+reset
+tran 50p 2u 1.6u
+linearize vg inp inn
+let s = sin(2*pi*25e6*time)
+let c = cos(2*pi*25e6*time)
+let vd = v(inp) - v(inn)
+let vgpk = 2*sqrt(mean(v(vg)*s)^2 + mean(v(vg)*c)^2)
+let glarge = sqrt(mean(v(vg)*s)^2 + mean(v(vg)*c)^2)/sqrt(mean(vd*s)^2 + mean(vd*c)^2)
+let g_tran = $gsmall
+let lin_signed = (glarge/g_tran - 1)*100
+let lin_pct = abs(lin_signed)
+print g_tran vgpk lin_signed lin_pct
+.endc
+.end

@@ -1,0 +1,49 @@
+* Whole-macro fixture. The deck defines the supply node vdd, the PD source node pdsrc and the
+* tone legs srcp and srcn; this file adds the macro, its sequencer and the bench's other sources.
+
+.param vref_volts=0.5 vref_start=0.5 vref_on=1n vref_rise=1n
+.param fclk=50meg clk_delay=10n thr_code=8
+.param thr3={floor(thr_code/8)} thr2={floor(thr_code/4)-2*floor(thr_code/8)}
+.param thr1={floor(thr_code/2)-2*floor(thr_code/4)} thr0={thr_code-2*floor(thr_code/2)}
+
+* Parameters that the decks' control sections read
+.csparam half_supply={0.5*vdd}
+
+* TONE SOURCE IMPEDANCE
+RSRCP srcp inp 50
+RSRCN srcn inn 50
+
+* HOST REFERENCE, CLOCK AND PINS
+VVREF vrefsrc 0 pwl(0 {vref_start} {vref_on} {vref_start} {vref_on+vref_rise} {vref_volts})
+RVREF vrefsrc vref 1k
+VCLK clksrc 0 pulse(0 {vdd} {clk_delay} 100p 100p {0.5/fclk-100p} {1/fclk})
+RCLK clksrc clk 50
+RPD pdsrc pd 50
+VTHR3 thr3src 0 {thr3*vdd}
+VTHR2 thr2src 0 {thr2*vdd}
+VTHR1 thr1src 0 {thr1*vdd}
+VTHR0 thr0src 0 {thr0*vdd}
+RTHR3 thr3src thr3 1k
+RTHR2 thr2src thr2 1k
+RTHR1 thr1src thr1 1k
+RTHR0 thr0src thr0 1k
+
+* MACRO
+XDUT vdd 0 inp inn vref clk pd thr3 thr2 thr1 thr0 ready flag hit
++ sq_clk sq_pd sq_biasok sq_dec sq_settle sq_rst sq_sample sq_strobe sq_ready sq_flag sq_hit alkid_top
+CREADY ready 0 20f
+CFLAG flag 0 20f
+CHIT hit 0 20f
+
+* SEQUENCER
+ABRIDGEIN [sq_clk sq_pd sq_biasok sq_dec] [d_clk d_pd d_biasok d_dec] bridge_in
+.model bridge_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20p fall_delay=20p
+ASEQ [d_clk d_pd d_biasok d_dec] [d_settle d_rst d_sample d_strobe d_ready d_flag d_hit] null sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/alkid_seq.vvp"] delay=50p
+ABRIDGEOUT [d_settle d_rst d_sample d_strobe d_ready d_flag d_hit]
++ [sq_settle sq_rst sq_sample sq_strobe sq_ready sq_flag sq_hit] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p input_load=2f
+CSQCLK sq_clk 0 2f
+CSQPD sq_pd 0 2f
+CSQBOK sq_biasok 0 2f
+CSQDEC sq_dec 0 2f

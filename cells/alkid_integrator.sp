@@ -1,0 +1,49 @@
+.subckt alkid_integrator VDD VSS VBP SETTLE RST RSTB SAMPLE SAMPLEB INT HOLD VR
+
+* WINDOW CAPACITOR
+* 4000 um2 gives 6 pF, so one 2 uA threshold current moves INT by 53 mV in 160 ns
+XCINT INT VSS cap_cmim w=63.2u l=63.2u
+
+* DUMP SWITCH
+* The dump is coarse on purpose: HOLD takes the starting level. About 150 ohm empties Cint
+* within the 10 ns dump, into the reservoir.
+XMRN INT RST VR VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XMRP INT RSTB VR VDD sg13_lv_pmos w=16u l=0.13u ng=8
+
+* VR SOURCE
+* Two bias units feed a diode that sits near 0.37 V at 10 uA, and the reservoir takes each dump's charge.
+XMVR1 VR VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XMVR2 VR VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XMVRD VR VR VSS VSS sg13_lv_nmos w=4u l=1u ng=4     ; W/L 4 puts VGS near 0.37 V at 10 uA
+XCVR VR VSS cap_cmim w=115.5u l=115.5u              ; 20 pF, so a 10 ns dump leaves under a quarter of the window on INT
+
+* VR FAST START
+* Twelve more units while SETTLE is high charge Cint and the reservoir within the settle time;
+* 10 uA alone needed over 900 ns.
+XMVR3 VRFAST VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XMVR4 VRFAST VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XMVR5 VRFAST VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XMVR6 VRFAST VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XMVR7 VRFAST VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XMVR8 VRFAST VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XMVR9 VRFAST VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XMVR10 VRFAST VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XMVR11 VRFAST VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XMVR12 VRFAST VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XMVR13 VRFAST VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XMVR14 VRFAST VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XMVRS VRFAST SETTLE VR VSS sg13_lv_nmos w=4u l=0.13u ng=2
+
+* HOLD SAMPLER
+* SAMPLE opens just after RST, so HOLD also keeps the dump switch's charge injection on INT.
+XCH HOLD VSS cap_cmim w=36.5u l=36.5u               ; 2 pF keeps kickback and injection near 1 mV
+XMSN INT SAMPLE HOLD VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMSP INT SAMPLEB HOLD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMDN HOLD SAMPLEB HOLD VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   ; half-size dummies take back the injected charge
+XMDP HOLD SAMPLE HOLD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* WIRE LOADS
+CWINT INT VSS 25f
+CWHOLD HOLD VSS 10f
+CWVR VR VSS 10f
+.ends alkid_integrator

@@ -1,0 +1,60 @@
+.subckt alkid_squarer VDD VSS VBN VBP PD PDB SETTLE VG VGN VGP INT
+
+* SETTLE COMPLEMENT
+XMSI1 SETTLEB SETTLE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMSI2 SETTLEB SETTLE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* T1 GATE COUPLING AND BIAS
+XC1 G1 VG cap_cmim w=18u l=18u ; 490f, about 28x the G1 load, matches the G2 coupling gain
+XMP1N VGN PDB B1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XR1A B1 R1M VSS rppd w=0.5u l=252u b=0 ; with XR1B, corner 1.4 MHz
+XR1B R1M G1 VSS rhigh w=0.5u l=26.5u b=0 ; short rhigh at the gate keeps the rppd capacitance off G1
+XMS1 VGN SETTLE G1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small, for little charge injection
+XMD1 G1 PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* T2 GATE COUPLING AND BIAS
+XC2 G2 VG cap_cmim w=23u l=23u ; 790f, about 30x the G2 load
+XMP2P VGP PD B2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XR2A B2 R2M VSS rppd w=0.5u l=148u b=0 ; with XR2B, corner 1.4 MHz
+XR2B R2M G2 VSS rhigh w=0.5u l=15.5u b=0
+XMS2 VGP SETTLEB G2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMD2 G2 PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* SQUARE-LAW PAIR
+XT1 D1 G1 VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XT2 D2 G2 VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
+
+* SIGNAL MIRRORS
+* The mirrors carry no standing bias. A diode and its copy keep the mean current at any speed,
+* and a bias would multiply the output conductance seen at INT.
+XMH VDDM PD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; shared header, drop under 10 mV at peak
+XMN2 D2 D2 VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ; small gate load keeps D2 fast, VSD of T2 near 0.6 V at 5 uA
+XMN2O D1 D2 VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XMP1 D1 D1 VDDM VDD sg13_lv_pmos w=5u l=0.5u ng=2 ; W/L 10 for VDSAT near 0.1 V, short for speed
+XMP1O INT D1 VDDM VDD sg13_lv_pmos w=5u l=0.5u ng=2
+
+* REPLICA GATES
+XMRS1 VGN PDB GR1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMRD1 GR1 PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMRS2 VGP PD GR2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMRD2 GR2 PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* ZERO-SIGNAL REPLICA
+* Same chain as the signal path plus XMN3R, so the replica current is sunk from INT.
+XT1R D1R GR1 VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XT2R D2R GR2 VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
+XMN2R D2R D2R VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XMN2RO D1R D2R VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XMP1R D1R D1R VDDM VDD sg13_lv_pmos w=5u l=0.5u ng=2
+XMP1RO D3R D1R VDDM VDD sg13_lv_pmos w=5u l=0.5u ng=2
+XMN3R D3R D3R VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 ; VGS near 0.5 V, so D3R sits where the bench holds INT
+XMN3RO INT D3R VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1
+
+* WIRE LOADS
+CW1 INT VSS 10f
+CW2 VG VSS 10f
+CW3 D1 VSS 5f
+CW4 D2 VSS 3f
+CW5 G1 VSS 2f
+CW6 G2 VSS 3f
+.ends

@@ -1,0 +1,42 @@
+.subckt alkid_top VDD VSS INP INN VREF CLK PD THR3 THR2 THR1 THR0 READY FLAG HIT
++ SQ_CLK SQ_PD SQ_BIASOK SQ_DEC SQ_SETTLE SQ_RST SQ_SAMPLE SQ_STROBE SQ_READY SQ_FLAG SQ_HIT
+
+* INPUTS AND CLOCK GATE
+XPDB PDB PD VDD VSS sg13g2_inv_2
+XPDBUF SQ_PD PD VDD VSS sg13g2_buf_1
+XCLKG SQ_CLK CLK PDB VDD VSS sg13g2_and2_1
+XBOK SQ_BIASOK BIASOK VDD VSS sg13g2_buf_1
+XDEC SQ_DEC DEC VDD VSS sg13g2_buf_1
+
+* SWITCH DRIVERS
+XSETTLE SETTLE SQ_SETTLE VDD VSS sg13g2_buf_2
+XRSTB RSTB SQ_RST VDD VSS sg13g2_inv_2
+XRST RST RSTB VDD VSS sg13g2_inv_2
+* SAMPLE takes one more stage than RST, so HOLD opens after the dump switch.
+XSMPD SMPD SQ_SAMPLE VDD VSS sg13g2_buf_1
+XSMPB SAMPLEB SMPD VDD VSS sg13g2_inv_1
+XSMP SAMPLE SAMPLEB VDD VSS sg13g2_inv_1
+XSTRB STROBEB SQ_STROBE VDD VSS sg13g2_inv_2
+
+* OUTPUT DRIVERS
+XREADY READY SQ_READY VDD VSS sg13g2_buf_2
+XFLAG FLAG SQ_FLAG VDD VSS sg13g2_buf_2
+XHIT HIT SQ_HIT VDD VSS sg13g2_buf_2
+
+* ANALOG BLOCKS
+XBIAS VDD VSS PD PDB VREF VBN VBP BIASOK alkid_bias
+XVT VDD VSS VBN VBP PD PDB VGN VGP VGN VGP alkid_vtbias
+XCONV VDD VSS VBN VBP PD PDB SETTLE INP INN VG alkid_conveyor
+XCORE VDD VSS VBN VBP PD PDB SETTLE RST RSTB SAMPLE SAMPLEB STROBEB VG VGN VGP INT DEC alkid_core
+XDAC VDD VSS VBN VBP PD PDB VREF VGN THR3 THR2 THR1 THR0 INT alkid_dac
+
+* WIRE LOADS
+CWVBN VBN VSS 30f
+CWVBP VBP VSS 30f
+CWVG VG VSS 20f
+CWVGN VGN VSS 20f
+CWVGP VGP VSS 20f
+CWRST RST VSS 10f
+CWSMP SAMPLE VSS 10f
+CWSTRB STROBEB VSS 10f
+.ends alkid_top

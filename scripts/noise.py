@@ -1,0 +1,95 @@
+"""False-wake rate at 30 mV rms, estimated from .noise of the chain and one window transient.
+
+ngspice has no periodic noise analysis, so the noise current into INT is taken at the
+operating point inside a window and integrated over the 160 ns window. The latch's own
+noise is not included.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import alkid_measure as measure
+
+ROOT = Path(__file__).resolve().parents[1]
+WINDOW = 160e-9
+FRAME = 180e-9
+CINT = 6.0e-12
+RFORCE = 10.0
+
+
+def window_noise_volts(frequencies, densities):
+    """RMS window voltage from the one-sided voltage density across RFORCE, weighted by the window."""
+    if len(frequencies) < 2 or len(frequencies) != len(densities):
+        raise measure.MeasureError("the noise spectrum is missing or cut off")
+    total = 0.0
+    for index in range(1, len(frequencies)):
+        low, high = frequencies[index - 1], frequencies[index]
+        if high <= low:
+            raise measure.MeasureError("noise frequencies must rise")
+        middle = 0.5 * (low + high)
+        weight = (math.sin(math.pi * middle * WINDOW) / (math.pi * middle)) ** 2
+        current = 0.5 * (densities[index - 1] + densities[index]) / RFORCE
+        total += current * current * weight * (high - low)
+    return math.sqrt(total) / CINT
+
+
+def false_wakes_per_hour(mean_volts, sigma_volts):
+    """Two consecutive windows above zero, each with probability Q(-mean/sigma)."""
+    if sigma_volts <= 0:
+        raise measure.MeasureError("the window noise must be positive")
+    single = 0.5 * math.erfc(-mean_volts / (sigma_volts * math.sqrt(2)))
+    return 3600.0 / FRAME * single * single
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    deck = "\n".join([
+        "* ALKID noise estimate",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT}/benches/chain_fixture.sp",
+        f".param vdd={os.environ['SIGNOFF_VDD']} thr_code=8 amp_mv=30",
+        ".options method=gear reltol=1e-4 sparse",
+        "* .noise needs an input source with an AC value; this one is tied to nothing else",
+        "VNOISEIN noisein 0 dc 0 ac 1",
+        "RNOISEIN noisein 0 1k",
+        ".control",
+        "save v(int) v(xcore.hold)",
+        "tran 0.2n 680n",
+        "let read_at = 300n + 2*180n - 0.2n",
+        "meas tran int_at find v(int) at=$&read_at",
+        "meas tran hold_at find v(xcore.hold) at=$&read_at",
+        "let window = int_at - hold_at",
+        'echo "window_v = $&window" > window.txt',
+        f"alterparam rforce={RFORCE}",
+        "alterparam amp_mv=0",
+        "alterparam settle_initial=0",
+        "alterparam rst_initial=0",
+        "reset",
+        "noise v(int) vnoisein dec 20 10k 5g",
+        "setplot noise1",
+        "wrdata spectrum.txt onoise_spectrum",
+        ".endc",
+        ".end", ""])
+    try:
+        measure.run_ngspice(folder, "noise", deck)
+        mean = measure.spice_number(measure.records((folder / "window.txt").read_text(), "window_v")[0]["window_v"])
+        rows = [line.split() for line in (folder / "spectrum.txt").read_text().splitlines() if line.strip()]
+        frequencies = [float(row[0]) for row in rows]
+        densities = [float(row[1]) for row in rows]
+        sigma = window_noise_volts(frequencies, densities)
+        rate = false_wakes_per_hour(mean, sigma)
+    except (measure.MeasureError, OSError, ValueError, IndexError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"window_mv = {mean * 1e3:.4f}")
+    print(f"sigma_mv = {sigma * 1e3:.5f}")
+    print(f"false_wakes_per_hour = {rate:.4g}")
+    print("note: an estimate from .noise at a window's operating point, not a periodic noise analysis")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

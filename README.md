@@ -1,0 +1,118 @@
+# ALKID
+
+ALKID is an activity-detect wake-up receiver for the idle lane of an optical-link transceiver,
+built as a hard macro on IHP SG13G2 with sg13_lv devices (1.14 to 1.32 V, -40 to 85 C). While
+the lane sleeps it measures the true RMS power of a differential wake tone in current mode and
+raises FLAG after two consecutive windows above the threshold. This is the first cut: every
+analog block exists as hand-written SPICE with the kit's devices, the sequencer is synthesisable
+SystemVerilog, and the whole macro works at the typical corner. Nothing is drawn yet.
+
+## Block diagram
+
+```
+INP =|MIM|=+ class-AB followers,        VG -|MIM|- T1 nmos (gate VGN + v) -+
+           +- quasi-floating gates,     -+                                  +- mirrors -> INT <- DAC, code x Iu
+INN =|MIM|=+ X across Rin, Z into Rz    +-|MIM|- T2 pmos (gate VGP + v) -+              |  <- zero-signal replicas
+   alkid_conveyor (G = 2.5)                 alkid_squarer                               +- Cint 6 pF to VSS, dump to VR
+                                                                                        +- HOLD (INT as the window opens)
+VREF -> 0.3 VREF above VGN -> DAC unit gates (alkid_dac)                                +- StrongARM (INT against HOLD)
+beta multiplier -> VBN, VBP, BIASOK (alkid_bias)   replica-VT loops -> VGN, VGP (alkid_vtbias)    -> NAND SR -> DEC
+CLK, PD, BIASOK -> rtl/alkid_seq.sv -> SETTLE, RST, SAMPLE, STROBE, READY, FLAG, HIT
+```
+
+A window trips when the mean of the squared current, (k/2) G^2 v^2, exceeds code x Iu. The DAC
+unit is T1's own finger in a square-law replica, so the trip, (0.3 VREF / G) sqrt(code Wu/W),
+does not depend on k. A frame is nine cycles of the 50 MHz clock: eight integrate, the latch
+fires on the edge that closes the eighth, and INT is dumped half a cycle later.
+
+## Results
+
+Figures from `signoff run signoff/alkid.toml` in `.ci/run` on a clean clone (commit df6bb91, 2026-12-23), all on the
+schematic (no block is drawn yet). Typical is tt, 1.2 V, 27 C; slow is ss, 1.14 V, -40 C with
+wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. The verdict is SIGNOFF OPEN: every
+failing row is on signoff/pending.
+
+| row | limit | typical | slow | fast | status |
+|---|---|---|---|---|---|
+| wake_80mv (FLAG on 80 mV rms, 25 MHz) | 1 | 1 | 0 | 1 | missed at slow |
+| quiet_30mv (hits in 20 frames, 30 mV rms) | at most 0 | 0 | 0 | 0 | met |
+| ready_after_release | at most 300 ns | 220 ns | 550 ns | 676 ns | missed at slow and fast |
+| burst_to_flag (worst of four start phases) | at most 600 ns | 345 ns | no FLAG | 350 ns | missed at slow |
+| bias_startup_release | at most 150 ns | 144.8 ns | 271.6 ns | 149.3 ns | missed at slow |
+| bias_startup_ramp | at most 300 ns | 37.5 ns | 32.9 ns | 28.2 ns | met |
+| vt_loop_n_stability | at least 60 deg | 86.4 | 87.1 | 88.6 | met |
+| vt_loop_p_stability | at least 60 deg | 84.6 | 85.9 | 83.2 | met |
+| function_typical (failed steps) | at most 0 | 0 | | | met |
+| crest_triangle | within 20% | -13.6% | | | met |
+| crest_square | within 20% | -12.8% | | | met |
+| trip_mismatch (20 samples) | within 1.5 dB | -1.41 to +0.69 dB | | | met |
+| active_current (sequencer not counted) | at most 400 uA | 245.7 uA | | | met |
+| powerdown_current (sequencer not counted) | at most 1 uA | | | 1.14 uA | missed |
+| model_window, seq_bench, seq_reset, flow rows | | | | | not built yet |
+| noise, false_wake_30mv (stretch, an estimate from .noise) | at most 1 per hour | 4.5e-149 | 0 | 1.3e-108 | met |
+| burst_to_flag_20mhz and _30mhz (stretch) | at most 600 ns | 390 ns | no FLAG | 350 ns | missed at slow |
+| trip_after_trim (stretch, 20 samples) | within 0.5 dB | -0.95 to +0.23 dB | | | missed |
+
+The project's own block rows in signoff/alkid.toml hold the plan's budgets. The squarer's two
+halves and the DAC's square law are met at every corner. The conveyor's gain (2.46 to 2.68),
+flatness, linearity and headroom, and VGN and VGP against the thresholds (up to 20 mV), are
+missed at the corners and listed in signoff/pending.
+
+![INT, HOLD, READY, HIT and FLAG in the wake deck at typical](doc/wake_typical.png)
+
+The plot is the wake deck at typical on the schematic, from `make demo`.
+
+## Departures from the plan
+
+- The DAC unit is two 0.15u x 1u devices in series, T1's own finger, because a single 0.15u x 2u
+  device sits about 19 mV lower in threshold and gave 25% more current than its square law.
+- The conveyor returns Rz (about 6 kohm, not 3 kohm) to a weak divider, REF, which a dummy output
+  ZN keeps at AC ground. The followers' own output resistance is about half of the input
+  resistance, so G = 2.5 needed the larger Rz. This costs the flatness row for now.
+- BIASOK also needs VDD above about 1.05 V and VREF above about 0.4 V, so no frame runs before
+  the host's reference is valid.
+- The sequencer discards the first window after READY and never shows it on HIT.
+- VR has a 20 pF reservoir and twelve more bias units while SETTLE is high, so that a 10 ns dump
+  leaves under a quarter of the window on INT and VR is up within the settle time.
+
+## Running it
+
+Two commands do all the set-up on a fresh machine:
+
+| command | what it does |
+|---|---|
+| `make demo` | the main job: the macro wakes on an 80 mV rms tone at typical; writes build/demo/wake_typical.png with INT, HOLD, HIT and FLAG |
+| `make test` | what CI runs before sign-off: builds the sequencer for d_cosim and runs the pytest tests of the measurement scripts |
+
+`.ci/run` builds everything, runs `make test`, then `signoff run` on every configuration in
+signoff/ (each signoff/*.toml that is not *.limits.toml), and prints signoff/pending.
+
+The project needs these tools of the machine image: `signoff` (the sign-off command; only its
+last line SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that failed is
+on signoff/pending), ngspice 45 with the d_cosim code model and Icarus Verilog's ivlng library,
+Icarus Verilog, and the IHP SG13G2 kit under $PDK_ROOT. The Python packages (pytest, numpy and
+matplotlib) are pinned in requirements.txt and installed into build/venv. The bench scripts
+that signoff runs use Python's standard library only.
+
+## Files
+
+| folder | contents |
+|---|---|
+| cells/ | one subcircuit a file; alkid_core.sp holds the squarer, integrator and latch |
+| rtl/ | alkid_seq.sv, the frame sequencer |
+| benches/ | ngspice decks, named as the figures of signoff/alkid.limits.toml |
+| scripts/ | the measurement code of the benches (Python) and the demo |
+| signoff/ | alkid.toml, the locked limits it includes, and pending |
+| tests/ | pytest tests, and tests/faults with the planted faults |
+| doc/ | design review table and notes on the design failures met |
+
+## Sign-off
+
+signoff/alkid.toml is a configuration of kind models. It lists the leaf cells, each of its
+benches and the project's own block rows, and includes the locked limits. The whole-macro decks
+include cells/alkid_top.sp and run the sequencer through d_cosim with Icarus, whose outputs pass
+through bridges with 100 ps edges into the macro's own kit-cell drivers. The trip, trim and noise
+benches drive the signal chain without the sequencer, from benches/chain_fixture.sp.
+
+CI's wall time was 2,353 s on 8 cores for `.ci/run` on a clean clone of commit df6bb91, of which
+the sign-off run took 2,332 s. The first-cut trip and trim benches take most of it.
