@@ -16,6 +16,9 @@ ROOT = Path(__file__).resolve().parents[1]
 AMPLITUDES_MV = (40.0, 60.0)
 OFFSET_SPAN_MV = 8.0
 OFFSET_STEPS = 5
+# Largest time step. 0.5 ns (80 points a cycle of the 25 MHz tone) moved a window voltage by 0.1%
+# against 0.2 ns at typical, the same in the sample and the nominal run, and halves the bench's time.
+STEP = "0.5n"
 
 
 def deck(header, netlist, body):
@@ -42,7 +45,7 @@ def window_body(codes):
                 f"alterparam thr_code={code}",
                 f"alterparam amp_mv={amplitude}",
                 "reset",
-                "tran 0.2n 680n",
+                f"tran {STEP} 680n",
                 "let read_at = 300n + 2*180n - 0.2n",
                 "meas tran int_at find v(int) at=$&read_at",
                 "meas tran hold_at find v(xcore.hold) at=$&read_at",
@@ -65,7 +68,7 @@ def offset_body(low_mv, high_mv):
         "  let middle = (low + high)/2",
         "  alterparam force_step=$&middle",
         "  reset",
-        "  tran 0.2n 670n",
+        f"  tran {STEP} 670n",
         "  meas tran decision find v(dec) at=665n",
         '  set decided = "$&decision"',
         "  setplot const",
