@@ -26,17 +26,18 @@ Rsn sn inn 50
 XDUT vddc 0 vbn vbp pd pdb settle inp inn vg alkid_conveyor
 
 * SQUARER INPUTS
-XC1 vg g1 cap_cmim w=10u l=10u
+* The gate MIMs and pair of alkid_squarer, biased through large resistors.
+XC1 vg g1 cap_cmim w=18.5u l=18.5u
 XT1 vdd g1 0 0 sg13_lv_nmos w=0.9u l=1u ng=6
 XR1 g1 b1 0 rhigh w=0.5u l=340u b=0
 Vb1 b1 0 0.3
-XC2 vg g2 cap_cmim w=21.6u l=21.6u
+XC2 vg g2 cap_cmim w=21.2u l=21.2u
 XT2 0 g2 vdd vdd sg13_lv_pmos w=3.12u l=1u ng=6
 XR2 g2 b2 0 rhigh w=0.5u l=340u b=0
 Vb2 b2 0 {vdd-0.4}
 
 .control
-save vg inp inn
+save vg inp inn xdut.gnp xdut.gpp
 
 * SMALL SIGNAL
 ac lin 3 10meg 150meg
@@ -54,10 +55,32 @@ if flat150 gt flat10
   let flat_db = flat150
 end
 print g flat_db flat10 flat150
+
 let ampsmall = 0.045/g/2
 let amplarge = 0.45/g/2
 set ampsmall = "$&ampsmall"
 set amplarge = "$&amplarge"
+
+* HIGH-PASS CORNERS OF THE GATE COUPLINGS (case 4.1)
+* Each follower gate against the input, -3 dB from its level at 25 MHz.
+let cn25 = mag(v(xdut.gnp)/v(inp))
+let cp25 = mag(v(xdut.gpp)/v(inp))
+let cn3 = cn25/sqrt(2)
+let cp3 = cp25/sqrt(2)
+set cn3 = "$&cn3"
+set cp3 = "$&cp3"
+ac dec 100 100k 25meg
+let cn = mag(v(xdut.gnp)/v(inp))
+let cp = mag(v(xdut.gpp)/v(inp))
+meas ac hpn_hz when cn=$cn3
+meas ac hpp_hz when cp=$cp3
+let hp_low_mhz = hpn_hz*1e-6
+let hp_high_mhz = hpp_hz*1e-6
+if hpn_hz gt hpp_hz
+  let hp_low_mhz = hpp_hz*1e-6
+  let hp_high_mhz = hpn_hz*1e-6
+end
+print hp_low_mhz hp_high_mhz
 
 * LARGE SIGNAL
 alterparam amp = $ampsmall

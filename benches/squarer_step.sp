@@ -70,6 +70,9 @@ meas tran g1_rest find v(xdut.g1) at=490n
 meas tran g1_step find v(xdut.g1) at=504n
 meas tran g2_rest find v(xdut.g2) at=590n
 meas tran g2_step find v(xdut.g2) at=604n
+* High-pass corner of each gate coupling, from the decay of the step toward its bias over 15 ns (case 4.1)
+meas tran g1_late find v(xdut.g1) at=519n
+meas tran g2_late find v(xdut.g2) at=619n
 meas tran idd_rest avg i(vdut) from=420n to=490n
 meas tran idd_pd avg i(vdut) from=50n to=95n
 let i_zero_na = i_zero*1e9
@@ -82,8 +85,11 @@ let vgp_mv = $vtp_kept*1e3
 let dg1_mv = (g1_step - g1_rest)*1e3
 let dg2_mv = (g2_step - g2_rest)*1e3
 let idd_ua = -idd_rest*1e6
+let hp1_mhz = ln((g1_step - g1_rest)/(g1_late - g1_rest))/(2*pi*15n)*1e-6
+let hp2_mhz = ln((g2_step - g2_rest)/(g2_late - g2_rest))/(2*pi*15n)*1e-6
 let idd_pd_na = -idd_pd*1e9
 print i_zero_na i_pos_ua i_neg_ua
 print k2n_uav2 k2p_uav2 vgn_mv vgp_mv dg1_mv dg2_mv idd_ua idd_pd_na
+print hp1_mhz hp2_mhz
 .endc
 .end

@@ -24,8 +24,8 @@ XMI2 SETTLEB SETTLE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * INPUT LEG P
 XCNP INP GNP cap_cmim w=26u l=26u                        ; 1 pF, so the gate capacitance costs under 3 percent
 XCPP INP GPP cap_cmim w=26u l=26u
-XRNP GNREF GNP VSS rhigh w=0.5u l=36u b=0                ; about 110 kohm, high-pass near 1.4 MHz
-XRPP GPREF GPP VSS rhigh w=0.5u l=36u b=0
+XRNP GNREF GNP VSS rppd w=0.5u l=208u b=0               ; about 110 kohm, high-pass near 1.4 MHz; rppd for a small spread over the corners
+XRPP GPREF GPP VSS rppd w=0.5u l=208u b=0
 XSNP GNP SETTLEB GNREF VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XSPP GPP SETTLE GPREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMNP AP GNP XP VSS sg13_lv_nmos w=20u l=0.3u ng=4        ; wide for weak inversion, low VGS and high gm per current
@@ -36,8 +36,8 @@ XMBP BP BP VSS VSS sg13_lv_nmos w=4u l=0.25u ng=1
 * INPUT LEG N
 XCNN INN GNN cap_cmim w=26u l=26u
 XCPN INN GPN cap_cmim w=26u l=26u
-XRNN GNREF GNN VSS rhigh w=0.5u l=36u b=0
-XRPN GPREF GPN VSS rhigh w=0.5u l=36u b=0
+XRNN GNREF GNN VSS rppd w=0.5u l=208u b=0
+XRPN GPREF GPN VSS rppd w=0.5u l=208u b=0
 XSNN GNN SETTLEB GNREF VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XSPN GPN SETTLE GPREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMNN AN GNN XN VSS sg13_lv_nmos w=20u l=0.3u ng=4

@@ -99,9 +99,13 @@ plan.
        so the first windows look like a 36 to 45 mV tone and two hits can latch FLAG.
      - serious
      - The sequencer discards the first window after READY and never shows it on HIT, and every
-       coupling's high-pass corner lies between 1 and 2 MHz.
-     - quiet runs with the tone present before release and its peaks on the rising clock edges.
-       quiet_30mv gave 0 hits at all three corners.
+       gate coupling's high-pass corner is held between 1 and 2 MHz with rppd, whose spread over
+       the corners is small (doc/notes/squarer-highpass-spread.rst).
+     - quiet runs with the tone present before release and its peaks on the rising clock edges;
+       project rows squarer_highpass_n and _p (squarer_step) and conveyor_highpass_low and _high
+       (conveyor_gain) hold the corners. quiet_30mv gave 0 hits at all three corners; the
+       corners are 1.12 to 1.84 MHz in the squarer and 1.16 to 1.72 MHz in the conveyor (signoff
+       sim, schematic), where the first cut's rhigh had let them reach 0.79 MHz at slow.
    * - 4.2
      - After a supply ramp with PD low, BIASOK rises before VREF is valid, frames run with the
        trip halved, and a 30 mV tone latches FLAG.
