@@ -27,9 +27,9 @@ XMOFF OUTA PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * XMA is a fifth of a load device at a fifth of its current, so the amplifier output
 * rests where its own load does and the systematic offset stays small.
 XMA DA OUTA VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1
-XMPD DA DA VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 ; short enough to keep the mirror pole out of the level loop
-XMPX X DA VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
-XMPG VGA DA VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
+XMPD DA DA VDD VDD sg13_lv_pmos w=0.7u l=2.8u ng=1 ; 2 um2 for XMPX against XMPG, short enough to keep the mirror pole out of the level loop
+XMPX X DA VDD VDD sg13_lv_pmos w=0.7u l=2.8u ng=1
+XMPG VGA DA VDD VDD sg13_lv_pmos w=0.7u l=2.8u ng=1
 XMPU DA PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XRX1 X RX1 VSS rhigh w=0.5u l=31u b=0
 XRX2 RX1 RX2 VSS rhigh w=0.5u l=31u b=0

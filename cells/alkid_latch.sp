@@ -5,15 +5,16 @@ XMT TAIL STROBEB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * INPUT PAIR
 * PMOS inputs because INT and HOLD sit near VR (0.35 to 0.4 V) at the trip.
-* 4 um2 each keeps the offset sigma near 2 mV.
-XM1 X1 INP TAIL VDD sg13_lv_pmos w=8u l=0.5u ng=4
-XM2 X2 INN TAIL VDD sg13_lv_pmos w=8u l=0.5u ng=4
+* 8 um2 each, 0.8 mV sigma of threshold a device.
+XM1 X1 INP TAIL VDD sg13_lv_pmos w=16u l=0.5u ng=8
+XM2 X2 INN TAIL VDD sg13_lv_pmos w=16u l=0.5u ng=8
 
 * REGENERATION
-XM3 OUTA OUTB X1 VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XM4 OUTB OUTA X2 VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XM5 OUTA OUTB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XM6 OUTB OUTA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* 4 um2 each: at 0.13 um these pairs gave most of a 4 mV offset sigma. Decision within 3 ns at slow.
+XM3 OUTA OUTB X1 VDD sg13_lv_pmos w=8u l=0.5u ng=4
+XM4 OUTB OUTA X2 VDD sg13_lv_pmos w=8u l=0.5u ng=4
+XM5 OUTA OUTB VSS VSS sg13_lv_nmos w=4u l=1u ng=2
+XM6 OUTB OUTA VSS VSS sg13_lv_nmos w=4u l=1u ng=2
 
 * RESET
 XM7 OUTA STROBEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

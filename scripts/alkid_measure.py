@@ -81,6 +81,19 @@ def square_law_trip(amplitudes, window_volts, offset_volts=0.0):
     return math.sqrt(zero)
 
 
+def bisected_offset(low, high, span):
+    """Midpoint of a bisection's last bracket, which must have left both ends of its span.
+
+    A bracket still on an end means that every step decided the same way, so the offset lies at or
+    beyond that end and the midpoint would only repeat the span.
+    """
+    if not -span <= low < high <= span:
+        raise MeasureError(f"the bracket {low} to {high} is not inside the span of {span}")
+    if math.isclose(low, -span, rel_tol=0, abs_tol=1e-3 * span) or math.isclose(high, span, rel_tol=0, abs_tol=1e-3 * span):
+        raise MeasureError(f"the offset lies outside the search span of {span}")
+    return (low + high) / 2
+
+
 def decibels(value, reference):
     if value <= 0 or reference <= 0:
         raise MeasureError("a level in dB needs two positive values")

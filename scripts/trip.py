@@ -14,8 +14,9 @@ import alkid_measure as measure
 
 ROOT = Path(__file__).resolve().parents[1]
 AMPLITUDES_MV = (40.0, 60.0)
-OFFSET_SPAN_MV = 8.0
-OFFSET_STEPS = 5
+# A span of 4 sigma of the latch offset (near 4 mV), bisected to 0.5 mV.
+OFFSET_SPAN_MV = 16.0
+OFFSET_STEPS = 6
 # Largest time step. 0.5 ns (80 points a cycle of the 25 MHz tone) moved a window voltage by 0.1%
 # against 0.2 ns at typical, the same in the sample and the nominal run, and halves the bench's time.
 STEP = "0.5n"
@@ -91,9 +92,7 @@ def run(name, header, netlist, folder, codes=(8,)):
     measure.run_ngspice(folder, name, deck(header, netlist, window_body(codes) + "\n" + offset_body(-OFFSET_SPAN_MV, OFFSET_SPAN_MV)))
     windows = measure.records((folder / "windows.txt").read_text(), "code")
     offset = measure.records((folder / "offset.txt").read_text(), "offset_v")[0]
-    offset_volts = measure.spice_number(offset["offset_v"])
-    if abs(offset_volts) > 0.99 * OFFSET_SPAN_MV * 1e-3:
-        raise measure.MeasureError(f"the latch offset in {name} lies outside the search span")
+    offset_volts = measure.bisected_offset(measure.spice_number(offset["low_v"]), measure.spice_number(offset["high_v"]), OFFSET_SPAN_MV * 1e-3)
     trips = {}
     for code in codes:
         chosen = [record for record in windows if int(record["code"]) == code]

@@ -112,6 +112,25 @@ def test_trip_refuses_bad_input(amplitudes, volts):
         measure.square_law_trip(amplitudes, volts)
 
 
+# LATCH OFFSET BISECTION
+
+def test_offset_is_the_middle_of_the_last_bracket():
+    assert measure.bisected_offset(0.00725, 0.00775, 0.016) == pytest.approx(0.0075)
+    assert measure.bisected_offset(-0.00775, -0.00725, 0.016) == pytest.approx(-0.0075)
+
+
+@pytest.mark.parametrize("low, high", [(0.01575, 0.016), (-0.016, -0.01575)])
+def test_offset_on_an_end_of_the_span_fails(low, high):
+    with pytest.raises(measure.MeasureError):
+        measure.bisected_offset(low, high, 0.016)
+
+
+@pytest.mark.parametrize("low, high", [(0.002, 0.001), (0.001, 0.02)])
+def test_offset_refuses_a_garbled_bracket(low, high):
+    with pytest.raises(measure.MeasureError):
+        measure.bisected_offset(low, high, 0.016)
+
+
 def test_decibels_sign():
     assert measure.decibels(0.049 * 10 ** (1.5 / 20), 0.049) == pytest.approx(1.5)
     assert measure.decibels(0.049, 0.049 * 10 ** (1.5 / 20)) == pytest.approx(-1.5)
