@@ -27,7 +27,7 @@ fires on the edge that closes the eighth, and INT is dumped half a cycle later.
 
 ## Results
 
-Figures from `signoff run signoff/alkid.toml` in `.ci/run` on a clean clone (commit df6bb91, 2026-12-23), all on the
+Figures from `signoff run signoff/alkid.toml` in `.ci/run` on a clean clone (commit e32ab4d, 2026-12-24), all on the
 schematic (no block is drawn yet). Typical is tt, 1.2 V, 27 C; slow is ss, 1.14 V, -40 C with
 wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. The verdict is SIGNOFF OPEN: every
 failing row is on signoff/pending.
@@ -36,31 +36,34 @@ failing row is on signoff/pending.
 |---|---|---|---|---|---|
 | wake_80mv (FLAG on 80 mV rms, 25 MHz) | 1 | 1 | 0 | 1 | missed at slow |
 | quiet_30mv (hits in 20 frames, 30 mV rms) | at most 0 | 0 | 0 | 0 | met |
-| ready_after_release | at most 300 ns | 220 ns | 550 ns | 676 ns | missed at slow and fast |
-| burst_to_flag (worst of four start phases) | at most 600 ns | 345 ns | no FLAG | 350 ns | missed at slow |
+| ready_after_release | at most 300 ns | 200.8 ns | 553.6 ns | 677.3 ns | missed at slow and fast |
+| burst_to_flag (worst of four start phases) | at most 600 ns | 390 ns | no FLAG | 350 ns | missed at slow |
 | bias_startup_release | at most 150 ns | 144.8 ns | 271.6 ns | 149.3 ns | missed at slow |
 | bias_startup_ramp | at most 300 ns | 37.5 ns | 32.9 ns | 28.2 ns | met |
 | vt_loop_n_stability | at least 60 deg | 86.4 | 87.1 | 88.6 | met |
 | vt_loop_p_stability | at least 60 deg | 84.6 | 85.9 | 83.2 | met |
 | function_typical (failed steps) | at most 0 | 0 | | | met |
-| crest_triangle | within 20% | -13.6% | | | met |
-| crest_square | within 20% | -12.8% | | | met |
-| trip_mismatch (20 samples) | within 1.5 dB | -1.41 to +0.69 dB | | | met |
-| active_current (sequencer not counted) | at most 400 uA | 245.7 uA | | | met |
+| crest_triangle | within 20% | -15.3% | | | met |
+| crest_square | within 20% | -15.1% | | | met |
+| trip_mismatch (20 samples) | within 1.5 dB | -1.24 to +1.53 dB | | | missed at one sample |
+| active_current (sequencer not counted) | at most 400 uA | 249.0 uA | | | met |
 | powerdown_current (sequencer not counted) | at most 1 uA | | | 1.14 uA | missed |
 | model_window, seq_bench, seq_reset, flow rows | | | | | not built yet |
-| noise, false_wake_30mv (stretch, an estimate from .noise) | at most 1 per hour | 4.5e-149 | 0 | 1.3e-108 | met |
+| false_wake_30mv (stretch, an estimate from .noise) | at most 1 per hour | 1.1e-151 | 0 | 1.4e-110 | met |
 | burst_to_flag_20mhz and _30mhz (stretch) | at most 600 ns | 390 ns | no FLAG | 350 ns | missed at slow |
-| trip_after_trim (stretch, 20 samples) | within 0.5 dB | -0.95 to +0.23 dB | | | missed |
+| trip_after_trim (stretch, 20 samples) | within 0.5 dB | -0.69 to +1.31 dB | | | missed |
 
 The project's own block rows in signoff/alkid.toml hold the plan's budgets. The squarer's two
-halves and the DAC's square law are met at every corner. The conveyor's gain (2.46 to 2.68),
-flatness, linearity and headroom, and VGN and VGP against the thresholds (up to 20 mV), are
-missed at the corners and listed in signoff/pending.
+halves, the DAC's square law, and the high-pass corners of every gate coupling (1.12 to 1.84 MHz,
+held between 1 and 2 MHz for case 4.1 of the second review) are met at every corner. The
+conveyor's gain (2.44 to 2.66), flatness, linearity and headroom, and VGN and VGP against the
+thresholds (up to 20 mV), are missed at the corners and listed in signoff/pending.
+trip_mismatch misses by 0.03 dB at one sample; doc/notes/trip-mismatch.rst splits its spread by
+block and records the first attempt.
 
 ![INT, HOLD, READY, HIT and FLAG in the wake deck at typical](doc/wake_typical.png)
 
-The plot is the wake deck at typical on the schematic, from `make demo`.
+The plot is the wake deck at typical on the schematic, from `make demo` on the cells of commit e32ab4d.
 
 ## Departures from the plan
 
@@ -114,5 +117,5 @@ include cells/alkid_top.sp and run the sequencer through d_cosim with Icarus, wh
 through bridges with 100 ps edges into the macro's own kit-cell drivers. The trip, trim and noise
 benches drive the signal chain without the sequencer, from benches/chain_fixture.sp.
 
-CI's wall time was 2,353 s on 8 cores for `.ci/run` on a clean clone of commit df6bb91, of which
-the sign-off run took 2,332 s. The first-cut trip and trim benches take most of it.
+CI's wall time was 1,486 s on 8 cores for `.ci/run` on a clean clone of commit e32ab4d, of which
+the sign-off run took 1,470 s. The trip and trim benches take most of it.
