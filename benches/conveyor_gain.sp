@@ -26,7 +26,8 @@ Rsn sn inn 50
 XDUT vddc 0 vbn vbp pd pdb settle inp inn vg alkid_conveyor
 
 * SQUARER INPUTS
-* The gate MIMs and pair of alkid_squarer, biased through large resistors.
+* The gate MIMs and pair of alkid_squarer, biased through large resistors. The MIM sizes are
+* copies of the squarer's XC1 and XC2 and change with them.
 XC1 vg g1 cap_cmim w=18.5u l=18.5u
 XT1 vdd g1 0 0 sg13_lv_nmos w=0.9u l=1u ng=6
 XR1 g1 b1 0 rhigh w=0.5u l=340u b=0

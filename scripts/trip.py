@@ -14,7 +14,7 @@ import alkid_measure as measure
 
 ROOT = Path(__file__).resolve().parents[1]
 AMPLITUDES_MV = (40.0, 60.0)
-# A span of 4 sigma of the latch offset (near 4 mV), bisected to 0.5 mV.
+# A span of over 5 sigma of the latch offset (2.83 mV over 20 samples), bisected to 0.5 mV.
 OFFSET_SPAN_MV = 16.0
 OFFSET_STEPS = 6
 # Largest time step. 0.5 ns (80 points a cycle of the 25 MHz tone) moved a window voltage by 0.1%
