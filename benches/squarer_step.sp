@@ -29,7 +29,9 @@ VSP SP 0 0.9
 XTP DP SP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
 
 * CONVEYOR STAND-IN AND INTEGRATOR CLAMP
-* Currents are read 3.5 ns after each edge, before the 1.4 MHz high-pass has eaten into the step.
+* Gate steps are read 3.5 ns after each edge, before the 1.4 MHz high-pass has eaten into them.
+* Currents are read 9.5 ns after each edge, once the large NMOS mirror of the negative half has
+* slewed to the step; the high-pass has taken 8% of the gate step by then.
 * SETTLE closes again between the steps so that the negative step starts from rest.
 VSIG SIG 0 pwl(0 0.6 500n 0.6 500.5n 0.8 520n 0.8 520.5n 0.6 600n 0.6 600.5n 0.4 620n 0.4 620.5n 0.6)
 XRS SIG VG 0 rppd w=0.5u l=5.8u b=0
@@ -64,8 +66,8 @@ alter vgp dc = $vtp_kept
 
 tran 0.1n 650n
 meas tran i_zero avg i(vint) from=420n to=490n
-meas tran i_pos find i(vint) at=504n
-meas tran i_neg find i(vint) at=604n
+meas tran i_pos find i(vint) at=510n
+meas tran i_neg find i(vint) at=610n
 meas tran g1_rest find v(xdut.g1) at=490n
 meas tran g1_step find v(xdut.g1) at=504n
 meas tran g2_rest find v(xdut.g2) at=590n

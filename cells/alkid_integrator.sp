@@ -36,11 +36,13 @@ XMVRS VRFAST SETTLE VR VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * HOLD SAMPLER
 * SAMPLE opens just after RST, so HOLD also keeps the dump switch's charge injection on INT.
-XCH HOLD VSS cap_cmim w=36.5u l=36.5u               ; 2 pF keeps kickback and injection near 1 mV
-XMSN INT SAMPLE HOLD VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMSP INT SAMPLEB HOLD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XMDN HOLD SAMPLEB HOLD VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   ; half-size dummies take back the injected charge
-XMDP HOLD SAMPLE HOLD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* The dump lasts 10 ns, and HOLD must follow INT's fall to VR within it: with the first cut's
+* 1 um switch HOLD kept 30% of the fall.
+XCH HOLD VSS cap_cmim w=63.2u l=63.2u               ; equal to Cint, so the latch kickback lands alike on both inputs
+XMSN INT SAMPLE HOLD VSS sg13_lv_nmos w=8u l=0.13u ng=4    ; about 300 ohm near VR, 0.6 ns with HOLD
+XMSP INT SAMPLEB HOLD VDD sg13_lv_pmos w=8u l=0.13u ng=4   ; takes over once INT rises toward VDD
+XMDN HOLD SAMPLEB HOLD VSS sg13_lv_nmos w=4u l=0.13u ng=2  ; half-size dummies take back the injected charge
+XMDP HOLD SAMPLE HOLD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * WIRE LOADS
 CWINT INT VSS 25f

@@ -5,9 +5,10 @@ XMT TAIL STROBEB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * INPUT PAIR
 * PMOS inputs because INT and HOLD sit near VR (0.35 to 0.4 V) at the trip.
-* 8 um2 each, 0.8 mV sigma of threshold a device.
-XM1 X1 INP TAIL VDD sg13_lv_pmos w=16u l=0.5u ng=8
-XM2 X2 INN TAIL VDD sg13_lv_pmos w=16u l=0.5u ng=8
+* 32 um2 each: the input pair set most of the offset, and at 8 um2 the latch alone read a
+* sigma of 2.2 mV over 20 samples, at 32 um2 1.35 mV.
+XM1 X1 INP TAIL VDD sg13_lv_pmos w=32u l=1u ng=16
+XM2 X2 INN TAIL VDD sg13_lv_pmos w=32u l=1u ng=16
 
 * REGENERATION
 * 4 um2 a device: with both pairs at 0.13 um the offset sigma was 3.95 mV over 20 samples, now 2.83 mV.

@@ -26,8 +26,8 @@ XT2 D2 G2 VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
 * The mirrors carry no standing bias. A diode and its copy keep the mean current at any speed,
 * and a bias would multiply the output conductance seen at INT.
 XMH VDDM PD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; shared header, drop under 10 mV at peak
-XMN2 D2 D2 VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ; small gate load keeps D2 fast, VSD of T2 near 0.6 V at 5 uA
-XMN2O D1 D2 VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XMN2 D2 D2 VSS VSS sg13_lv_nmos w=1.2u l=4u ng=1 ; 4.8 um2, since at 0.23 uA this pair set most of the residual's spread
+XMN2O D1 D2 VSS VSS sg13_lv_nmos w=1.2u l=4u ng=1
 XMP1 D1 D1 VDDM VDD sg13_lv_pmos w=5u l=0.5u ng=2 ; W/L 10 for VDSAT near 0.1 V, short for speed
 XMP1O INT D1 VDDM VDD sg13_lv_pmos w=5u l=0.5u ng=2
 
@@ -41,12 +41,12 @@ XMRD2 GR2 PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * Same chain as the signal path plus XMN3R, so the replica current is sunk from INT.
 XT1R D1R GR1 VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
 XT2R D2R GR2 VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
-XMN2R D2R D2R VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
-XMN2RO D1R D2R VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XMN2R D2R D2R VSS VSS sg13_lv_nmos w=1.2u l=4u ng=1
+XMN2RO D1R D2R VSS VSS sg13_lv_nmos w=1.2u l=4u ng=1
 XMP1R D1R D1R VDDM VDD sg13_lv_pmos w=5u l=0.5u ng=2
 XMP1RO D3R D1R VDDM VDD sg13_lv_pmos w=5u l=0.5u ng=2
-XMN3R D3R D3R VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 ; VGS near 0.5 V, so D3R sits where the bench holds INT
-XMN3RO INT D3R VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1
+XMN3R D3R D3R VSS VSS sg13_lv_nmos w=0.6u l=16u ng=1 ; VGS near 0.5 V, so D3R sits where the bench holds INT; 9.6 um2 for matching
+XMN3RO INT D3R VSS VSS sg13_lv_nmos w=0.6u l=16u ng=1
 
 * WIRE LOADS
 CW1 INT VSS 10f
