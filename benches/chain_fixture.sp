@@ -1,7 +1,7 @@
 * Signal chain without the sequencer, for window and latch measurements. The blocks are wired
-* as in alkid_top, but here INT is a bench node, so a bench source can force it through RFORCE.
+* as in alkid_top, and the frame controls come from pulse sources through the same kit cells.
 
-.param amp_mv=49 freq=25meg thr_code=8 vref_volts=0.5 rforce=1e12 force_level=0.4 force_step=0
+.param amp_mv=49 freq=25meg thr_code=8 vref_volts=0.5
 .param thr3={floor(thr_code/8)} thr2={floor(thr_code/4)-2*floor(thr_code/8)}
 .param thr1={floor(thr_code/2)-2*floor(thr_code/4)} thr0={thr_code-2*floor(thr_code/2)}
 .param t_settle=300n t_frame=180n settle_initial=1 rst_initial=1
@@ -23,11 +23,14 @@ RSRCP srcp inp 50
 RSRCN srcn inn 50
 
 * FRAME CONTROLS
-* SETTLE until t_settle, then frames of 160 ns windows; each strobe is 10 ns, each dump 10 ns.
-* settle_initial and rst_initial set the operating point that .noise sees.
+* SETTLE until t_settle, then frames as the sequencer makes them: the first window opens 20 ns
+* later, and each frame ends with a 10 ns strobe and then a 10 ns dump, so the latch decides
+* before the dump and HOLD's sampling begin. settle_initial and rst_initial set the operating
+* point that .noise sees.
+.param t_open={t_settle+20n}
 VSETTLE settlesrc 0 pwl(0 {settle_initial*vdd} {t_settle} {settle_initial*vdd} {t_settle+100p} 0)
-VRST rstsrc 0 pulse({rst_initial*vdd} 0 {t_settle+20n} 100p 100p {t_frame-20n} {t_frame})
-VSTROBE strobesrc 0 pulse(0 {vdd} {t_settle+t_frame} 100p 100p {10n-100p} {t_frame})
+VRST rstsrc 0 pulse({rst_initial*vdd} 0 {t_open} 100p 100p {t_frame-10n-100p} {t_frame})
+VSTROBE strobesrc 0 pulse(0 {vdd} {t_open+t_frame-20n} 100p 100p {10n-100p} {t_frame})
 XPDB pdb pd vdd 0 sg13g2_inv_2
 XSETTLE settle settlesrc vdd 0 sg13g2_buf_2
 XRSTB rstb rstsrc vdd 0 sg13g2_inv_2
@@ -48,9 +51,9 @@ CWVGN vgn 0 20f
 CWVGP vgp 0 20f
 CDEC dec 0 5f
 
-* INT FORCING
-* Off (1e12 ohm) while windows are measured. For the latch offset, INT is held at
-* force_level while HOLD samples it and then stepped by force_step before the strobe.
-VFORCE forcesrc 0 pwl(0 {force_level} {t_settle+t_frame+20n} {force_level}
-+ {t_settle+t_frame+21n} {force_level+force_step})
-RFORCE forcesrc int {rforce}
+* LATCH OFFSET STAIRCASE
+* Zero while windows are measured. For the latch offset, a bench current into INT steps by
+* stair_step every frame from stair_low, changing halfway through each dump, so each window
+* integrates one known current on Cint and INT still floats as it does in operation.
+.param stair_low=0 stair_step=0
+BSTAIR 0 int I = (time > t_open) * (stair_low + stair_step*floor((time - t_open + 5n)/t_frame))

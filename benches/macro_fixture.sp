@@ -2,7 +2,7 @@
 * tone legs srcp and srcn; this file adds the macro, its sequencer and the bench's other sources.
 
 .param vref_volts=0.5 vref_start=0.5 vref_on=1n vref_rise=1n
-.param fclk=50meg clk_delay=10n thr_code=8
+.param fclk=50meg clk_delay=10n thr_code=8 t_ramp=20n
 .param thr3={floor(thr_code/8)} thr2={floor(thr_code/4)-2*floor(thr_code/8)}
 .param thr1={floor(thr_code/2)-2*floor(thr_code/4)} thr0={thr_code-2*floor(thr_code/2)}
 
@@ -37,7 +37,7 @@ CHIT hit 0 20f
 
 * SEQUENCER
 ABRIDGEIN [sq_clk sq_pd sq_biasok sq_dec] [d_clk d_pd d_biasok d_dec] bridge_in
-.model bridge_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20p fall_delay=20p
+.model bridge_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p
 ASEQ [d_clk d_pd d_biasok d_dec] [d_settle d_rst d_sample d_strobe d_ready d_flag d_hit] null sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/alkid_seq.vvp"] delay=50p
 ABRIDGEOUT [d_settle d_rst d_sample d_strobe d_ready d_flag d_hit]

@@ -1,40 +1,32 @@
-ALKID pdrel: power-down release to ready
+ALKID pdrel: power-down release to ready, and the chain's settling against READY
 .include ../cells/alkid_top.sp
 .include macro_fixture.sp
-.param vdd=1.2 t_release=100n band=2m thr_code=0
-.csparam t_release={t_release} band={band}
+.param vdd=1.2 amp_mv=80 freq=25meg t_release=100n t_stop=2.7u
+.csparam t_release={t_release} t_stop={t_stop} freq={freq}
 .options method=gear reltol=1e-4
 
-VSUP vdd 0 {vdd}
-VPD pdsrc 0 pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
-* Code 0 and no tone keep INT at VR once frames run, so VR has one final value.
-VTONEP srcp 0 0.6
-VTONEN srcn 0 0.6
+* DEFINED START
+* The supply ramps from zero with PD high, so the operating point is the trivial one at zero
+* and every run starts from the same power-down state.
+VSUP vdd 0 pwl(0 0 {t_ramp} {vdd})
+VPD pdsrc 0 pwl(0 0 {t_ramp} {vdd} {t_release} {vdd} {t_release+200p} 0)
+
+* TONE
+* Present through power-down and release, so the couplings settle with the signal on them.
+BTONEP srcp 0 V = 0.6 + {amp_mv*1e-3/sqrt(2)}*sin({2*pi*freq}*time + {pi/4})
+BTONEN srcn 0 V = 0.6 - {amp_mv*1e-3/sqrt(2)}*sin({2*pi*freq}*time + {pi/4})
 
 .control
-save v(ready) v(xdut.vbn) v(xdut.vgn) v(xdut.vgp) v(xdut.xcore.vr)
-tran 0.2n 900n
+save v(ready) v(xdut.vg) v(xdut.vgn) v(xdut.vgp) v(xdut.vbn) v(xdut.vbp) v(xdut.xdac.vga)
+tran 0.2n $&t_stop
 meas tran ready_at when v(ready)=$&half_supply rise=1
+echo "t_release = $&t_release ready_at = $&ready_at t_stop = $&t_stop freq = $&freq" > pdrel_times.txt
 
-* Each bias counts as settled from the last time it leaves a 2 mV band around its final value.
-let latest = ready_at
-foreach node xdut.vbn xdut.vgn xdut.vgp xdut.xcore.vr
-  let final = v($node)[length(v($node))-1]
-  let error = abs(v($node) - final)
-  let settled_at = -1
-  meas tran settled_at when error=band cross=last
-  if settled_at gt latest
-    let latest = settled_at
-  end
-  if settled_at lt 0
-    let latest = 1
-  end
-end
-let ready_ns = (latest - t_release)*1e9
-if latest lt 1
-  print ready_ns
-end
-let ready_pin_ns = (ready_at - t_release)*1e9
-print ready_pin_ns
+* The run lasts 2.6 us past release, over ten time constants of the slowest gate coupling.
+linearize v(xdut.vg) v(xdut.vgn) v(xdut.vgp) v(xdut.vbn) v(xdut.vbp) v(xdut.xdac.vga)
+let dac_level = v(xdut.xdac.vga) - v(xdut.vgn)
+set wr_singlescale
+set wr_vecnames
+wrdata pdrel.txt v(xdut.vg) v(xdut.vgn) v(xdut.vgp) v(xdut.vbn) v(xdut.vbp) dac_level
 .endc
 .end

@@ -4,8 +4,11 @@ ALKID quiet: 30 mV rms at 25 MHz gives no hit in 20 frames
 .param vdd=1.2 amp_mv=30 freq=25meg t_release=100n
 .options method=gear reltol=1e-4
 
-VSUP vdd 0 {vdd}
-VPD pdsrc 0 pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
+* DEFINED START
+* The supply ramps from zero with PD high, so the operating point is the trivial one at zero
+* and every run starts from the same power-down state.
+VSUP vdd 0 pwl(0 0 {t_ramp} {vdd})
+VPD pdsrc 0 pwl(0 0 {t_ramp} {vdd} {t_release} {vdd} {t_release+200p} 0)
 
 * TONE
 * Present before release with its peaks on the rising clock edges, so SETTLE opens at a peak

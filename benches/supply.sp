@@ -4,8 +4,11 @@ ALKID supply: active current while running frames, power-down current
 .param vdd=1.2 amp_mv=30 freq=25meg t_release=1.5u
 .options method=gear reltol=1e-4
 
-VSUP vdd 0 {vdd}
-VPD pdsrc 0 pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
+* DEFINED START
+* The supply ramps from zero with PD high, so the operating point is the trivial one at zero
+* and every run starts from the same power-down state.
+VSUP vdd 0 pwl(0 0 {t_ramp} {vdd})
+VPD pdsrc 0 pwl(0 0 {t_ramp} {vdd} {t_release} {vdd} {t_release+200p} 0)
 BTONEP srcp 0 V = 0.6 + {amp_mv*1e-3/sqrt(2)}*sin({2*pi*freq}*time)
 BTONEN srcn 0 V = 0.6 - {amp_mv*1e-3/sqrt(2)}*sin({2*pi*freq}*time)
 

@@ -1,32 +1,30 @@
-ALKID tones: burst to FLAG with 20 and 30 MHz tones at 80 mV rms
+ALKID tones: burst to FLAG at 80 mV rms, tone frequency set by the segments runner
 .include ../cells/alkid_top.sp
 .include macro_fixture.sp
-.param vdd=1.2 amp_mv=80
-* Two segments in one transient, because the sequencer in d_cosim cannot be reset: 20 MHz
-* after the first release, 30 MHz after the second.
-.param segment=1300n t0=100n
-.param b0={t0+400n} b1={t0+segment+400n}
-.csparam t0={t0} segment={segment} b0={b0} b1={b1}
+.param vdd=1.2 amp_mv=80 freq=20meg t_release=100n burst_after=400n t_stop=1.35u
+.param t_burst={t_release+burst_after}
+.csparam t_burst={t_burst} t_stop={t_stop}
 .options method=gear reltol=1e-4
 
-VSUP vdd 0 {vdd}
-VPD pdsrc 0 pwl(0 {vdd} {t0} {vdd} {t0+200p} 0
-+ {t0+segment-100n} 0 {t0+segment-100n+200p} {vdd} {t0+segment} {vdd} {t0+segment+200p} 0)
-VENV20 envelope20 0 pwl(0 0 {b0} 0 {b0+1n} 1 {t0+segment-100n} 1 {t0+segment-99n} 0)
-VENV30 envelope30 0 pwl(0 0 {b1} 0 {b1+1n} 1)
-BTONEP srcp 0 V = 0.6 + {amp_mv*1e-3/sqrt(2)}*(v(envelope20)*sin({2*pi*20e6}*(time - {b0}))
-+ + v(envelope30)*sin({2*pi*30e6}*(time - {b1})))
-BTONEN srcn 0 V = 0.6 - {amp_mv*1e-3/sqrt(2)}*(v(envelope20)*sin({2*pi*20e6}*(time - {b0}))
-+ + v(envelope30)*sin({2*pi*30e6}*(time - {b1})))
+* DEFINED START
+VSUP vdd 0 pwl(0 0 {t_ramp} {vdd})
+VPD pdsrc 0 pwl(0 0 {t_ramp} {vdd} {t_release} {vdd} {t_release+200p} 0)
+
+* BURST
+VENV envelope 0 pwl(0 0 {t_burst} 0 {t_burst+1n} 1)
+BTONEP srcp 0 V = 0.6 + v(envelope)*{amp_mv*1e-3/sqrt(2)}*sin({2*pi*freq}*(time - {t_burst}))
+BTONEN srcn 0 V = 0.6 - v(envelope)*{amp_mv*1e-3/sqrt(2)}*sin({2*pi*freq}*(time - {t_burst}))
 
 .control
 save v(flag)
-tran 0.2n 2.6u
-let end0 = t0 + segment - 100n
-meas tran flag_20 when v(flag)=$&half_supply rise=1 from=$&b0 to=$&end0
-meas tran flag_30 when v(flag)=$&half_supply rise=1 from=$&b1
-let flag_20mhz_ns = (flag_20 - b0)*1e9
-let flag_30mhz_ns = (flag_30 - b1)*1e9
-print flag_20mhz_ns flag_30mhz_ns
+tran 0.2n $&t_stop
+let flag_at = 0
+meas tran flag_at when v(flag)=$&half_supply rise=1 from=$&t_burst
+if flag_at gt t_burst
+  let latency_ns = (flag_at - t_burst)*1e9
+  print latency_ns
+else
+  echo "latency_ns = none"
+end
 .endc
 .end

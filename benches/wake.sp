@@ -5,8 +5,11 @@ ALKID wake: 80 mV rms at 25 MHz raises FLAG
 .csparam t_release={t_release}
 .options method=gear reltol=1e-4
 
-VSUP vdd 0 {vdd}
-VPD pdsrc 0 pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
+* DEFINED START
+* The supply ramps from zero with PD high, so the operating point is the trivial one at zero
+* and every run starts from the same power-down state.
+VSUP vdd 0 pwl(0 0 {t_ramp} {vdd})
+VPD pdsrc 0 pwl(0 0 {t_ramp} {vdd} {t_release} {vdd} {t_release+200p} 0)
 
 * TONE
 * Present from the start at 45 degrees to the clock, so SETTLE opens away from a zero crossing.

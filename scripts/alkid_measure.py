@@ -51,11 +51,137 @@ def worst_latency(latencies):
     return max(latencies)
 
 
-def settled_ready(ready_at, settle_times):
-    """Ready time is the later of the READY pin and every bias settling."""
-    if ready_at is None or not settle_times or any(value is None for value in settle_times):
-        raise MeasureError("a settling time is missing")
-    return max(ready_at, *settle_times)
+# SETTLING AFTER RELEASE
+# Each bias node's band is the move that shifts the trip by about 0.1 dB, 2.3% of the threshold
+# current. VG's swing is held to 2% of its final amplitude.
+BANDS = {
+    "v(xdut.vgn)": 1.5e-3,   # each gate bias moves its half's mean square by 8 dV / (pi A), A = 0.17 V at the trip; half of 3 mV
+    "v(xdut.vgp)": 1.5e-3,
+    "v(xdut.vbn)": 2e-3,     # about 2% of a unit current, which moves VGN by under 1 mV
+    "v(xdut.vbp)": 2e-3,
+    "dac_level": 0.8e-3,     # 0.55% of the 0.15 V unit overdrive, 1.1% of the unit current
+}
+SWING_BAND = 0.02
+DRIFT_SHARE = 0.2
+FINAL_NS = 300.0
+STEADY_PERIOD = 360e-9  # two frames, nine periods of the 25 MHz tone
+
+
+def waveforms(text):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError("the waveform file holds no data")
+    names = lines[0]
+    if names[0] != "time":
+        raise MeasureError(f"the waveform file starts with {names[0]!r}, not time")
+    columns = {name: [] for name in names}
+    for row in lines[1:]:
+        if len(row) != len(names):
+            raise MeasureError(f"a waveform row has {len(row)} values for {len(names)} names")
+        try:
+            values = [float(word) for word in row]
+        except ValueError as error:
+            raise MeasureError(f"a waveform row is not numeric: {row[:3]}") from error
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    return columns
+
+
+def uniform_step(times):
+    step = (times[-1] - times[0]) / (len(times) - 1)
+    if step <= 0 or any(abs((later - earlier) - step) > 0.01 * step for earlier, later in zip(times, times[1:])):
+        raise MeasureError("the waveform is not on a uniform time step")
+    return step
+
+
+def period_mean(times, values, period):
+    """Mean over the period that ends at each point, from the first point one period in."""
+    count = round(period / uniform_step(times))
+    if count < 4 or count >= len(values):
+        raise MeasureError("the period does not fit the waveform")
+    sums = [0.0]
+    for value in values:
+        sums.append(sums[-1] + value)
+    return times[count:], [(sums[index + 1] - sums[index + 1 - count]) / count for index in range(count, len(values))]
+
+
+def swing(times, values, frequency):
+    """Peak amplitude at the tone frequency over the period that ends at each point."""
+    omega = 2 * math.pi * frequency
+    sine = [value * math.sin(omega * time) for time, value in zip(times, values)]
+    cosine = [value * math.cos(omega * time) for time, value in zip(times, values)]
+    scale, in_phase = period_mean(times, sine, 1 / frequency)
+    quadrature = period_mean(times, cosine, 1 / frequency)[1]
+    return scale, [2 * math.hypot(a, b) for a, b in zip(in_phase, quadrature)]
+
+
+def settled_at(times, values, band, name, period):
+    """Last time the value is more than band away from its own periodic steady state.
+
+    The steady state is the final period of the run, repeated backwards: the tone and the frames
+    are locked to the clock, so every node repeats itself every period once it has settled. A
+    node that still moves by more than a fifth of its band between the last two periods has no
+    steady state yet, and the run is too short to say where it settles.
+    """
+    count = round(period / uniform_step(times))
+    if count < 4 or 2 * count > len(values):
+        raise MeasureError(f"{name}: the run holds fewer than two periods")
+    last = len(values) - count
+    check = [index for index in range(last, len(values)) if times[index] >= times[-1] - FINAL_NS * 1e-9]
+    drift = max(abs(values[index] - values[index - count]) for index in check)
+    if drift > DRIFT_SHARE * band:
+        raise MeasureError(f"{name} moves by {drift:.3g} between the last two periods, more than a fifth of its band {band:.3g}")
+    outside = None
+    for index in range(last):
+        steady = values[last + (index - last) % count]
+        if abs(values[index] - steady) > band:
+            outside = times[index]
+    return outside if outside is not None else times[0]
+
+
+def latest_settling(settle_times):
+    """The node that settles last, as (name, time)."""
+    if not settle_times:
+        raise MeasureError("no node to judge")
+    return max(settle_times.items(), key=lambda item: item[1])
+
+
+def pdrel(folder):
+    folder = Path(folder)
+    for name in ("pdrel_times.txt", "pdrel.txt"):
+        if not (folder / name).exists():
+            raise MeasureError(f"{folder / name} is missing")
+    times_record = records((folder / "pdrel_times.txt").read_text(), "t_release")[0]
+    release = spice_number(times_record["t_release"])
+    ready = spice_number(times_record["ready_at"])
+    frequency = spice_number(times_record["freq"])
+    columns = waveforms((folder / "pdrel.txt").read_text())
+    missing = [name for name in ["v(xdut.vg)", *BANDS] if name not in columns]
+    if missing:
+        raise MeasureError(f"the waveform file lacks {missing}")
+    times = columns["time"]
+    settle_times = {}
+    for name, band in BANDS.items():
+        settle_times[name] = settled_at(times, columns[name], band, name, STEADY_PERIOD)
+    scale, amplitude = swing(times, columns["v(xdut.vg)"], frequency)
+    final = amplitude[-round(STEADY_PERIOD / uniform_step(scale)):]
+    final_amplitude = sum(final) / len(final)
+    if final_amplitude <= 0:
+        raise MeasureError("VG carries no swing")
+    relative = [value / final_amplitude for value in amplitude]
+    settle_times["vg_swing"] = settled_at(scale, relative, SWING_BAND, "VG's swing", STEADY_PERIOD)
+    if ready <= release:
+        raise MeasureError("READY did not rise after release")
+    last_name, last_time = latest_settling(settle_times)
+    for name, time in settle_times.items():
+        label = re.sub(r"\W+", "_", name.replace("v(xdut.", "")).strip("_")
+        print(f"settle_{label}_ns = {(time - release) * 1e9:.2f}")
+    print(f"slowest node: {last_name}")
+    print(f"vg_swing_mv = {final_amplitude * 1e3:.3f}")
+    print(f"ready_ns = {(ready - release) * 1e9:.2f}")
+    print(f"settle_ns = {(last_time - release) * 1e9:.2f}")
+    print(f"settle_margin_ns = {(ready + 200e-9 - last_time) * 1e9:.2f}")
 
 
 def square_law_trip(amplitudes, window_volts, offset_volts=0.0):
@@ -81,17 +207,46 @@ def square_law_trip(amplitudes, window_volts, offset_volts=0.0):
     return math.sqrt(zero)
 
 
-def bisected_offset(low, high, span):
-    """Midpoint of a bisection's last bracket, which must have left both ends of its span.
+def turning_step(windows, decisions):
+    """The two window voltages of a rising staircase between which the latch turns from low to high.
 
-    A bracket still on an end means that every step decided the same way, so the offset lies at or
-    beyond that end and the midpoint would only repeat the span.
+    Every decision below the turn must be low and every one from it on high; anything else is a
+    latch that did not decide, or an offset outside the staircase.
     """
-    if not -span <= low < high <= span:
-        raise MeasureError(f"the bracket {low} to {high} is not inside the span of {span}")
-    if math.isclose(low, -span, rel_tol=0, abs_tol=1e-3 * span) or math.isclose(high, span, rel_tol=0, abs_tol=1e-3 * span):
-        raise MeasureError(f"the offset lies outside the search span of {span}")
-    return (low + high) / 2
+    if len(windows) < 2 or len(windows) != len(decisions) or any(later <= earlier for earlier, later in zip(windows, windows[1:])):
+        raise MeasureError("the staircase needs rising window voltages, each with its decision")
+    if all(decisions) or not any(decisions):
+        raise MeasureError("the latch decided the same way on every step, so its offset lies outside the staircase")
+    turn = decisions.index(True)
+    if not all(decisions[turn:]):
+        raise MeasureError("the latch decisions do not turn once from low to high")
+    return windows[turn - 1], windows[turn]
+
+
+def staircase_offset(records, half_supply, resolution=1e-3):
+    """Latch offset from a coarse and a fine staircase: the middle of the fine step where it turns.
+
+    Each record holds INT - HOLD as the latch saw it at the strobe, so the offset is in the same
+    terms as a window voltage.
+    """
+    stages = {"coarse": ([], []), "fine": ([], [])}
+    for record in records:
+        if record.get("stage") not in stages or "window_v" not in record or "decision" not in record:
+            raise MeasureError(f"a staircase record is incomplete: {record}")
+        windows, decisions = stages[record["stage"]]
+        windows.append(spice_number(record["window_v"]))
+        decisions.append(spice_number(record["decision"]) > half_supply)
+    coarse_low, coarse_high = turning_step(*stages["coarse"])
+    fine_low, fine_high = turning_step(*stages["fine"])
+    if fine_high - fine_low > resolution or not coarse_low - resolution < fine_low < fine_high < coarse_high + resolution:
+        raise MeasureError("the fine staircase did not turn within the coarse step")
+    return (fine_low + fine_high) / 2
+
+
+def percent_against(value, reference):
+    if not math.isfinite(value) or not math.isfinite(reference) or reference == 0:
+        raise MeasureError(f"{value} cannot be compared against {reference}")
+    return 100 * (value / reference - 1)
 
 
 def decibels(value, reference):
@@ -114,33 +269,13 @@ def run_ngspice(folder, name, text):
 
 # COMMANDS
 
-def burst(folder):
-    path = Path(folder) / "latency.txt"
-    if not path.exists():
-        raise MeasureError(f"{path} is missing")
-    latencies = []
-    for record in records(path.read_text(), "burst_start_ns"):
-        word = record.get("latency_ns")
-        if word is None:
-            raise MeasureError(f"a record has no latency: {record}")
-        latencies.append(None if word == "none" else spice_number(word))
-    if len(latencies) < 4:
-        raise MeasureError(f"only {len(latencies)} start phases were run")
-    worst = worst_latency(latencies)
-    print(f"phases = {len(latencies)}")
-    if worst is None:
-        print("flag_missing = 1")
-    else:
-        print(f"flag_ns = {worst:.4f}")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("command", choices=["burst"])
+    parser.add_argument("command", choices=["pdrel"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
-        {"burst": burst}[args.command](args.dir)
+        {"pdrel": pdrel}[args.command](args.dir)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

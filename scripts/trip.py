@@ -1,4 +1,4 @@
-"""Wake-trip RMS of one sample from window voltages and the latch offset, against the nominal models.
+"""Wake-trip RMS of one sample from settled window voltages and the latch offset, against the nominal models.
 
 With --trim, the sample's trip is also found at the codes next to 8, and the code whose trip lies
 nearest the nominal trip at code 8 is kept.
@@ -14,11 +14,19 @@ import alkid_measure as measure
 
 ROOT = Path(__file__).resolve().parents[1]
 AMPLITUDES_MV = (40.0, 60.0)
-# A span of over 5 sigma of the latch offset (2.83 mV over 20 samples), bisected to 0.5 mV.
-OFFSET_SPAN_MV = 16.0
-OFFSET_STEPS = 6
+# Windows 4 and 5 after SETTLE opens, 1.0 and 1.2 us into the run: the couplings settle from the
+# tone's start with a 110 ns time constant, and earlier windows read up to 10% off.
+READ_WINDOWS = (4, 5)
+# Latch offset: at code 0 and no tone, a bench current into INT sets each window voltage. A
+# coarse staircase of 150 nA steps (4 mV a window) over +-16 mV, then a fine one of 19 nA steps
+# across the coarse step where the decision turned, one step a frame after one frame of rest.
+COARSE_LOW_NA = -600.0
+COARSE_STEP_NA = 150.0
+COARSE_STEPS = 9
+FINE_STEPS = 9
+OFFSET_SETTLE_NS = 100
 # Largest time step. 0.5 ns (80 points a cycle of the 25 MHz tone) moved a window voltage by 0.1%
-# against 0.2 ns at typical, the same in the sample and the nominal run, and halves the bench's time.
+# against 0.2 ns at typical, the same in the sample and the nominal run.
 STEP = "0.5n"
 
 
@@ -39,6 +47,7 @@ def deck(header, netlist, body):
 
 
 def window_body(codes):
+    stop = f"{300 + 180 * READ_WINDOWS[-1]}n"
     lines = []
     for code in codes:
         for amplitude in AMPLITUDES_MV:
@@ -46,62 +55,108 @@ def window_body(codes):
                 f"alterparam thr_code={code}",
                 f"alterparam amp_mv={amplitude}",
                 "reset",
-                f"tran {STEP} 680n",
-                "let read_at = 300n + 2*180n - 0.2n",
-                "meas tran int_at find v(int) at=$&read_at",
-                "meas tran hold_at find v(xcore.hold) at=$&read_at",
-                "let window = int_at - hold_at",
-                f'echo "code = {code} amplitude_mv = {amplitude} window_v = $&window" >> windows.txt',
+                f"tran {STEP} {stop}",
             ]
+            record = f"code = {code} amplitude_mv = {amplitude}"
+            for window in READ_WINDOWS:
+                lines += [
+                    f"let read_at = 300n + {window}*180n - 0.2n",
+                    "meas tran int_at find v(int) at=$&read_at",
+                    "meas tran hold_at find v(xcore.hold) at=$&read_at",
+                    f"let window{window} = int_at - hold_at",
+                ]
+                record += f" window{window}_v = $&window{window}"
+            lines.append(f'echo "{record}" >> windows.txt')
     return "\n".join(lines + ["alterparam thr_code=8"])
 
 
-def offset_body(low_mv, high_mv):
-    # Vectors made after a tran live in its plot only, so the search keeps its state in the const plot.
-    return "\n".join([
-        "alterparam amp_mv=0",
-        "alterparam rforce=10",
+def staircase(label, low, step, steps):
+    """One transient of stepped INT currents after a frame of rest; each frame's INT - HOLD at the strobe and its decision go to offset.txt."""
+    strobe = f"{OFFSET_SETTLE_NS + 20}n + (frame + 2)*180n - 20n"
+    return [
+        f"let stair_start = {low} - {step}",
+        "alterparam stair_low=$&stair_start",
+        f"alterparam stair_step=$&{step}",
+        "reset",
+        f"tran {STEP} {OFFSET_SETTLE_NS + 20 + (steps + 1) * 180}n",
+        "set stairplot = $curplot",
         "setplot const",
-        f"let low = {low_mv * 1e-3}",
-        f"let high = {high_mv * 1e-3}",
-        "let iteration = 0",
-        f"while iteration lt {OFFSET_STEPS}",
-        "  let middle = (low + high)/2",
-        "  alterparam force_step=$&middle",
-        "  reset",
-        f"  tran {STEP} 670n",
-        "  meas tran decision find v(dec) at=665n",
+        "let frame = 0",
+        f"while frame lt {steps}",
+        f"  let window_at = {strobe} - 0.2n",
+        f"  let decided_at = {strobe} + 6n",
+        "  setplot $stairplot",
+        "  meas tran int_at find v(int) at=$&window_at",
+        "  meas tran hold_at find v(xcore.hold) at=$&window_at",
+        "  meas tran decision find v(dec) at=$&decided_at",
+        "  let window = int_at - hold_at",
+        '  set window = "$&window"',
         '  set decided = "$&decision"',
         "  setplot const",
-        "  if $decided gt half_supply",
-        "    let high = middle",
-        "  else",
-        "    let low = middle",
-        "  end",
-        "  let iteration = iteration + 1",
+        f'  echo "stage = {label} window_v = $window decision = $decided" >> offset.txt',
+        "  let frame = frame + 1",
         "end",
-        "let offset = (low + high)/2",
-        'echo "offset_v = $&offset low_v = $&low high_v = $&high" >> offset.txt',
-    ])
+    ]
+
+
+def offset_body():
+    # Vectors made after a tran live in its plot only, so the search keeps its state in the const plot.
+    lines = [
+        "alterparam amp_mv=0",
+        "alterparam thr_code=0",
+        f"alterparam t_settle={OFFSET_SETTLE_NS}n",
+        "setplot const",
+        f"let coarse_low = {COARSE_LOW_NA * 1e-9}",
+        f"let coarse_step = {COARSE_STEP_NA * 1e-9}",
+    ]
+    lines += staircase("coarse", "coarse_low", "coarse_step", COARSE_STEPS)
+    lines += [
+        "setplot const",
+        "let turned = -1",
+        "let frame = 0",
+        f"while frame lt {COARSE_STEPS}",
+        f"  let decided_at = {OFFSET_SETTLE_NS + 20}n + (frame + 2)*180n - 14n",
+        "  setplot $stairplot",
+        "  meas tran decision find v(dec) at=$&decided_at",
+        '  set decided = "$&decision"',
+        "  setplot const",
+        "  if turned lt 0",
+        "    if $decided gt half_supply",
+        "      let turned = frame",
+        "    end",
+        "  end",
+        "  let frame = frame + 1",
+        "end",
+        "if turned gt 0",
+        "  let fine_low = coarse_low + (turned - 1)*coarse_step",
+        f"  let fine_step = coarse_step/{FINE_STEPS - 1}",
+    ]
+    lines += ["  " + line for line in staircase("fine", "fine_low", "fine_step", FINE_STEPS)]
+    lines.append("end")
+    return "\n".join(lines)
 
 
 def run(name, header, netlist, folder, codes=(8,)):
     """Trip at each code, from window voltages and one latch offset, in one ngspice run so that one mismatch draw serves all."""
     for stale in ("windows.txt", "offset.txt"):
         (folder / stale).unlink(missing_ok=True)
-    measure.run_ngspice(folder, name, deck(header, netlist, window_body(codes) + "\n" + offset_body(-OFFSET_SPAN_MV, OFFSET_SPAN_MV)))
+    measure.run_ngspice(folder, name, deck(header, netlist, window_body(codes) + "\n" + offset_body()))
     windows = measure.records((folder / "windows.txt").read_text(), "code")
-    offset = measure.records((folder / "offset.txt").read_text(), "offset_v")[0]
-    offset_volts = measure.bisected_offset(measure.spice_number(offset["low_v"]), measure.spice_number(offset["high_v"]), OFFSET_SPAN_MV * 1e-3)
+    steps = measure.records((folder / "offset.txt").read_text(), "stage")
+    half_supply = float(os.environ["SIGNOFF_VDD"]) / 2
+    offset_volts = measure.staircase_offset(steps, half_supply)
     trips = {}
+    agreement = 0.0
     for code in codes:
         chosen = [record for record in windows if int(record["code"]) == code]
         amplitudes = [float(record["amplitude_mv"]) * 1e-3 for record in chosen]
-        volts = [measure.spice_number(record["window_v"]) for record in chosen]
+        earlier = [measure.spice_number(record[f"window{READ_WINDOWS[0]}_v"]) for record in chosen]
+        volts = [measure.spice_number(record[f"window{READ_WINDOWS[1]}_v"]) for record in chosen]
+        agreement = max(agreement, *(abs(measure.percent_against(later, first)) for first, later in zip(earlier, volts)))
         trips[code] = measure.square_law_trip(amplitudes, volts, offset_volts)
     for stale in ("windows.txt", "offset.txt"):
         (folder / stale).rename(folder / f"{name}.{stale}")
-    return trips, offset_volts
+    return trips, offset_volts, agreement
 
 
 def main(argv=None):
@@ -114,8 +169,9 @@ def main(argv=None):
     nominal_header = folder / "nominal_header.spice"
     nominal_header.write_text(re.sub(r"(\.lib\s+\S+\s+\w+?)_mismatch\b", r"\1", header.read_text()))
     try:
-        sample_trips, sample_offset = run("sample", header, netlist, folder, (8, 7, 9) if args.trim else (8,))
-        nominal_trip = run("nominal", nominal_header, netlist, folder)[0][8]
+        sample_trips, sample_offset, sample_agreement = run("sample", header, netlist, folder, (8, 7, 9) if args.trim else (8,))
+        nominal_trip, _, nominal_agreement = run("nominal", nominal_header, netlist, folder)
+        nominal_trip = nominal_trip[8]
         sample_trip = sample_trips[8]
         error_db = measure.decibels(sample_trip, nominal_trip)
         if args.trim:
@@ -127,6 +183,7 @@ def main(argv=None):
     print(f"trip_mv = {sample_trip * 1e3:.4f}")
     print(f"nominal_trip_mv = {nominal_trip * 1e3:.4f}")
     print(f"offset_mv = {sample_offset * 1e3:.4f}")
+    print(f"window_agree_pct = {max(sample_agreement, nominal_agreement):.4f}")
     if args.trim:
         print(f"untrimmed_db = {error_db:.4f}")
         print(f"trim_code = {trim_code}")

@@ -22,61 +22,6 @@ def test_worst_latency_refuses_bad_input(values):
         measure.worst_latency(values)
 
 
-def test_burst_reads_the_deck_records(tmp_path, capsys):
-    (tmp_path / "latency.txt").write_text(
-        "burst_start_ns = 700n latency_ns = 420.5\n"
-        "burst_start_ns = 745n latency_ns = 560.25\n"
-        "burst_start_ns = 790n latency_ns = 505\n"
-        "burst_start_ns = 835n latency_ns = 450\n")
-    measure.burst(tmp_path)
-    out = capsys.readouterr().out
-    assert "flag_ns = 560.2500" in out
-    assert "phases = 4" in out
-
-
-def test_burst_without_flag_prints_no_latency(tmp_path, capsys):
-    (tmp_path / "latency.txt").write_text(
-        "burst_start_ns = 700n latency_ns = 420.5\n"
-        "burst_start_ns = 745n latency_ns = none\n"
-        "burst_start_ns = 790n latency_ns = 505\n"
-        "burst_start_ns = 835n latency_ns = 450\n")
-    measure.burst(tmp_path)
-    out = capsys.readouterr().out
-    assert "flag_ns" not in out
-    assert "flag_missing = 1" in out
-
-
-@pytest.mark.parametrize("text", [
-    "",
-    "burst_start_ns = 700n latency_ns = 420.5\n",
-    "burst_start_ns = 700n latency_ns = 420.5\ngarbage line\n"
-    "burst_start_ns = 790n latency_ns = 505\nburst_start_ns = 835n latency_ns = 450\n",
-    "burst_start_ns = 700n latency_ns = 4x0\nburst_start_ns = 745n latency_ns = 1\n"
-    "burst_start_ns = 790n latency_ns = 505\nburst_start_ns = 835n latency_ns = 450\n",
-])
-def test_burst_refuses_garbled_or_short_records(tmp_path, text):
-    (tmp_path / "latency.txt").write_text(text)
-    with pytest.raises(measure.MeasureError):
-        measure.burst(tmp_path)
-
-
-def test_burst_fails_without_its_file(tmp_path):
-    assert measure.main(["burst", "--dir", str(tmp_path)]) == 1
-
-
-# READY TIME
-
-def test_ready_is_the_latest_of_pin_and_biases_in_both_orders():
-    assert measure.settled_ready(240e-9, [120e-9, 260e-9, 90e-9]) == 260e-9
-    assert measure.settled_ready(240e-9, [90e-9, 260e-9, 120e-9]) == 260e-9
-    assert measure.settled_ready(300e-9, [120e-9, 260e-9]) == 300e-9
-
-
-def test_ready_needs_every_settling_time():
-    with pytest.raises(measure.MeasureError):
-        measure.settled_ready(240e-9, [120e-9, None])
-
-
 # SQUARE-LAW TRIP
 
 def test_trip_of_an_exact_square_law():
@@ -112,23 +57,54 @@ def test_trip_refuses_bad_input(amplitudes, volts):
         measure.square_law_trip(amplitudes, volts)
 
 
-# LATCH OFFSET BISECTION
+# LATCH OFFSET STAIRCASE
 
-def test_offset_is_the_middle_of_the_last_bracket():
-    assert measure.bisected_offset(0.00725, 0.00775, 0.016) == pytest.approx(0.0075)
-    assert measure.bisected_offset(-0.00775, -0.00725, 0.016) == pytest.approx(-0.0075)
+def staircase_records(offset, coarse_low=-0.016, coarse_step=0.004, steps=9, high=1.2):
+    """Records as trip.py's deck writes them, for a latch that turns high once INT exceeds HOLD by offset."""
+    lines = []
+    windows = [coarse_low + index * coarse_step for index in range(steps)]
+    for window in windows:
+        lines.append(f"stage = coarse window_v = {window:.6e} decision = {high if window > offset else 0.0:.4e}")
+    turn = next(index for index, window in enumerate(windows) if window > offset)
+    fine_low = windows[turn - 1]
+    for index in range(steps):
+        window = fine_low + index * coarse_step / (steps - 1)
+        lines.append(f"stage = fine window_v = {window:.6e} decision = {high if window > offset else 0.0:.4e}")
+    return measure.records("\n".join(lines), "stage")
 
 
-@pytest.mark.parametrize("low, high", [(0.01575, 0.016), (-0.016, -0.01575)])
-def test_offset_on_an_end_of_the_span_fails(low, high):
+@pytest.mark.parametrize("offset", [0.0031, -0.0047, 0.0])
+def test_staircase_finds_the_offset_to_half_a_fine_step(offset):
+    assert measure.staircase_offset(staircase_records(offset), 0.6) == pytest.approx(offset, abs=0.00025 + 1e-9)
+
+
+def test_staircase_sign_follows_the_offset():
+    assert measure.staircase_offset(staircase_records(0.006), 0.6) > 0.005
+    assert measure.staircase_offset(staircase_records(-0.006), 0.6) < -0.005
+
+
+def test_staircase_outside_the_span_fails():
+    records = measure.records("\n".join(f"stage = coarse window_v = {-0.016 + 0.004 * index} decision = 1.2" for index in range(9)), "stage")
     with pytest.raises(measure.MeasureError):
-        measure.bisected_offset(low, high, 0.016)
+        measure.staircase_offset(records, 0.6)
 
 
-@pytest.mark.parametrize("low, high", [(0.002, 0.001), (0.001, 0.02)])
-def test_offset_refuses_a_garbled_bracket(low, high):
+def test_staircase_that_turns_twice_fails():
     with pytest.raises(measure.MeasureError):
-        measure.bisected_offset(low, high, 0.016)
+        measure.turning_step([0.0, 0.001, 0.002, 0.003], [False, True, False, True])
+
+
+def test_staircase_without_its_fine_stage_fails():
+    records = [record for record in staircase_records(0.003) if record["stage"] == "coarse"]
+    with pytest.raises(measure.MeasureError):
+        measure.staircase_offset(records, 0.6)
+
+
+def test_staircase_refuses_a_garbled_record():
+    records = staircase_records(0.003)
+    records[3]["decision"] = "high"
+    with pytest.raises(measure.MeasureError):
+        measure.staircase_offset(records, 0.6)
 
 
 def test_decibels_sign():
@@ -148,3 +124,90 @@ def test_run_ngspice_passes_a_clean_deck(tmp_path):
 def test_run_ngspice_fails_on_an_error(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.run_ngspice(tmp_path, "broken", "* broken\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = nosuchvector\n.endc\n.end\n")
+
+
+# SETTLING AFTER RELEASE
+
+def exponential_file(path, tau=50e-9, stop=2e-6, step=0.2e-9, frequency=25e6, amplitude=0.2, names=None):
+    """A pdrel waveform file: every bias node and VG's swing approach their finals with one time constant."""
+    names = names or ["v(xdut.vg)", *measure.BANDS]
+    rows = [" ".join(["time", *names])]
+    count = round(stop / step)
+    for index in range(count + 1):
+        time = index * step
+        approach = 1 - math.exp(-time / tau)
+        values = []
+        for name in names:
+            if name == "v(xdut.vg)":
+                values.append(0.6 + amplitude * approach * math.sin(2 * math.pi * frequency * time))
+            else:
+                values.append(0.5 * approach)
+        rows.append(" ".join(f"{value:.9e}" for value in [time, *values]))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_settled_at_matches_an_exponential():
+    tau = 40e-9
+    times = [index * 0.2e-9 for index in range(10001)]
+    values = [1 - math.exp(-time / tau) for time in times]
+    assert measure.settled_at(times, values, 0.01, "node", 360e-9) == pytest.approx(tau * math.log(100), abs=0.4e-9)
+
+
+def test_settled_at_ignores_a_steady_ripple():
+    tau = 40e-9
+    times = [index * 0.2e-9 for index in range(10001)]
+    values = [1 - math.exp(-time / tau) + 0.02 * math.sin(2 * math.pi * 25e6 * time) for time in times]
+    assert measure.settled_at(times, values, 0.01, "node", 360e-9) == pytest.approx(tau * math.log(100), abs=2e-9)
+
+
+def test_settled_at_refuses_a_drifting_node():
+    times = [index * 1e-9 for index in range(2001)]
+    values = [1e-6 * index for index in range(2001)]
+    with pytest.raises(measure.MeasureError):
+        measure.settled_at(times, values, 1e-3, "node", 360e-9)
+
+
+def test_swing_reads_the_tone_amplitude():
+    times = [index * 0.2e-9 for index in range(2001)]
+    values = [0.5 + 0.25 * math.sin(2 * math.pi * 25e6 * time + 0.3) for time in times]
+    scale, amplitude = measure.swing(times, values, 25e6)
+    assert amplitude[-1] == pytest.approx(0.25, rel=1e-3)
+    assert scale[0] == pytest.approx(40e-9, abs=0.2e-9)
+
+
+def test_latest_settling_in_both_orders():
+    assert measure.latest_settling({"a": 3e-7, "b": 5e-7, "c": 1e-7}) == ("b", 5e-7)
+    assert measure.latest_settling({"c": 1e-7, "b": 5e-7, "a": 3e-7}) == ("b", 5e-7)
+
+
+def test_pdrel_reads_margin_from_the_deck_files(tmp_path, capsys):
+    tau = 50e-9
+    exponential_file(tmp_path / "pdrel.txt", tau=tau)
+    (tmp_path / "pdrel_times.txt").write_text("t_release = 0 ready_at = 250n t_stop = 2u freq = 25meg\n")
+    measure.pdrel(tmp_path)
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    # VG's swing to 2% takes tau ln 50 plus up to one tone period of the sliding window; the
+    # tightest bias band, 0.8 mV of 0.5 V, takes tau ln 625.
+    assert float(figures["ready_ns"]) == pytest.approx(250.0)
+    assert float(figures["settle_ns"]) == pytest.approx(tau * math.log(0.5 / 0.8e-3) * 1e9 + 20, abs=21)
+    assert float(figures["settle_margin_ns"]) == pytest.approx(450 - float(figures["settle_ns"]), abs=0.01)
+
+
+def test_pdrel_refuses_a_missing_node(tmp_path):
+    exponential_file(tmp_path / "pdrel.txt", names=["v(xdut.vg)", "v(xdut.vgn)"])
+    (tmp_path / "pdrel_times.txt").write_text("t_release = 0 ready_at = 250n t_stop = 2u freq = 25meg\n")
+    with pytest.raises(measure.MeasureError):
+        measure.pdrel(tmp_path)
+
+
+def test_pdrel_refuses_a_garbled_file(tmp_path):
+    (tmp_path / "pdrel.txt").write_text("time v(xdut.vg)\n0 0.6\n1n zero\n2n 0.6\n")
+    (tmp_path / "pdrel_times.txt").write_text("t_release = 0 ready_at = 250n t_stop = 2u freq = 25meg\n")
+    with pytest.raises(measure.MeasureError):
+        measure.pdrel(tmp_path)
+
+
+def test_pdrel_refuses_missing_files(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.pdrel(tmp_path)
