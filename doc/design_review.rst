@@ -115,3 +115,92 @@ plan.
      - BIASOK also needs VDD above about 1.05 V and VREF above about 0.4 V.
      - function brings VREF up 0.6 us after the ramp with a 30 mV tone present and requires
        READY only once VREF is valid and FLAG low throughout. function met at typical; startup shows BIASOK low with VREF at 0.25 V at every corner.
+
+Review of the first cut
+-----------------------
+
+The first cut (commit b19b636) was read as netlists and waveforms, and the wake, burst, pdrel,
+crest and function decks were rerun at typical. Each repair keeps a bench figure or a project
+row that would have caught it. The last column gives what the bench showed at typical on the
+schematic with `signoff sim signoff/alkid.toml BENCH --corner typical` on commit 08756a4; the
+corner figures are those of the CI run recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - R1
+     - The adc_bridges' unknown band between 0.3 and 0.7 VDD turns a crossing into 0, X, 1 at
+       one time stamp, and Icarus counts two posedges: strobes came 160 to 300 ns apart, READY
+       80 ns early, and FLAG rose on no dump edge. burst_to_flag read 390 ns at typical.
+     - serious
+     - Every input bridge has one threshold at VDD/2 (doc/notes/cosim-bridge-threshold.rst).
+       Every sequencer-timed figure was rerun.
+     - frame deck and the rows cosim_ready_cycles and cosim_frame_min and _max: 8 cycles and
+       180.0 ns, where the old thresholds gave 4 cycles. burst_to_flag now reads 480 ns.
+   * - R2
+     - The conveyor's gate bias charges from two 5 uA units after release and its settle
+       switches barely conduct, so VG's swing is within 2% only 554 ns after SETTLE falls,
+       while pdrel counted ready at 200.8 ns.
+     - serious
+     - pdrel keeps READY's rise as ready_ns and measures each node's settling against its
+       periodic steady state from a run to 2.7 us, failing on drift over the last period. The
+       project row settle_margin holds READY + 200 ns less the slowest node at or above zero.
+       The conveyor's start is rebuilt with its new plan (row C3 below).
+     - pdrel at typical: READY at 230.4 ns, VG's swing settled at 666 ns, VGN at 480 ns, the
+       DAC level at 521 ns, so the margin was -235 ns before the conveyor, VT and DAC repairs.
+   * - R3
+     - crest ran the sine first from power-up and the other waves after short power-down
+       pulses, and a second sine read -14.9% against the first, as the triangle and square did.
+     - serious
+     - Each segment of burst, tones and crest is its own ngspice run from the same supply ramp
+       (scripts/segments.py), and crest reads the sine first and last
+       (doc/notes/cosim-reset.rst).
+     - project row crest_repeat: the second sine read -0.255% against the first; triangle
+       -0.248% and square +0.309% against the sine.
+   * - R4
+     - trip and trim read the window that ends 360 ns after SETTLE opens, during the couplings'
+       settling, where windows released 5 ns apart read 93% and 110% of final.
+     - moderate
+     - The chain fixture runs the RTL's frame, the windows are read in frames 4 and 5, and the
+       latch offset comes from a current staircase into a floating INT
+       (doc/notes/chain-fixture-frame.rst).
+     - project row trip_window_agree (trip.window_agree_pct, every sample): 0.37% at typical
+       in the nominal run.
+   * - R5
+     - The DAC's level loop is a feedback amplifier whose stability was not shown, and its
+       output starts clamped to VSS and slews 2 pF from 5 uA after release.
+     - moderate
+     - The locked row dac_level_loop_stability (loops.pm_dac_deg), and VGA against VGN in
+       pdrel's list of settling nodes.
+     - loops prints pm_dac_deg; pdrel prints settle_dac_level_ns (521 ns at typical before
+       the repair).
+   * - R6
+     - quiet and pdrel reached their operating point through ngspice's transient fallback,
+       which can leave latches metastable.
+     - moderate
+     - Every whole-macro deck starts from a supply ramp of 20 ns with PD high (wake, quiet,
+       pdrel, supply, frame and each segment of burst, tones and crest); function already
+       ramped.
+     - every deck's operating point is the trivial one at zero supply; the logs show no
+       transient fallback.
+   * - F1
+     - Found while repairing R4: the chain fixture's dump began during the strobe, and the latch
+       offset was found with INT forced through 10 ohm, which hides the kickback on INT.
+     - moderate
+     - The fixture's frame as rtl/alkid_seq.sv has it, and a bench current staircase in place
+       of the forcing.
+     - trip prints offset_mv from the staircase; the nominal offset at typical was 11.85 mV
+       before F2's repair.
+   * - F2
+     - With the RTL's 10 ns dump the 1 um HOLD sampler kept 30% of INT's fall, and the latch's
+       kickback moved the 2 pF HOLD three times as far as the 6 pF INT.
+     - serious
+     - Sampler 8 um wide with half-size dummies, HOLD equal to Cint
+       (doc/notes/hold-sampler.rst).
+     - trip's nominal offset_mv at typical.

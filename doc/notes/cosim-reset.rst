@@ -15,6 +15,13 @@ after the first transient.
 Fix
 ---
 
-Each of these decks runs one transient made of segments. A power-down ends every segment and a
-release starts the next, on the same clock phase, so the sequencer starts each segment from its
-reset. The trip bench has no sequencer and keeps its alterparam and reset loop.
+A first repair ran each deck as one transient of segments, with a power-down ending every
+segment. That gave the segments different histories: the MIM couplings, VR, Cint and HOLD keep
+their charge through a short power-down, so only the first segment started from power-up. In
+crest, a second sine read -14.9% against the first, as the triangle and square did.
+
+Each segment of burst, tones and crest is now its own ngspice run, started by
+scripts/segments.py from the same supply ramp with PD high and released at the same clock phase,
+so every segment has the same history and the sequencer starts from its reset. crest reads the
+sine first and last, and the project row crest_repeat holds the two within 1%. The trip bench has
+no sequencer and keeps its alterparam and reset loop.
