@@ -3,9 +3,9 @@
 PYTHON ?= build/venv/bin/python
 BUILD := build
 
-.PHONY: all rtl demo test signoff clean
+.PHONY: all rtl layout demo test signoff clean
 
-all: rtl
+all: rtl layout
 
 # SEQUENCER FOR D_COSIM
 rtl: $(BUILD)/rtl/alkid_seq.vvp
@@ -13,6 +13,15 @@ rtl: $(BUILD)/rtl/alkid_seq.vvp
 $(BUILD)/rtl/alkid_seq.vvp: rtl/alkid_seq.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ $<
+
+# CORE LAYOUT
+# KLayout runs the kit's PCells one at a time, in one process.
+layout: $(BUILD)/layout/alkid_core.gds
+
+$(BUILD)/layout/alkid_core.gds: scripts/layout/alkid_core.py
+	mkdir -p $(BUILD)/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
+	test -s $@
 
 # PYTHON ENVIRONMENT
 $(PYTHON): requirements.txt
@@ -30,7 +39,7 @@ demo: rtl $(PYTHON)
 test: rtl $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl $(PYTHON)
+signoff: rtl layout $(PYTHON)
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config; done
 
 clean:

@@ -41,9 +41,4 @@ XMSN INT SAMPLE HOLD VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMSP INT SAMPLEB HOLD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMDN HOLD SAMPLEB HOLD VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   ; half-size dummies take back the injected charge
 XMDP HOLD SAMPLE HOLD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-
-* WIRE LOADS
-CWINT INT VSS 25f
-CWHOLD HOLD VSS 10f
-CWVR VR VSS 10f
 .ends alkid_integrator

@@ -30,9 +30,4 @@ XINVA OUTAN OUTA VDD VSS sg13g2_inv_1
 XINVB OUTBN OUTB VDD VSS sg13g2_inv_1
 XNANDA DEC DECB OUTBN VDD VSS sg13g2_nand2_1
 XNANDB DECB DEC OUTAN VDD VSS sg13g2_nand2_1
-
-* WIRE LOADS
-CWA OUTA VSS 3f
-CWB OUTB VSS 3f
-CWDEC DEC VSS 5f
 .ends alkid_latch

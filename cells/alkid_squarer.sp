@@ -47,12 +47,4 @@ XMP1R D1R D1R VDDM VDD sg13_lv_pmos w=5u l=0.5u ng=2
 XMP1RO D3R D1R VDDM VDD sg13_lv_pmos w=5u l=0.5u ng=2
 XMN3R D3R D3R VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 ; VGS near 0.5 V, so D3R sits where the bench holds INT
 XMN3RO INT D3R VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1
-
-* WIRE LOADS
-CW1 INT VSS 10f
-CW2 VG VSS 10f
-CW3 D1 VSS 5f
-CW4 D2 VSS 3f
-CW5 G1 VSS 2f
-CW6 G2 VSS 3f
 .ends

@@ -1,0 +1,713 @@
+import math
+import os
+import sys
+
+import pya
+
+# DEVICE SIZES
+# name: (kind, "drain gate source", w um, l um, ng); every w is the total over the fingers
+DEVICES = {
+    # squarer
+    "XMSI1": ("pmos", "SETTLEB SETTLE VDD", 0.3, 0.13, 1),
+    "XMSI2": ("nmos", "SETTLEB SETTLE VSS", 0.15, 0.13, 1),
+    "XMP1N": ("nmos", "VGN PDB B1", 0.3, 0.13, 1),
+    "XMS1": ("nmos", "VGN SETTLE G1", 0.3, 0.13, 1),
+    "XMD1": ("nmos", "G1 PD VSS", 0.15, 0.13, 1),
+    "XMP2P": ("pmos", "VGP PD B2", 0.6, 0.13, 1),
+    "XMS2": ("pmos", "VGP SETTLEB G2", 0.6, 0.13, 1),
+    "XMD2": ("pmos", "G2 PDB VDD", 0.3, 0.13, 1),
+    "XT1": ("nmos", "D1 G1 VSS", 0.9, 1.0, 6),
+    "XT2": ("pmos", "D2 G2 VDD", 3.12, 1.0, 6),
+    "XMH": ("pmos", "VDDM PD VDD", 4.0, 0.13, 2),
+    "XMN2": ("nmos", "D2 D2 VSS", 0.3, 1.0, 1),
+    "XMN2O": ("nmos", "D1 D2 VSS", 0.3, 1.0, 1),
+    "XMP1": ("pmos", "D1 D1 VDDM", 5.0, 0.5, 2),
+    "XMP1O": ("pmos", "INT D1 VDDM", 5.0, 0.5, 2),
+    "XMRS1": ("nmos", "VGN PDB GR1", 0.3, 0.13, 1),
+    "XMRD1": ("nmos", "GR1 PD VSS", 0.15, 0.13, 1),
+    "XMRS2": ("pmos", "VGP PD GR2", 0.6, 0.13, 1),
+    "XMRD2": ("pmos", "GR2 PDB VDD", 0.3, 0.13, 1),
+    "XT1R": ("nmos", "D1R GR1 VSS", 0.9, 1.0, 6),
+    "XT2R": ("pmos", "D2R GR2 VDD", 3.12, 1.0, 6),
+    "XMN2R": ("nmos", "D2R D2R VSS", 0.3, 1.0, 1),
+    "XMN2RO": ("nmos", "D1R D2R VSS", 0.3, 1.0, 1),
+    "XMP1R": ("pmos", "D1R D1R VDDM", 5.0, 0.5, 2),
+    "XMP1RO": ("pmos", "D3R D1R VDDM", 5.0, 0.5, 2),
+    "XMN3R": ("nmos", "D3R D3R VSS", 0.15, 4.0, 1),
+    "XMN3RO": ("nmos", "INT D3R VSS", 0.15, 4.0, 1),
+    # integrator
+    "XMRN": ("nmos", "INT RST VR", 8.0, 0.13, 4),
+    "XMRP": ("pmos", "INT RSTB VR", 16.0, 0.13, 8),
+    "XMVR1": ("pmos", "VR VBP VDD", 8.0, 2.0, 1),
+    "XMVR2": ("pmos", "VR VBP VDD", 8.0, 2.0, 1),
+    "XMVRD": ("nmos", "VR VR VSS", 4.0, 1.0, 4),
+    **{f"XMVR{n}": ("pmos", "VRFAST VBP VDD", 8.0, 2.0, 1) for n in range(3, 15)},
+    "XMVRS": ("nmos", "VRFAST SETTLE VR", 4.0, 0.13, 2),
+    "XMSN": ("nmos", "INT SAMPLE HOLD", 1.0, 0.13, 1),
+    "XMSP": ("pmos", "INT SAMPLEB HOLD", 2.0, 0.13, 1),
+    "XMDN": ("nmos", "HOLD SAMPLEB HOLD", 0.5, 0.13, 1),
+    "XMDP": ("pmos", "HOLD SAMPLE HOLD", 1.0, 0.13, 1),
+    # latch
+    "XMT": ("pmos", "TAIL STROBEB VDD", 4.0, 0.13, 2),
+    "XM1": ("pmos", "X1 INT TAIL", 16.0, 0.5, 8),
+    "XM2": ("pmos", "X2 HOLD TAIL", 16.0, 0.5, 8),
+    "XM3": ("pmos", "OUTA OUTB X1", 8.0, 0.5, 4),
+    "XM4": ("pmos", "OUTB OUTA X2", 8.0, 0.5, 4),
+    "XM5": ("nmos", "OUTA OUTB VSS", 4.0, 1.0, 2),
+    "XM6": ("nmos", "OUTB OUTA VSS", 4.0, 1.0, 2),
+    "XM7": ("nmos", "OUTA STROBEB VSS", 0.5, 0.13, 1),
+    "XM8": ("nmos", "OUTB STROBEB VSS", 0.5, 0.13, 1),
+    "XM9": ("nmos", "X1 STROBEB VSS", 0.5, 0.13, 1),
+    "XM10": ("nmos", "X2 STROBEB VSS", 0.5, 0.13, 1),
+}
+
+# name: ("end end", w um, l um); drawn as straight series segments
+RESISTORS = {
+    "XR1": ("B1 G1", 0.5, 390.0),
+    "XR2": ("B2 G2", 0.5, 270.0),
+}
+SEGMENT_LENGTH = 15.0  # both resistors split into an even number of segments, so both ends face the channel
+SEGMENT_PITCH = 2.0
+
+# name: ("top bottom", side um); a side over the kit's 75 um area limit is split into a square bank
+CAPACITORS = {
+    "XC1": ("G1 VG", 18.5),
+    "XC2": ("G2 VG", 21.2),
+    "XCH": ("HOLD VSS", 36.5),
+    "XCINT": ("INT VSS", 63.2),
+    "XCVR": ("VR VSS", 115.5),
+}
+MIM_MAX_AREA = 5625.0
+
+# name: (kit cell, pin nets)
+STANDARD_CELLS = {
+    "XINVA": ("sg13g2_inv_1", {"Y": "OUTAN", "A": "OUTA"}),
+    "XINVB": ("sg13g2_inv_1", {"Y": "OUTBN", "A": "OUTB"}),
+    "XNANDA": ("sg13g2_nand2_1", {"Y": "DEC", "A": "DECB", "B": "OUTBN"}),
+    "XNANDB": ("sg13g2_nand2_1", {"Y": "DECB", "A": "DEC", "B": "OUTAN"}),
+}
+
+PORTS = "VDD VSS VBN VBP PD PDB SETTLE RST RSTB SAMPLE SAMPLEB STROBEB VG VGN VGP INT DEC".split()
+PROBED = ["HOLD", "VR"]
+WIDE = {"INT": 0.8, "HOLD": 0.8, "VR": 0.8, "VSS": 0.6, "VDD": 0.6}
+
+# PLACEMENT
+# Each island is one PCell: its first strip's net and its fingers from left to right. A dummy
+# finger takes the net of the strips beside it on all three terminals, so LVS drops it.
+NMOS_ROW = [
+    ("SETTLEB", ["XMSI2"]),
+    ("G1", ["XMD1", "XMRD1"]),
+    ("VGN", ["XMS1"]),
+    ("B1", ["XMP1N", "XMRS1"]),
+    ("VSS", ["dummy"] + ["XT1", "XT1", "XT1R", "XT1R"] * 3 + ["dummy"]),
+    ("D2", ["dummy", "XMN2", "XMN2O", "dummy"]),
+    ("D1R", ["dummy", "XMN2RO", "XMN2R", "dummy"]),
+    ("D3R", ["XMN3R", "XMN3RO"]),
+    ("OUTA", ["XM7", "XM8"]),
+    ("X1", ["XM9", "XM10"]),
+    ("OUTA", ["dummy", "XM5", "XM6", "XM6", "XM5", "dummy"]),
+    ("INT", ["XMSN"]),
+    ("HOLD", ["XMDN"]),
+    ("VR", ["XMVRS"] * 2),
+    ("VR", ["XMRN"] * 4),
+    ("VSS", ["XMVRD"] * 4),
+]
+PMOS_ROW = [
+    ("SETTLEB", ["XMSI1"]),
+    ("G2", ["XMD2", "XMRD2"]),
+    ("VGP", ["XMS2"]),
+    ("B2", ["XMP2P", "XMRS2"]),
+    ("VDD", ["dummy"] + ["XT2", "XT2", "XT2R", "XT2R"] * 3 + ["dummy"]),
+    ("VDD", ["XMH"] * 2),
+    ("VDDM", ["dummy"] + ["XMP1"] * 2 + ["XMP1O"] * 2 + ["XMP1R"] * 2 + ["XMP1RO"] * 2 + ["dummy"]),
+    ("VDD", ["XMT"] * 2),
+    ("TAIL", ["dummy"] + (["XM1"] * 2 + ["XM2"] * 4 + ["XM1"] * 2) * 2 + ["dummy"]),
+    ("X1", ["dummy"] + ["XM3"] * 2 + ["dummy"]),
+    ("X2", ["dummy"] + ["XM4"] * 4 + ["dummy"]),
+    ("X1", ["dummy"] + ["XM3"] * 2 + ["dummy"]),
+    ("INT", ["XMSP"]),
+    ("HOLD", ["XMDP"]),
+    ("VR", ["XMRP"] * 8),
+    ("VDD", ["XMVR1", "XMVR2"] + [f"XMVR{n}" for n in range(3, 15)]),
+]
+
+# LAYERS
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+TEXT_PURPOSE = 25
+METAL_ORDER = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIA_BETWEEN = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+
+# RULES USED BY THE DRAWING
+GRID = 0.005
+VIA = 0.19
+VIA_SPACE = 0.22
+STUB = 0.2
+TRACK = 0.3
+TRACK_GAP = 0.3
+VERTICAL_GAP = 0.5
+ISLAND_GAP = 1.0
+BAR = 0.36
+BAR_OFFSET = 0.5
+CONTACT = 0.16
+LONG_PITCH = 0.8
+TAP_HEIGHT = 1.0
+DIFFUSION_Y = 2.4
+CHANNEL_MARGIN = 0.8
+CAP_GAP = 3.0
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+OUTPUT = os.path.join(ROOT, "build", "layout", "alkid_core.gds")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell("alkid_core")
+        self.library = pya.Library.library_by_name("SG13_dev")
+        self.layers = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.texts = {name: self.layout.layer(spec[0], TEXT_PURPOSE) for name, spec in LAYERS.items()}
+        self.dry = False
+        self.variants = {}
+
+    def box(self, layer, x0, y0, x1, y1):
+        if not self.dry:
+            self.top.shapes(self.layers[layer]).insert(
+                pya.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
+
+    def square(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, net, x, y):
+        self.top.shapes(self.texts[layer]).insert(pya.DText(net, snap(x), snap(y)))
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.variants:
+            declaration = self.library.layout().pcell_declaration(name)
+            values = {p.name: p.default for p in declaration.get_parameters()}
+            values.update(params)
+            self.variants[key] = self.layout.cell(self.layout.add_pcell_variant(self.library, declaration.id(), values))
+        return self.variants[key]
+
+    def place(self, cell, x, y, rotation=0):
+        transform = pya.DCplxTrans(1.0, rotation, False, snap(x), snap(y))
+        if not self.dry:
+            self.top.insert(pya.DCellInstArray(cell.cell_index(), transform))
+        return transform
+
+    def shapes_of(self, cell, layer, datatype=0):
+        index = self.layout.find_layer(layer, datatype)
+        if index is None:
+            return []
+        boxes = {(round(s.dbbox().left, 3), round(s.dbbox().bottom, 3), round(s.dbbox().right, 3), round(s.dbbox().top, 3))
+                 for s in cell.each_shape(index) if not s.is_text()}
+        return sorted(pya.DBox(*b) for b in boxes)
+
+    def via(self, lower, x, y, columns=1, rows=1, pad=(0.21, 0.29), pad_upper=None):
+        """Vias from lower to the metal above it, with a pad on each."""
+        upper = METAL_ORDER[METAL_ORDER.index(lower) + 1]
+        x, y = snap(x), snap(y)
+        pitch = VIA + VIA_SPACE
+        width = (columns - 1) * pitch + VIA
+        height = (rows - 1) * pitch + VIA
+        for column in range(columns):
+            for row in range(rows):
+                self.square(VIA_BETWEEN[lower], x - width / 2 + VIA / 2 + column * pitch,
+                            y - height / 2 + VIA / 2 + row * pitch, VIA)
+        for metal, (size_x, size_y) in ((lower, pad), (upper, pad_upper or pad)):
+            half_x = max(size_x, width + 0.02) / 2
+            half_y = max(size_y, height + 0.1) / 2
+            self.box(metal, x - half_x, y - half_y, x + half_x, y + half_y)
+
+    def stack(self, lower, upper, x, y):
+        for metal in METAL_ORDER[METAL_ORDER.index(lower):METAL_ORDER.index(upper)]:
+            self.via(metal, x, y, pad=(0.38, 0.38))
+
+
+# NETLIST VIEW
+def terminals(name):
+    drain, gate, source = DEVICES[name][1].split()
+    return drain, gate, source
+
+
+def finger_width(name):
+    kind, _, w, l, ng = DEVICES[name]
+    return w / ng
+
+
+# ISLANDS
+class Island:
+    """One MOS PCell whose fingers are wired one by one."""
+
+    def __init__(self, drawing, kind, first, fingers):
+        self.kind = kind
+        real = [f for f in fingers if f != "dummy"]
+        widths = {round(finger_width(f), 4) for f in real}
+        lengths = {DEVICES[f][3] for f in real}
+        if len(widths) != 1 or len(lengths) != 1 or any(DEVICES[f][0] != kind for f in real):
+            raise SystemExit(f"island {real}: fingers differ in kind, width or length")
+        self.width = widths.pop()
+        self.length = lengths.pop()
+        self.fingers = fingers
+        self.strips = [first]
+        self.gates = []
+        for finger in fingers:
+            if finger == "dummy":
+                self.strips.append(self.strips[-1])
+                self.gates.append(None)
+                continue
+            drain, gate, source = terminals(finger)
+            if self.strips[-1] == drain:
+                self.strips.append(source)
+            elif self.strips[-1] == source:
+                self.strips.append(drain)
+            else:
+                raise SystemExit(f"{finger} does not touch strip {self.strips[-1]}")
+            self.gates.append(gate)
+        order = []
+        for gate in self.gates:
+            if gate and gate not in order:
+                order.append(gate)
+        if len(order) > 2:
+            raise SystemExit(f"island {real}: more than two gate nets")
+        self.side = {net: ("top" if index == 0 else "bottom") for index, net in enumerate(order)}
+        self.cell = drawing.pcell(kind, {"w": f"{self.width * len(fingers):.4g}u", "l": f"{self.length:.4g}u",
+                                         "ng": str(len(fingers))})
+        self.metal = [b for b in drawing.shapes_of(self.cell, 8) if b.height() > 0]
+        self.strip_x = sorted({round(b.center().x, 3) for b in self.metal})
+        self.poly = sorted(drawing.shapes_of(self.cell, 5), key=lambda b: b.left)
+        activ = drawing.shapes_of(self.cell, 1)
+        self.diffusion_top = max(b.top for b in activ)
+        if len(self.strip_x) != len(fingers) + 1 or len(self.poly) != len(fingers):
+            raise SystemExit(f"island {real}: the PCell drew {len(self.strip_x)} strips and {len(self.poly)} gates")
+        self.pitch = self.strip_x[1] - self.strip_x[0]
+        self.long = self.pitch >= LONG_PITCH
+        if "dummy" in fingers and not self.long:
+            raise SystemExit(f"island {real}: dummies need the long-channel finger pitch")
+        box = self.cell.dbbox()
+        self.left = box.left - (0.8 if "bottom" in self.side.values() and not self.long else 0)
+        self.right = box.right + (0.8 if not self.long else 0)
+
+    def draw(self, drawing, x, y):
+        """Places the island with its diffusion bottom at y; returns its terminals as (net, x, y)."""
+        self.x = x - self.left
+        drawing.place(self.cell, self.x, y)
+        found = []
+
+        # SOURCE AND DRAIN STRIPS
+        for index, strip in enumerate(self.strip_x):
+            metal = min(self.metal, key=lambda b: abs(b.center().x - strip))
+            cx, cy = snap(self.x + strip), snap(y + metal.center().y)
+            # The kit's narrow strips fall short of the Metal1 area rule, so the via pad is tall.
+            drawing.via("Metal1", cx, cy, pad=(0.21, 0.45))
+            found.append((self.strips[index], cx, cy))
+
+        # GATE BARS
+        top_bar = y + self.diffusion_top + BAR_OFFSET
+        bottom_bar = y - BAR_OFFSET - BAR
+        for net, side in self.side.items():
+            indices = [i for i, gate in enumerate(self.gates) if gate == net]
+            bar_y = top_bar if side == "top" else bottom_bar
+            polys = [self.poly[i] for i in indices]
+            for poly in polys:
+                if side == "top":
+                    drawing.box("GatPoly", self.x + poly.left, y + poly.top - 0.01, self.x + poly.right, bar_y + 0.01)
+                else:
+                    drawing.box("GatPoly", self.x + poly.left, bar_y + BAR - 0.01, self.x + poly.right, y + poly.bottom + 0.01)
+            contacts = [self.x + p.center().x for p in polys]
+            if self.long:
+                via_x = contacts[len(contacts) // 2]
+                left, right = min(contacts), max(contacts)
+            elif side == "top":
+                via_x = self.x + self.strip_x[-1] + 0.55
+                left, right = min(contacts), via_x
+                contacts.append(via_x)
+            else:
+                via_x = self.x + self.strip_x[0] - 0.55
+                left, right = via_x, max(contacts)
+                contacts.insert(0, via_x)
+            half = max(CONTACT / 2 + 0.07, self.length / 2)
+            drawing.box("GatPoly", left - half, bar_y, right + half, bar_y + BAR)
+            cy = bar_y + BAR / 2
+            last = None
+            for cx in contacts:
+                if last is not None and cx - last < CONTACT + 0.2:
+                    continue
+                drawing.square("Cont", cx, cy, CONTACT)
+                last = cx
+            drawing.box("Metal1", left - 0.13, cy - 0.145, right + 0.13, cy + 0.145)
+            drawing.via("Metal1", via_x, cy)
+            found.append((net, snap(via_x), snap(cy)))
+
+        # DUMMY GATES
+        for index, finger in enumerate(self.fingers):
+            if finger != "dummy":
+                continue
+            poly = self.poly[index]
+            outer = self.strip_x[index] if index == 0 else self.strip_x[index + 1]
+            drawing.box("GatPoly", self.x + poly.left, y + poly.top - 0.01, self.x + poly.right, top_bar + BAR)
+            cx, cy = self.x + poly.center().x, top_bar + BAR / 2
+            drawing.square("Cont", cx, cy, CONTACT)
+            drawing.box("Metal1", min(cx, self.x + outer) - 0.13, cy - 0.145, max(cx, self.x + outer) + 0.13, cy + 0.145)
+            metal = min(self.metal, key=lambda b: abs(b.center().x - outer))
+            drawing.box("Metal1", self.x + outer - 0.08, y + metal.center().y, self.x + outer + 0.08, cy)
+        self.top = top_bar + BAR
+        return found
+
+
+
+# ROUTING
+class Router:
+    """Metal2 stubs up to Metal3 tracks in the channel above each row, Metal4 verticals across channels."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.stubs = {}      # channel: [(net, x, y)]
+        self.pieces = []     # (channel, net, x): track only, for a label
+        self.verticals = []  # {net, x, channels, points}
+        self.columns = []    # (x, width)
+
+    def column(self, net, lo, hi, preferred, width):
+        """A free Metal4 x in [lo, hi], nearest to preferred."""
+        steps = int(round((hi - lo) / 0.05))
+        candidates = sorted((snap(lo + i * 0.05) for i in range(steps + 1)), key=lambda x: abs(x - preferred))
+        for x in candidates:
+            if all(abs(x - other) >= (width + other_width) / 2 + VERTICAL_GAP for other, other_width in self.columns):
+                self.columns.append((x, width))
+                return x
+        raise SystemExit(f"no Metal4 column for {net} in [{lo:.2f}, {hi:.2f}]")
+
+    def vertical(self, net, x, channels, points=()):
+        self.verticals.append({"net": net, "x": x, "channels": set(channels), "points": list(points)})
+
+    def channels_of(self, net):
+        found = {c for c, stubs in self.stubs.items() for n, _, _ in stubs if n == net}
+        found |= {c for c, n, _ in self.pieces if n == net}
+        for vertical in self.verticals:
+            if vertical["net"] == net:
+                found |= vertical["channels"]
+        return found
+
+    def route(self, channel_bottoms):
+        """Assigns and draws the tracks from each channel's bottom; returns each channel's height."""
+        intervals = {}
+        for channel, stubs in self.stubs.items():
+            for net, x, _ in stubs:
+                intervals.setdefault((channel, net), []).append(x)
+        for channel, net, x in self.pieces:
+            intervals.setdefault((channel, net), []).append(x)
+        for vertical in self.verticals:
+            for channel in vertical["channels"]:
+                intervals.setdefault((channel, vertical["net"]), []).append(vertical["x"])
+        self.tracks = {}
+        heights = {}
+        for channel in sorted({c for c, _ in intervals}):
+            spans = sorted((min(xs) - 0.5, max(xs) + 0.5, net) for (c, net), xs in intervals.items() if c == channel)
+            rows = []
+            for left, right, net in spans:
+                row = next((r for r in rows if r["right"] + TRACK_GAP + 0.6 < left), None)
+                if row is None:
+                    row = {"right": -1e9, "nets": []}
+                    rows.append(row)
+                row["right"] = right
+                row["nets"].append((net, left, right))
+            y = channel_bottoms[channel]
+            for row in rows:
+                width = max(WIDE.get(net, TRACK) for net, _, _ in row["nets"])
+                y += width / 2
+                for net, left, right in row["nets"]:
+                    half = WIDE.get(net, TRACK) / 2
+                    self.drawing.box("Metal3", left, y - half, right, y + half)
+                    self.tracks[(channel, net)] = (y, left, right)
+                y += width / 2 + TRACK_GAP
+            heights[channel] = y - channel_bottoms[channel] + CHANNEL_MARGIN
+        return heights
+
+    def draw(self):
+        drawing = self.drawing
+        for channel, stubs in self.stubs.items():
+            for net, x, y in stubs:
+                track_y = self.tracks[(channel, net)][0]
+                drawing.box("Metal2", x - STUB / 2, y - 0.145, x + STUB / 2, track_y + 0.145)
+                drawing.via("Metal2", x, track_y)
+        for vertical in self.verticals:
+            net, x = vertical["net"], vertical["x"]
+            width = WIDE.get(net, TRACK)
+            ys = [self.tracks[(c, net)][0] for c in vertical["channels"]] + vertical["points"]
+            drawing.box("Metal4", x - width / 2, min(ys) - 0.3, x + width / 2, max(ys) + 0.3)
+            for channel in vertical["channels"]:
+                drawing.via("Metal3", x, self.tracks[(channel, net)][0], columns=2 if width >= 0.6 else 1,
+                            pad=(width + 0.1, 0.29))
+
+
+def median(values):
+    values = sorted(values)
+    return values[len(values) // 2]
+
+
+def lay_row(drawing, islands, bottom):
+    x = 0.0
+    found = []
+    for island in islands:
+        found.extend(island.draw(drawing, x, bottom + DIFFUSION_Y))
+        x += island.right - island.left + ISLAND_GAP
+    return found, x - ISLAND_GAP, max(island.top for island in islands) - bottom
+
+
+def draw_row0(drawing):
+    """Resistors and the latch's kit cells; returns terminals, rails, top and right edge."""
+    found = []
+    x = 0.0
+    top = 0.0
+    for name, (ends, width, length) in RESISTORS.items():
+        segments = int(round(length / SEGMENT_LENGTH))
+        if segments % 2 or abs(segments * SEGMENT_LENGTH - length) > 1e-6:
+            raise SystemExit(f"{name}: {length} um is no even number of {SEGMENT_LENGTH} um segments")
+        cell = drawing.pcell("rppd", {"w": f"{width}u", "l": f"{SEGMENT_LENGTH}u", "b": "0",
+                                      "NumberOfSegments": segments, "SegmentConnection": "Serial",
+                                      "SegmentSpacing": f"{SEGMENT_PITCH}u"})
+        box = cell.dbbox()
+        # Turned over, so that the free heads (PLUS of the first and last segments) face the channel.
+        transform = drawing.place(cell, x + box.right, 0.5 + box.top, 180)
+        heads = [transform * b for b in drawing.shapes_of(cell, 8, 2)]
+        head_top = max(b.top for b in heads)
+        free = sorted((b for b in heads if abs(b.top - head_top) < 1e-3), key=lambda b: b.left)
+        for net, head in zip(ends.split(), (free[0], free[-1])):
+            drawing.via("Metal1", head.center().x, head.center().y)
+            found.append((net, snap(head.center().x), snap(head.center().y)))
+        top = max(top, head_top)
+        x += box.width() + 3.0
+
+    kit = pya.Layout()
+    kit.read(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
+    pin_layer, text_layer, boundary_layer = kit.find_layer(8, 2), kit.find_layer(8, 25), kit.find_layer(189, 4)
+    copies = {}
+    left = x + 4.0
+    cell_x = left
+    cell_y = snap(top - 4.0)
+    for name, (kit_name, pins) in STANDARD_CELLS.items():
+        source = kit.cell(kit_name)
+        if kit_name not in copies:
+            copies[kit_name] = drawing.layout.create_cell(kit_name)
+            copies[kit_name].copy_tree(source)
+        drawing.place(copies[kit_name], cell_x, cell_y)
+        for text in source.each_shape(text_layer):
+            pin = text.text.string
+            if pin not in pins:
+                continue
+            point = pya.DPoint(text.dtext.x, text.dtext.y)
+            shape = next(s.dbbox() for s in source.each_shape(pin_layer) if s.dbbox().contains(point))
+            px = cell_x + shape.center().x
+            py = cell_y + (shape.center().y if shape.height() < 0.6 else 1.68)
+            drawing.via("Metal1", px, py)
+            found.append((pins[pin], snap(px), snap(py)))
+        boundary = next(source.each_shape(boundary_layer)).dbbox()
+        cell_x += boundary.width()
+    # Rails carried out to the left of the cells, where their supply verticals land.
+    drawing.box("Metal1", left - 3.0, cell_y - 0.22, cell_x, cell_y + 0.22)
+    drawing.box("Metal1", left - 3.0, cell_y + 3.56, cell_x, cell_y + 4.0)
+    rails = [("VSS", left - 2.4, cell_y), ("VDD", left - 1.2, cell_y + 3.78)]
+    return found, rails, max(top, cell_y + 4.0), cell_x
+
+
+def main():
+    drawing = Drawing()
+    router = Router(drawing)
+    placed = [f for row in (NMOS_ROW, PMOS_ROW) for _, fingers in row for f in fingers]
+    for device, (_, _, _, _, ng) in DEVICES.items():
+        if placed.count(device) != ng:
+            raise SystemExit(f"{device}: {placed.count(device)} fingers placed, ng={ng}")
+
+    # ROW 0
+    found, rails, row0_top, row0_right = draw_row0(drawing)
+    router.stubs[0] = found
+
+    # ROWS 1 AND 2, FIRST PASS
+    # Every x is known before any y: rows are laid dry from y = 0 to learn their terminals and heights.
+    rows = [("nmos", [Island(drawing, "nmos", first, fingers) for first, fingers in NMOS_ROW]),
+            ("pmos", [Island(drawing, "pmos", first, fingers) for first, fingers in PMOS_ROW])]
+    drawing.dry = True
+    heights_of_rows = [row0_top]
+    rights = [row0_right]
+    for channel, (kind, islands) in enumerate(rows, start=1):
+        found, right, height = lay_row(drawing, islands, 0.0)
+        router.stubs[channel] = found
+        heights_of_rows.append(height)
+        rights.append(right)
+    band_right = max(rights)
+
+    # CAPACITOR PLACES
+    units = {}
+    for name, (nets, side) in CAPACITORS.items():
+        per_side = 1
+        while (side / per_side) ** 2 > MIM_MAX_AREA:
+            per_side += 1
+        units[name] = (nets.split(), snap(side / per_side), per_side)
+    cap_left = {}
+    x = 0.0
+    for name in ("XC1", "XC2", "XCH", "XCINT"):
+        cap_left[name] = x + 0.6
+        x += units[name][1] + CAP_GAP + 1.2
+    bank_x = max(band_right, x) + 8.0
+
+    def stub_xs(net):
+        return [px for stubs in router.stubs.values() for n, px, _ in stubs if n == net]
+
+    # METAL4 COLUMNS
+    # Plates first: each top plate's net is carried down inside its own plate's width.
+    plate_columns = {}
+    for name, left in cap_left.items():
+        (top_net, bottom_net), unit, _ = units[name]
+        xs = stub_xs(top_net)
+        top_x = router.column(top_net, left + 2.0, left + unit - 2.0, median(xs) if xs else left + unit / 2,
+                              WIDE.get(top_net, TRACK))
+        plate_columns[name] = {"top": top_x}
+        if bottom_net != "VG":
+            lo, hi = left + 2.0, left + unit - 2.0
+            plate_columns[name]["bottom"] = router.column(bottom_net, lo, hi, lo if top_x - lo > 4.0 else hi,
+                                                          WIDE.get(bottom_net, TRACK))
+    bank_top_x = router.column("VR", bank_x - 3.0, bank_x - 3.0, bank_x - 3.0, WIDE["VR"])
+    bank_bottom_x = router.column("VSS", bank_x - 5.5, bank_x - 5.5, bank_x - 5.5, WIDE["VSS"])
+    for name, columns in plate_columns.items():
+        top_net, bottom_net = units[name][0]
+        router.vertical(top_net, columns["top"], router.channels_of(top_net) or {2}, ["plate"])
+        if "bottom" in columns:
+            router.vertical(bottom_net, columns["bottom"], {2}, ["plate"])
+    router.vertical("VR", bank_top_x, router.channels_of("VR"), ["bank top"])
+    router.vertical("VSS", bank_bottom_x, {2}, ["bank bottom"])
+
+    # Taps drop to the channel below their row; the kit cells' rails rise to channel 0.
+    for channel, net in ((1, "VSS"), (2, "VDD")):
+        xs = [px for n, px, _ in router.stubs[channel] if n == net]
+        x = router.column(net, 0.5, band_right - 0.5, min(xs) if xs else 0.5, WIDE[net])
+        router.vertical(net, x, {channel - 1}, [f"tap {channel}"])
+    for net, x, y in rails:
+        router.vertical(net, router.column(net, x, x, x, WIDE[net]), {0}, [y])
+
+    # Trunks for nets that reach more than one channel and are not yet joined by one vertical.
+    for net in sorted({n for stubs in router.stubs.values() for n, _, _ in stubs} | {v["net"] for v in router.verticals}):
+        channels = router.channels_of(net)
+        if len(channels) < 2 or any(v["net"] == net and v["channels"] >= channels for v in router.verticals):
+            continue
+        xs = stub_xs(net)
+        router.vertical(net, router.column(net, 0.5, band_right - 0.5, median(xs), WIDE.get(net, TRACK)), channels)
+
+    # A port without devices still gets a track piece to carry its label.
+    for net in PORTS:
+        if net != "VG" and not router.channels_of(net):
+            router.pieces.append((2, net, router.column(net, 0.5, band_right - 0.5, band_right / 2, TRACK)))
+
+    # CHANNEL HEIGHTS
+    heights = router.route({0: 0.0, 1: 0.0, 2: 0.0})
+    row_bottoms = [0.0]
+    channel_bottoms = {}
+    for channel in range(3):
+        channel_bottoms[channel] = row_bottoms[channel] + heights_of_rows[channel] + CHANNEL_MARGIN
+        row_bottoms.append(channel_bottoms[channel] + heights[channel])
+
+    # ROWS 1 AND 2
+    drawing.dry = False
+    for channel, (kind, islands) in enumerate(rows, start=1):
+        bottom = row_bottoms[channel]
+        found, right, _ = lay_row(drawing, islands, bottom)
+        router.stubs[channel] = found
+        tap = drawing.pcell("ptap1" if kind == "nmos" else "ntap1", {"w": f"{snap(right):.3f}u", "l": f"{TAP_HEIGHT}u"})
+        drawing.place(tap, 0.0, bottom)
+        if kind == "pmos":
+            drawing.box("NWell", -0.6, bottom - 0.6, right + 0.6,
+                        bottom + DIFFUSION_Y + max(island.diffusion_top for island in islands) + 0.4)
+    router.route(channel_bottoms)
+    band_top = channel_bottoms[2] + heights[2]
+
+    # VERTICAL ENDS
+    cap_y = snap(band_top + 4.0)
+    landing = cap_y - 2.4
+    bank_y = channel_bottoms[1]
+    ends = {"plate": landing, "bank top": bank_y + 2.0, "bank bottom": bank_y - 2.0,
+            "tap 1": row_bottoms[1] + TAP_HEIGHT / 2, "tap 2": row_bottoms[2] + TAP_HEIGHT / 2}
+    for vertical in router.verticals:
+        vertical["points"] = [ends.get(p, p) for p in vertical["points"]]
+        for point in vertical["points"]:
+            if point in (ends["tap 1"], ends["tap 2"]) or any(point == y for _, _, y in rails):
+                drawing.stack("Metal1", "Metal4", vertical["x"], point)
+    router.draw()
+
+    # CAPACITOR ROW
+    for name, left in cap_left.items():
+        (top_net, bottom_net), unit, _ = units[name]
+        drawing.place(drawing.pcell("cmim", {"w": f"{unit:.4g}u", "l": f"{unit:.4g}u"}), left, cap_y)
+        x = plate_columns[name]["top"]
+        drawing.box("TopMetal1", x - 1.0, landing - 0.8, x + 1.0, cap_y + 2.0)
+        drawing.box("Metal5", x - 0.8, landing - 0.8, x + 0.8, landing + 0.8)
+        drawing.square("TopVia1", x, landing, 0.42)
+        drawing.via("Metal4", x, landing, columns=2, rows=2, pad=(1.2, 1.2), pad_upper=(1.6, 1.6))
+        if "bottom" in plate_columns[name]:
+            x = plate_columns[name]["bottom"]
+            drawing.box("Metal5", x - 0.8, landing - 0.8, x + 0.8, cap_y - 0.3)
+            drawing.via("Metal4", x, landing, columns=2, rows=2, pad=(1.2, 1.2), pad_upper=(1.6, 1.6))
+    # VG joins the bottom plates of the two gate couplings.
+    first = cap_left["XC1"] + units["XC1"][1] + 0.3
+    second = cap_left["XC2"] - 0.3
+    drawing.box("Metal5", first, cap_y + 2.0, second, cap_y + 6.0)
+    drawing.label("Metal5", "VG", (first + second) / 2, cap_y + 4.0)
+
+    # VR BANK
+    _, unit, per_side = units["XCVR"]
+    cell = drawing.pcell("cmim", {"w": f"{unit:.4g}u", "l": f"{unit:.4g}u"})
+    pitch = unit + CAP_GAP
+    for column in range(per_side):
+        for row in range(per_side):
+            drawing.place(cell, bank_x + column * pitch, row * pitch)
+    for gap in range(per_side - 1):
+        middle = gap * pitch + unit + CAP_GAP / 2
+        for other in range(per_side):
+            for offset in (other * pitch + unit / 4, other * pitch + 3 * unit / 4):
+                for metal, reach in (("TopMetal1", 2.0), ("Metal5", 0.3)):
+                    drawing.box(metal, bank_x + middle - CAP_GAP / 2 - reach, offset - 1.5,
+                                bank_x + middle + CAP_GAP / 2 + reach, offset + 1.5)
+                    drawing.box(metal, bank_x + offset - 1.5, middle - CAP_GAP / 2 - reach,
+                                bank_x + offset + 1.5, middle + CAP_GAP / 2 + reach)
+    y = ends["bank top"]
+    drawing.box("TopMetal1", bank_top_x - 1.0, y - 1.0, bank_x + 2.0, y + 1.0)
+    drawing.box("Metal5", bank_top_x - 0.8, y - 0.8, bank_top_x + 0.8, y + 0.8)
+    drawing.square("TopVia1", bank_top_x, y, 0.42)
+    drawing.via("Metal4", bank_top_x, y, columns=2, rows=2, pad=(1.2, 1.2), pad_upper=(1.6, 1.6))
+    y = ends["bank bottom"]
+    drawing.box("Metal5", bank_bottom_x - 0.8, y - 0.8, bank_x - 0.3, y + 0.8)
+    drawing.via("Metal4", bank_bottom_x, y, columns=2, rows=2, pad=(1.2, 1.2), pad_upper=(1.6, 1.6))
+
+    # LABELS
+    for net in PORTS + PROBED:
+        if net == "VG":
+            continue
+        spots = sorted((c, y, left, right) for (c, n), (y, left, right) in router.tracks.items() if n == net)
+        if not spots:
+            raise SystemExit(f"{net}: no metal to label")
+        _, y, left, right = spots[-1]
+        drawing.label("Metal3", net, (left + right) / 2, y)
+
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    drawing.layout.write(OUTPUT)
+    box = drawing.top.dbbox()
+    print(f"alkid_core: {box.width():.2f} x {box.height():.2f} um in {OUTPUT}")
+
+
+# KLayout swallows SystemExit and returns 0, so a failed drawing must leave by os._exit.
+try:
+    main()
+except SystemExit as problem:
+    print(f"alkid_core: {problem}", file=sys.stderr)
+    sys.stderr.flush()
+    os._exit(1)
