@@ -61,13 +61,16 @@ DEVICES = {
     "XM10": ("nmos", "X2 STROBEB VSS", 0.5, 0.13, 1),
 }
 
-# name: ("end end", w um, l um); drawn as straight series segments
+# name: ("end end", w um, l um); drawn as straight series segments, the first end on the left
 RESISTORS = {
-    "XR1": ("B1 G1", 0.5, 390.0),
-    "XR2": ("B2 G2", 0.5, 270.0),
+    "XR1": ("G1 B1", 0.5, 390.0),
+    "XR2": ("G2 B2", 0.5, 270.0),
 }
 SEGMENT_LENGTH = 15.0  # both resistors split into an even number of segments, so both ends face the channel
-SEGMENT_PITCH = 2.0
+SEGMENT_PITCH = 1.4
+RESISTOR_MARGIN = 1.5
+RESISTOR_Y = 2.0
+ROW0_RESISTORS = ["XR2", "XR1"]
 
 # name: ("top bottom", side um); a side over the kit's 75 um area limit is split into a square bank
 CAPACITORS = {
@@ -78,6 +81,8 @@ CAPACITORS = {
     "XCVR": ("VR VSS", 115.5),
 }
 MIM_MAX_AREA = 5625.0
+SIDE_CAPS = [("XC1", 1), ("XC2", 2)]  # left of the rows, beside the channel of each gate
+CAP_ROW = ["XCINT", "XCH"]            # above the rows, left to right
 
 # name: (kit cell, pin nets)
 STANDARD_CELLS = {
@@ -95,39 +100,39 @@ WIDE = {"INT": 0.8, "HOLD": 0.8, "VR": 0.8, "VSS": 0.6, "VDD": 0.6}
 # Each island is one PCell: its first strip's net and its fingers from left to right. A dummy
 # finger takes the net of the strips beside it on all three terminals, so LVS drops it.
 NMOS_ROW = [
-    ("SETTLEB", ["XMSI2"]),
     ("G1", ["XMD1", "XMRD1"]),
     ("VGN", ["XMS1"]),
-    ("B1", ["XMP1N", "XMRS1"]),
     ("VSS", ["dummy"] + ["XT1", "XT1", "XT1R", "XT1R"] * 3 + ["dummy"]),
+    ("B1", ["XMP1N", "XMRS1"]),
+    ("SETTLEB", ["XMSI2"]),
     ("D2", ["dummy", "XMN2", "XMN2O", "dummy"]),
     ("D1R", ["dummy", "XMN2RO", "XMN2R", "dummy"]),
     ("D3R", ["XMN3R", "XMN3RO"]),
-    ("OUTA", ["XM7", "XM8"]),
-    ("X1", ["XM9", "XM10"]),
-    ("OUTA", ["dummy", "XM5", "XM6", "XM6", "XM5", "dummy"]),
+    ("VR", ["XMRN"] * 4),
     ("INT", ["XMSN"]),
     ("HOLD", ["XMDN"]),
+    ("OUTA", ["dummy", "XM5", "XM6", "XM6", "XM5", "dummy"]),
+    ("OUTA", ["XM7", "XM8"]),
+    ("X1", ["XM9", "XM10"]),
     ("VR", ["XMVRS"] * 2),
-    ("VR", ["XMRN"] * 4),
     ("VSS", ["XMVRD"] * 4),
 ]
 PMOS_ROW = [
-    ("SETTLEB", ["XMSI1"]),
     ("G2", ["XMD2", "XMRD2"]),
     ("VGP", ["XMS2"]),
-    ("B2", ["XMP2P", "XMRS2"]),
     ("VDD", ["dummy"] + ["XT2", "XT2", "XT2R", "XT2R"] * 3 + ["dummy"]),
+    ("B2", ["XMP2P", "XMRS2"]),
+    ("SETTLEB", ["XMSI1"]),
     ("VDD", ["XMH"] * 2),
     ("VDDM", ["dummy"] + ["XMP1"] * 2 + ["XMP1O"] * 2 + ["XMP1R"] * 2 + ["XMP1RO"] * 2 + ["dummy"]),
-    ("VDD", ["XMT"] * 2),
+    ("VR", ["XMRP"] * 8),
+    ("INT", ["XMSP"]),
+    ("HOLD", ["XMDP"]),
     ("TAIL", ["dummy"] + (["XM1"] * 2 + ["XM2"] * 4 + ["XM1"] * 2) * 2 + ["dummy"]),
+    ("VDD", ["XMT"] * 2),
     ("X1", ["dummy"] + ["XM3"] * 2 + ["dummy"]),
     ("X2", ["dummy"] + ["XM4"] * 4 + ["dummy"]),
     ("X1", ["dummy"] + ["XM3"] * 2 + ["dummy"]),
-    ("INT", ["XMSP"]),
-    ("HOLD", ["XMDP"]),
-    ("VR", ["XMRP"] * 8),
     ("VDD", ["XMVR1", "XMVR2"] + [f"XMVR{n}" for n in range(3, 15)]),
 ]
 
@@ -368,6 +373,42 @@ class Island:
 
 
 
+class ResistorIsland:
+    """A resistor folded into straight series segments, both free heads up."""
+
+    kind = "rppd"
+
+    def __init__(self, drawing, name):
+        ends, width, length = RESISTORS[name]
+        segments = int(round(length / SEGMENT_LENGTH))
+        if segments % 2 or abs(segments * SEGMENT_LENGTH - length) > 1e-6:
+            raise SystemExit(f"{name}: {length} um is no even number of {SEGMENT_LENGTH} um segments")
+        self.ends = ends.split()
+        self.cell = drawing.pcell("rppd", {"w": f"{width}u", "l": f"{SEGMENT_LENGTH}u", "b": "0",
+                                           "NumberOfSegments": segments, "SegmentConnection": "Serial",
+                                           "SegmentSpacing": f"{SEGMENT_PITCH}u"})
+        self.heads = drawing.shapes_of(self.cell, 8, 2)
+        box = self.cell.dbbox()
+        self.left = -RESISTOR_MARGIN
+        self.right = box.width() + RESISTOR_MARGIN
+        self.diffusion_top = 0.0
+
+    def draw(self, drawing, x, y):
+        box = self.cell.dbbox()
+        # Turned over, so that the free heads (PLUS of the first and last segments) face the channel.
+        transform = drawing.place(self.cell, x - self.left + box.right, y - DIFFUSION_Y + RESISTOR_Y + box.height() + box.bottom, 180)
+        heads = [transform * b for b in self.heads]
+        head_top = max(b.top for b in heads)
+        free = sorted((b for b in heads if abs(b.top - head_top) < 1e-3), key=lambda b: b.left)
+        found = []
+        for net, head in zip(self.ends, (free[0], free[-1])):
+            drawing.via("Metal1", head.center().x, head.center().y)
+            found.append((net, snap(head.center().x), snap(head.center().y)))
+        self.x = x
+        self.top = head_top + 0.3
+        return found
+
+
 # ROUTING
 class Router:
     """Metal2 stubs up to Metal3 tracks in the channel above each row, Metal4 verticals across channels."""
@@ -458,45 +499,31 @@ def median(values):
 
 
 def lay_row(drawing, islands, bottom):
+    """Islands from left to right; returns terminals, right edge, height and the x spans of MOS islands."""
     x = 0.0
     found = []
+    spans = []
     for island in islands:
         found.extend(island.draw(drawing, x, bottom + DIFFUSION_Y))
-        x += island.right - island.left + ISLAND_GAP
-    return found, x - ISLAND_GAP, max(island.top for island in islands) - bottom
+        width = island.right - island.left
+        if island.kind != "rppd":
+            if spans and abs(spans[-1][1] + ISLAND_GAP - x) < 1e-6:
+                spans[-1][1] = x + width
+            else:
+                spans.append([x, x + width])
+        x += width + ISLAND_GAP
+    return found, x - ISLAND_GAP, max(island.top for island in islands) - bottom, spans
 
 
-def draw_row0(drawing):
-    """Resistors and the latch's kit cells; returns terminals, rails, top and right edge."""
-    found = []
-    x = 0.0
-    top = 0.0
-    for name, (ends, width, length) in RESISTORS.items():
-        segments = int(round(length / SEGMENT_LENGTH))
-        if segments % 2 or abs(segments * SEGMENT_LENGTH - length) > 1e-6:
-            raise SystemExit(f"{name}: {length} um is no even number of {SEGMENT_LENGTH} um segments")
-        cell = drawing.pcell("rppd", {"w": f"{width}u", "l": f"{SEGMENT_LENGTH}u", "b": "0",
-                                      "NumberOfSegments": segments, "SegmentConnection": "Serial",
-                                      "SegmentSpacing": f"{SEGMENT_PITCH}u"})
-        box = cell.dbbox()
-        # Turned over, so that the free heads (PLUS of the first and last segments) face the channel.
-        transform = drawing.place(cell, x + box.right, 0.5 + box.top, 180)
-        heads = [transform * b for b in drawing.shapes_of(cell, 8, 2)]
-        head_top = max(b.top for b in heads)
-        free = sorted((b for b in heads if abs(b.top - head_top) < 1e-3), key=lambda b: b.left)
-        for net, head in zip(ends.split(), (free[0], free[-1])):
-            drawing.via("Metal1", head.center().x, head.center().y)
-            found.append((net, snap(head.center().x), snap(head.center().y)))
-        top = max(top, head_top)
-        x += box.width() + 3.0
-
+def draw_cells(drawing, left):
+    """The latch's kit cells from left; returns terminals, rails, top and right edge."""
     kit = pya.Layout()
     kit.read(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
     pin_layer, text_layer, boundary_layer = kit.find_layer(8, 2), kit.find_layer(8, 25), kit.find_layer(189, 4)
     copies = {}
-    left = x + 4.0
-    cell_x = left
-    cell_y = snap(top - 4.0)
+    found = []
+    cell_x = snap(left)
+    cell_y = 0.5
     for name, (kit_name, pins) in STANDARD_CELLS.items():
         source = kit.cell(kit_name)
         if kit_name not in copies:
@@ -519,34 +546,45 @@ def draw_row0(drawing):
     drawing.box("Metal1", left - 3.0, cell_y - 0.22, cell_x, cell_y + 0.22)
     drawing.box("Metal1", left - 3.0, cell_y + 3.56, cell_x, cell_y + 4.0)
     rails = [("VSS", left - 2.4, cell_y), ("VDD", left - 1.2, cell_y + 3.78)]
-    return found, rails, max(top, cell_y + 4.0), cell_x
+    return found, rails, cell_y + 4.0, cell_x
+
+
+def landing(drawing, x, y):
+    """TopMetal1 down to Metal4 at (x, y), under a top plate's tab."""
+    drawing.box("Metal5", x - 0.8, y - 0.8, x + 0.8, y + 0.8)
+    drawing.square("TopVia1", x, y, 0.42)
+    drawing.via("Metal4", x, y, columns=2, rows=2, pad=(1.2, 1.2), pad_upper=(1.6, 1.6))
 
 
 def main():
     drawing = Drawing()
     router = Router(drawing)
-    placed = [f for row in (NMOS_ROW, PMOS_ROW) for _, fingers in row for f in fingers]
+    placed = [f for row in (NMOS_ROW, PMOS_ROW) for first, fingers in row for f in fingers]
     for device, (_, _, _, _, ng) in DEVICES.items():
         if placed.count(device) != ng:
             raise SystemExit(f"{device}: {placed.count(device)} fingers placed, ng={ng}")
 
-    # ROW 0
-    found, rails, row0_top, row0_right = draw_row0(drawing)
-    router.stubs[0] = found
-
     # ROWS 1 AND 2, FIRST PASS
     # Every x is known before any y: rows are laid dry from y = 0 to learn their terminals and heights.
-    rows = [("nmos", [Island(drawing, "nmos", first, fingers) for first, fingers in NMOS_ROW]),
-            ("pmos", [Island(drawing, "pmos", first, fingers) for first, fingers in PMOS_ROW])]
+    rows = [(kind, [Island(drawing, kind, *entry) for entry in spec]) for kind, spec in (("nmos", NMOS_ROW), ("pmos", PMOS_ROW))]
     drawing.dry = True
-    heights_of_rows = [row0_top]
-    rights = [row0_right]
+    heights_of_rows = [0.0]
+    rights = []
     for channel, (kind, islands) in enumerate(rows, start=1):
-        found, right, height = lay_row(drawing, islands, 0.0)
+        found, right, height, _ = lay_row(drawing, islands, 0.0)
         router.stubs[channel] = found
         heights_of_rows.append(height)
         rights.append(right)
-    band_right = max(rights)
+    drawing.dry = False
+
+    # ROW 0: RESISTORS, AND THE LATCH'S KIT CELLS UNDER ITS REGENERATION PAIRS
+    resistors = [ResistorIsland(drawing, name) for name in ROW0_RESISTORS]
+    found, resistors_right, resistors_top, _ = lay_row(drawing, resistors, 0.0)
+    latch = next(island for island in rows[0][1] if "XM5" in island.fingers)
+    cells, rails, cells_top, cells_right = draw_cells(drawing, max(latch.x + 3.5, resistors_right + 4.0))
+    router.stubs[0] = found + cells
+    heights_of_rows[0] = max(resistors_top, cells_top)
+    band_right = max(rights + [cells_right])
 
     # CAPACITOR PLACES
     units = {}
@@ -557,7 +595,7 @@ def main():
         units[name] = (nets.split(), snap(side / per_side), per_side)
     cap_left = {}
     x = 0.0
-    for name in ("XC1", "XC2", "XCH", "XCINT"):
+    for name in CAP_ROW:
         cap_left[name] = x + 0.6
         x += units[name][1] + CAP_GAP + 1.2
     bank_x = max(band_right, x) + 8.0
@@ -566,35 +604,38 @@ def main():
         return [px for stubs in router.stubs.values() for n, px, _ in stubs if n == net]
 
     # METAL4 COLUMNS
-    # Plates first: each top plate's net is carried down inside its own plate's width.
+    # Fixed places first: the kit cells' rails, which rise to channel 0.
+    for net, x, y in rails:
+        router.vertical(net, router.column(net, x, x, x, WIDE[net]), {0}, [y])
+    # The gate couplings stand left of the rows, each beside the channel of its gate.
+    side_columns = {}
+    for offset, (name, channel) in enumerate(SIDE_CAPS):
+        net = units[name][0][0]
+        x = -1.2 - 1.2 * offset
+        side_columns[name] = router.column(net, x, x, x, TRACK)
+        router.vertical(net, side_columns[name], {channel}, [f"side {name}"])
+    # Each plate of the capacitor row is carried down inside its own width.
     plate_columns = {}
     for name, left in cap_left.items():
         (top_net, bottom_net), unit, _ = units[name]
         xs = stub_xs(top_net)
         top_x = router.column(top_net, left + 2.0, left + unit - 2.0, median(xs) if xs else left + unit / 2,
                               WIDE.get(top_net, TRACK))
-        plate_columns[name] = {"top": top_x}
-        if bottom_net != "VG":
-            lo, hi = left + 2.0, left + unit - 2.0
-            plate_columns[name]["bottom"] = router.column(bottom_net, lo, hi, lo if top_x - lo > 4.0 else hi,
-                                                          WIDE.get(bottom_net, TRACK))
+        lo, hi = left + 2.0, left + unit - 2.0
+        plate_columns[name] = {"top": top_x,
+                               "bottom": router.column(bottom_net, lo, hi, lo if top_x - lo > 4.0 else hi, WIDE.get(bottom_net, TRACK))}
+        router.vertical(top_net, top_x, router.channels_of(top_net) or {2}, ["plate"])
+        router.vertical(bottom_net, plate_columns[name]["bottom"], {2}, ["plate"])
     bank_top_x = router.column("VR", bank_x - 3.0, bank_x - 3.0, bank_x - 3.0, WIDE["VR"])
     bank_bottom_x = router.column("VSS", bank_x - 5.5, bank_x - 5.5, bank_x - 5.5, WIDE["VSS"])
-    for name, columns in plate_columns.items():
-        top_net, bottom_net = units[name][0]
-        router.vertical(top_net, columns["top"], router.channels_of(top_net) or {2}, ["plate"])
-        if "bottom" in columns:
-            router.vertical(bottom_net, columns["bottom"], {2}, ["plate"])
     router.vertical("VR", bank_top_x, router.channels_of("VR"), ["bank top"])
     router.vertical("VSS", bank_bottom_x, {2}, ["bank bottom"])
 
-    # Taps drop to the channel below their row; the kit cells' rails rise to channel 0.
+    # Taps drop to the channel below their row.
     for channel, net in ((1, "VSS"), (2, "VDD")):
         xs = [px for n, px, _ in router.stubs[channel] if n == net]
-        x = router.column(net, 0.5, band_right - 0.5, min(xs) if xs else 0.5, WIDE[net])
+        x = router.column(net, 0.5, rights[channel - 1] - 0.5, min(xs) if xs else 0.5, WIDE[net])
         router.vertical(net, x, {channel - 1}, [f"tap {channel}"])
-    for net, x, y in rails:
-        router.vertical(net, router.column(net, x, x, x, WIDE[net]), {0}, [y])
 
     # Trunks for nets that reach more than one channel and are not yet joined by one vertical.
     for net in sorted({n for stubs in router.stubs.values() for n, _, _ in stubs} | {v["net"] for v in router.verticals}):
@@ -610,7 +651,9 @@ def main():
             router.pieces.append((2, net, router.column(net, 0.5, band_right - 0.5, band_right / 2, TRACK)))
 
     # CHANNEL HEIGHTS
+    drawing.dry = True
     heights = router.route({0: 0.0, 1: 0.0, 2: 0.0})
+    drawing.dry = False
     row_bottoms = [0.0]
     channel_bottoms = {}
     for channel in range(3):
@@ -618,10 +661,9 @@ def main():
         row_bottoms.append(channel_bottoms[channel] + heights[channel])
 
     # ROWS 1 AND 2
-    drawing.dry = False
     for channel, (kind, islands) in enumerate(rows, start=1):
         bottom = row_bottoms[channel]
-        found, right, _ = lay_row(drawing, islands, bottom)
+        found, right, _, _ = lay_row(drawing, islands, bottom)
         router.stubs[channel] = found
         tap = drawing.pcell("ptap1" if kind == "nmos" else "ntap1", {"w": f"{snap(right):.3f}u", "l": f"{TAP_HEIGHT}u"})
         drawing.place(tap, 0.0, bottom)
@@ -631,37 +673,58 @@ def main():
     router.route(channel_bottoms)
     band_top = channel_bottoms[2] + heights[2]
 
+    # SIDE CAPACITORS
+    # Stacked downward from the top channel, each plate's tab level with its gate's track.
+    side_places = {}
+    ceiling = band_top
+    for name, channel in reversed(SIDE_CAPS):
+        net = units[name][0][0]
+        unit = units[name][1]
+        track_y = router.tracks[(channel, net)][0]
+        bottom = min(track_y - unit / 2, ceiling - unit - 1.2)
+        side_places[name] = (bottom, min(max(track_y, bottom + 2.0), bottom + unit - 2.0))
+        ceiling = bottom - CAP_GAP
+
     # VERTICAL ENDS
     cap_y = snap(band_top + 4.0)
-    landing = cap_y - 2.4
+    plate_landing = cap_y - 2.4
     bank_y = channel_bottoms[1]
-    ends = {"plate": landing, "bank top": bank_y + 2.0, "bank bottom": bank_y - 2.0,
+    ends = {"plate": plate_landing, "bank top": bank_y + 2.0, "bank bottom": bank_y - 2.0,
             "tap 1": row_bottoms[1] + TAP_HEIGHT / 2, "tap 2": row_bottoms[2] + TAP_HEIGHT / 2}
+    ends.update({f"side {name}": tab for name, (_, tab) in side_places.items()})
+    stacks = [ends["tap 1"], ends["tap 2"]] + [y for _, _, y in rails]
     for vertical in router.verticals:
         vertical["points"] = [ends.get(p, p) for p in vertical["points"]]
         for point in vertical["points"]:
-            if point in (ends["tap 1"], ends["tap 2"]) or any(point == y for _, _, y in rails):
+            if point in stacks:
                 drawing.stack("Metal1", "Metal4", vertical["x"], point)
     router.draw()
+
+    for name, (bottom, tab) in side_places.items():
+        unit = units[name][1]
+        right = min(side_columns.values()) - 2.0
+        drawing.place(drawing.pcell("cmim", {"w": f"{unit:.4g}u", "l": f"{unit:.4g}u"}), right - unit, bottom)
+        x = side_columns[name]
+        drawing.box("TopMetal1", right - 2.0, tab - 1.0, x + 1.0, tab + 1.0)
+        landing(drawing, x, tab)
+    # VG joins the bottom plates of the two gate couplings.
+    (first, _), (second, _) = sorted(side_places.values())
+    right = min(side_columns.values()) - 2.0
+    first_unit = units[SIDE_CAPS[0][0]][1] if side_places[SIDE_CAPS[0][0]][0] == first else units[SIDE_CAPS[1][0]][1]
+    strap_left = right - min(units[name][1] for name, _ in SIDE_CAPS)
+    drawing.box("Metal5", strap_left + 2.0, first + first_unit, strap_left + 6.0, second)
+    drawing.label("Metal5", "VG", strap_left + 4.0, (first + first_unit + second) / 2)
 
     # CAPACITOR ROW
     for name, left in cap_left.items():
         (top_net, bottom_net), unit, _ = units[name]
         drawing.place(drawing.pcell("cmim", {"w": f"{unit:.4g}u", "l": f"{unit:.4g}u"}), left, cap_y)
         x = plate_columns[name]["top"]
-        drawing.box("TopMetal1", x - 1.0, landing - 0.8, x + 1.0, cap_y + 2.0)
-        drawing.box("Metal5", x - 0.8, landing - 0.8, x + 0.8, landing + 0.8)
-        drawing.square("TopVia1", x, landing, 0.42)
-        drawing.via("Metal4", x, landing, columns=2, rows=2, pad=(1.2, 1.2), pad_upper=(1.6, 1.6))
-        if "bottom" in plate_columns[name]:
-            x = plate_columns[name]["bottom"]
-            drawing.box("Metal5", x - 0.8, landing - 0.8, x + 0.8, cap_y - 0.3)
-            drawing.via("Metal4", x, landing, columns=2, rows=2, pad=(1.2, 1.2), pad_upper=(1.6, 1.6))
-    # VG joins the bottom plates of the two gate couplings.
-    first = cap_left["XC1"] + units["XC1"][1] + 0.3
-    second = cap_left["XC2"] - 0.3
-    drawing.box("Metal5", first, cap_y + 2.0, second, cap_y + 6.0)
-    drawing.label("Metal5", "VG", (first + second) / 2, cap_y + 4.0)
+        drawing.box("TopMetal1", x - 1.0, plate_landing - 0.8, x + 1.0, cap_y + 2.0)
+        landing(drawing, x, plate_landing)
+        x = plate_columns[name]["bottom"]
+        drawing.box("Metal5", x - 0.8, plate_landing - 0.8, x + 0.8, cap_y - 0.3)
+        drawing.via("Metal4", x, plate_landing, columns=2, rows=2, pad=(1.2, 1.2), pad_upper=(1.6, 1.6))
 
     # VR BANK
     _, unit, per_side = units["XCVR"]
@@ -681,9 +744,7 @@ def main():
                                 bank_x + offset + 1.5, middle + CAP_GAP / 2 + reach)
     y = ends["bank top"]
     drawing.box("TopMetal1", bank_top_x - 1.0, y - 1.0, bank_x + 2.0, y + 1.0)
-    drawing.box("Metal5", bank_top_x - 0.8, y - 0.8, bank_top_x + 0.8, y + 0.8)
-    drawing.square("TopVia1", bank_top_x, y, 0.42)
-    drawing.via("Metal4", bank_top_x, y, columns=2, rows=2, pad=(1.2, 1.2), pad_upper=(1.6, 1.6))
+    landing(drawing, bank_top_x, y)
     y = ends["bank bottom"]
     drawing.box("Metal5", bank_bottom_x - 0.8, y - 0.8, bank_x - 0.3, y + 0.8)
     drawing.via("Metal4", bank_bottom_x, y, columns=2, rows=2, pad=(1.2, 1.2), pad_upper=(1.6, 1.6))
