@@ -19,8 +19,8 @@ DEVICES = {
     "XT1": ("nmos", "D1 G1 VSS", 0.9, 1.0, 6),
     "XT2": ("pmos", "D2 G2 VDD", 3.12, 1.0, 6),
     "XMH": ("pmos", "VDDM PD VDD", 4.0, 0.13, 2),
-    "XMN2": ("nmos", "D2 D2 VSS", 0.3, 1.0, 1),
-    "XMN2O": ("nmos", "D1 D2 VSS", 0.3, 1.0, 1),
+    "XMN2": ("nmos", "D2 D2 VSS", 1.2, 4.0, 1),
+    "XMN2O": ("nmos", "D1 D2 VSS", 1.2, 4.0, 1),
     "XMP1": ("pmos", "D1 D1 VDDM", 5.0, 0.5, 2),
     "XMP1O": ("pmos", "INT D1 VDDM", 5.0, 0.5, 2),
     "XMRS1": ("nmos", "VGN PDB GR1", 0.3, 0.13, 1),
@@ -29,12 +29,12 @@ DEVICES = {
     "XMRD2": ("pmos", "GR2 PDB VDD", 0.3, 0.13, 1),
     "XT1R": ("nmos", "D1R GR1 VSS", 0.9, 1.0, 6),
     "XT2R": ("pmos", "D2R GR2 VDD", 3.12, 1.0, 6),
-    "XMN2R": ("nmos", "D2R D2R VSS", 0.3, 1.0, 1),
-    "XMN2RO": ("nmos", "D1R D2R VSS", 0.3, 1.0, 1),
+    "XMN2R": ("nmos", "D2R D2R VSS", 1.2, 4.0, 1),
+    "XMN2RO": ("nmos", "D1R D2R VSS", 1.2, 4.0, 1),
     "XMP1R": ("pmos", "D1R D1R VDDM", 5.0, 0.5, 2),
     "XMP1RO": ("pmos", "D3R D1R VDDM", 5.0, 0.5, 2),
-    "XMN3R": ("nmos", "D3R D3R VSS", 0.15, 4.0, 1),
-    "XMN3RO": ("nmos", "INT D3R VSS", 0.15, 4.0, 1),
+    "XMN3R": ("nmos", "D3R D3R VSS", 0.6, 16.0, 1),
+    "XMN3RO": ("nmos", "INT D3R VSS", 0.6, 16.0, 1),
     # integrator
     "XMRN": ("nmos", "INT RST VR", 8.0, 0.13, 4),
     "XMRP": ("pmos", "INT RSTB VR", 16.0, 0.13, 8),
@@ -43,14 +43,14 @@ DEVICES = {
     "XMVRD": ("nmos", "VR VR VSS", 4.0, 1.0, 4),
     **{f"XMVR{n}": ("pmos", "VRFAST VBP VDD", 8.0, 2.0, 1) for n in range(3, 15)},
     "XMVRS": ("nmos", "VRFAST SETTLE VR", 4.0, 0.13, 2),
-    "XMSN": ("nmos", "INT SAMPLE HOLD", 1.0, 0.13, 1),
-    "XMSP": ("pmos", "INT SAMPLEB HOLD", 2.0, 0.13, 1),
-    "XMDN": ("nmos", "HOLD SAMPLEB HOLD", 0.5, 0.13, 1),
-    "XMDP": ("pmos", "HOLD SAMPLE HOLD", 1.0, 0.13, 1),
+    "XMSN": ("nmos", "INT SAMPLE HOLD", 8.0, 0.13, 4),
+    "XMSP": ("pmos", "INT SAMPLEB HOLD", 8.0, 0.13, 4),
+    "XMDN": ("nmos", "HOLD SAMPLEB HOLD", 4.0, 0.13, 2),
+    "XMDP": ("pmos", "HOLD SAMPLE HOLD", 4.0, 0.13, 2),
     # latch
     "XMT": ("pmos", "TAIL STROBEB VDD", 4.0, 0.13, 2),
-    "XM1": ("pmos", "X1 INT TAIL", 16.0, 0.5, 8),
-    "XM2": ("pmos", "X2 HOLD TAIL", 16.0, 0.5, 8),
+    "XM1": ("pmos", "X1 INT TAIL", 32.0, 1.0, 16),
+    "XM2": ("pmos", "X2 HOLD TAIL", 32.0, 1.0, 16),
     "XM3": ("pmos", "OUTA OUTB X1", 8.0, 0.5, 4),
     "XM4": ("pmos", "OUTB OUTA X2", 8.0, 0.5, 4),
     "XM5": ("nmos", "OUTA OUTB VSS", 4.0, 1.0, 2),
@@ -76,7 +76,7 @@ ROW0_RESISTORS = ["XR2", "XR1"]
 CAPACITORS = {
     "XC1": ("G1 VG", 18.5),
     "XC2": ("G2 VG", 21.2),
-    "XCH": ("HOLD VSS", 36.5),
+    "XCH": ("HOLD VSS", 63.2),
     "XCINT": ("INT VSS", 63.2),
     "XCVR": ("VR VSS", 115.5),
 }
@@ -102,16 +102,16 @@ WIDE = {"INT": 0.8, "HOLD": 0.8, "VR": 0.8, "VSS": 0.6, "VDD": 0.6}
 NMOS_ROW = [
     ("G1", ["XMD1", "XMRD1"]),
     ("VGN", ["XMS1"]),
-    ("VSS", ["dummy"] + ["XT1", "XT1", "XT1R", "XT1R"] * 3 + ["dummy"]),
+    ("VSS", ["dummy"] + ["XT1"] * 2 + ["XT1R"] * 4 + ["XT1"] * 4 + ["XT1R"] * 2 + ["dummy"]),
     ("B1", ["XMP1N", "XMRS1"]),
     ("SETTLEB", ["XMSI2"]),
     ("D2", ["dummy", "XMN2", "XMN2O", "dummy"]),
     ("D1R", ["dummy", "XMN2RO", "XMN2R", "dummy"]),
     ("D3R", ["XMN3R", "XMN3RO"]),
     ("VR", ["XMRN"] * 4),
-    ("INT", ["XMSN"]),
-    ("HOLD", ["XMDN"]),
-    ("OUTA", ["dummy", "XM5", "XM6", "XM6", "XM5", "dummy"]),
+    ("HOLD", ["XMDN", "XMSN", "XMSN", "XMSN", "XMSN", "XMDN"]),
+    ("OUTA", ["dummy", "XM5", "XM6", "dummy"]),
+    ("OUTB", ["dummy", "XM6", "XM5", "dummy"]),
     ("OUTA", ["XM7", "XM8"]),
     ("X1", ["XM9", "XM10"]),
     ("VR", ["XMVRS"] * 2),
@@ -120,18 +120,18 @@ NMOS_ROW = [
 PMOS_ROW = [
     ("G2", ["XMD2", "XMRD2"]),
     ("VGP", ["XMS2"]),
-    ("VDD", ["dummy"] + ["XT2", "XT2", "XT2R", "XT2R"] * 3 + ["dummy"]),
+    ("VDD", ["dummy"] + ["XT2"] * 2 + ["XT2R"] * 4 + ["XT2"] * 4 + ["XT2R"] * 2 + ["dummy"]),
     ("B2", ["XMP2P", "XMRS2"]),
     ("SETTLEB", ["XMSI1"]),
     ("VDD", ["XMH"] * 2),
-    ("VDDM", ["dummy"] + ["XMP1"] * 2 + ["XMP1O"] * 2 + ["XMP1R"] * 2 + ["XMP1RO"] * 2 + ["dummy"]),
+    ("INT", ["dummy", "XMP1O", "XMP1", "XMP1", "XMP1O", "dummy"]),
+    ("D3R", ["dummy", "XMP1RO", "XMP1R", "XMP1R", "XMP1RO", "dummy"]),
     ("VR", ["XMRP"] * 8),
-    ("INT", ["XMSP"]),
-    ("HOLD", ["XMDP"]),
-    ("TAIL", ["dummy"] + (["XM1"] * 2 + ["XM2"] * 4 + ["XM1"] * 2) * 2 + ["dummy"]),
+    ("HOLD", ["XMDP", "XMSP", "XMSP", "XMSP", "XMSP", "XMDP"]),
+    ("TAIL", ["dummy"] + (["XM1"] * 2 + ["XM2"] * 4 + ["XM1"] * 2) * 4 + ["dummy"]),
     ("VDD", ["XMT"] * 2),
     ("X1", ["dummy"] + ["XM3"] * 2 + ["dummy"]),
-    ("X2", ["dummy"] + ["XM4"] * 4 + ["dummy"]),
+    ("X2", ["dummy"] * 2 + ["XM4"] * 4 + ["dummy"] * 2),
     ("X1", ["dummy"] + ["XM3"] * 2 + ["dummy"]),
     ("VDD", ["XMVR1", "XMVR2"] + [f"XMVR{n}" for n in range(3, 15)]),
 ]
@@ -352,7 +352,9 @@ class Island:
                     continue
                 drawing.square("Cont", cx, cy, CONTACT)
                 last = cx
-            drawing.box("Metal1", left - 0.13, cy - 0.145, right + 0.13, cy + 0.145)
+            # A gate of one finger gets a longer bar, since one contact's pad falls short of the Metal1 area rule.
+            reach = max(0.13, (0.34 - (right - left)) / 2)
+            drawing.box("Metal1", left - reach, cy - 0.145, right + reach, cy + 0.145)
             drawing.via("Metal1", via_x, cy)
             found.append((net, snap(via_x), snap(cy)))
 
