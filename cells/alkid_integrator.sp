@@ -43,9 +43,4 @@ XMSN INT SAMPLE HOLD VSS sg13_lv_nmos w=8u l=0.13u ng=4    ; about 300 ohm near 
 XMSP INT SAMPLEB HOLD VDD sg13_lv_pmos w=8u l=0.13u ng=4   ; takes over once INT rises toward VDD
 XMDN HOLD SAMPLEB HOLD VSS sg13_lv_nmos w=4u l=0.13u ng=2  ; half-size dummies take back the injected charge
 XMDP HOLD SAMPLE HOLD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-
-* WIRE LOADS
-CWINT INT VSS 25f
-CWHOLD HOLD VSS 10f
-CWVR VR VSS 10f
 .ends alkid_integrator
