@@ -3,7 +3,7 @@
 PYTHON ?= build/venv/bin/python
 BUILD := build
 
-.PHONY: all rtl layout demo test signoff clean
+.PHONY: all rtl layout plots demo test signoff clean
 
 all: rtl layout
 
@@ -22,6 +22,13 @@ $(BUILD)/layout/alkid_core.gds: scripts/layout/alkid_core.py
 	mkdir -p $(BUILD)/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
 	test -s $@
+
+# PLOTS FOR THE DOCS
+# The layout picture is committed with its generator.
+plots: doc/core_layout.png
+
+doc/core_layout.png: $(BUILD)/layout/alkid_core.gds scripts/layout/plot_core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout/plot_core.py
 
 # PYTHON ENVIRONMENT
 $(PYTHON): requirements.txt
