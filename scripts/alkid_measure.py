@@ -184,11 +184,8 @@ def pdrel(folder):
     print(f"settle_margin_ns = {(ready + 200e-9 - last_time) * 1e9:.2f}")
 
 
-def square_law_trip(amplitudes, window_volts, offset_volts=0.0):
-    """Fit V = c a^2 + b over the amplitudes near the trip and solve for V = offset.
-
-    The latch decides INT against HOLD, so a window trips where its voltage passes the latch offset.
-    """
+def square_law_fit(amplitudes, window_volts):
+    """Slope and intercept of V = slope a^2 + intercept over the amplitudes near the trip."""
     if len(amplitudes) != len(window_volts) or len(amplitudes) < 2:
         raise MeasureError("the trip needs two or more amplitudes, each with its window voltage")
     squares = [value * value for value in amplitudes]
@@ -198,13 +195,34 @@ def square_law_trip(amplitudes, window_volts, offset_volts=0.0):
     mean_x = sum(squares) / count
     mean_y = sum(window_volts) / count
     slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(squares, window_volts)) / sum((x - mean_x) ** 2 for x in squares)
-    intercept = mean_y - slope * mean_x
     if slope <= 0:
         raise MeasureError("the window voltage does not grow with the amplitude")
+    return slope, mean_y - slope * mean_x
+
+
+def square_law_zero(slope, intercept, offset_volts=0.0):
+    """Amplitude at which the fitted window voltage passes the latch offset."""
     zero = (offset_volts - intercept) / slope
     if zero <= 0:
         raise MeasureError("the fitted square law has no positive trip")
     return math.sqrt(zero)
+
+
+def square_law_trip(amplitudes, window_volts, offset_volts=0.0):
+    """Fit V = c a^2 + b over the amplitudes near the trip and solve for V = offset.
+
+    The latch decides INT against HOLD, so a window trips where its voltage passes the latch offset.
+    """
+    slope, intercept = square_law_fit(amplitudes, window_volts)
+    return square_law_zero(slope, intercept, offset_volts)
+
+
+def shifted_code_trip(slope, amplitude, window_volt, offset_volts=0.0):
+    """Trip at another code from one window there and the slope found at the main code.
+
+    The code moves only the DAC's share of the window, so the square law keeps its slope.
+    """
+    return square_law_zero(slope, window_volt - slope * amplitude * amplitude, offset_volts)
 
 
 def turning_step(windows, decisions):

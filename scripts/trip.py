@@ -1,7 +1,8 @@
 """Wake-trip RMS of one sample from settled window voltages and the latch offset, against the nominal models.
 
-With --trim, the sample's trip is also found at the codes next to 8, and the code whose trip lies
-nearest the nominal trip at code 8 is kept.
+With --trim, the sample's trip is also found at the codes next to 8, from one window each at the
+higher amplitude and the square law's slope at code 8, and the code whose trip lies nearest the
+nominal trip at code 8 is kept.
 """
 
 import argparse
@@ -17,6 +18,7 @@ AMPLITUDES_MV = (40.0, 60.0)
 # Windows 4 and 5 after SETTLE opens, 1.0 and 1.2 us into the run: the couplings settle from the
 # tone's start with a 110 ns time constant, and earlier windows read up to 10% off.
 READ_WINDOWS = (4, 5)
+MAIN_CODE = 8
 # Latch offset: at code 0 and no tone, a bench current into INT sets each window voltage. A
 # coarse staircase of 150 nA steps (4 mV a window) over +-16 mV, then a fine one of 19 nA steps
 # across the coarse step where the decision turned, one step a frame after one frame of rest.
@@ -50,7 +52,7 @@ def window_body(codes):
     stop = f"{300 + 180 * READ_WINDOWS[-1]}n"
     lines = []
     for code in codes:
-        for amplitude in AMPLITUDES_MV:
+        for amplitude in AMPLITUDES_MV if code == MAIN_CODE else AMPLITUDES_MV[-1:]:
             lines += [
                 f"alterparam thr_code={code}",
                 f"alterparam amp_mv={amplitude}",
@@ -136,7 +138,7 @@ def offset_body():
     return "\n".join(lines)
 
 
-def run(name, header, netlist, folder, codes=(8,)):
+def run(name, header, netlist, folder, codes=(MAIN_CODE,)):
     """Trip at each code, from window voltages and one latch offset, in one ngspice run so that one mismatch draw serves all."""
     for stale in ("windows.txt", "offset.txt"):
         (folder / stale).unlink(missing_ok=True)
@@ -147,13 +149,18 @@ def run(name, header, netlist, folder, codes=(8,)):
     offset_volts = measure.staircase_offset(steps, half_supply)
     trips = {}
     agreement = 0.0
+    slope = None
     for code in codes:
         chosen = [record for record in windows if int(record["code"]) == code]
         amplitudes = [float(record["amplitude_mv"]) * 1e-3 for record in chosen]
         earlier = [measure.spice_number(record[f"window{READ_WINDOWS[0]}_v"]) for record in chosen]
         volts = [measure.spice_number(record[f"window{READ_WINDOWS[1]}_v"]) for record in chosen]
         agreement = max(agreement, *(abs(measure.percent_against(later, first)) for first, later in zip(earlier, volts)))
-        trips[code] = measure.square_law_trip(amplitudes, volts, offset_volts)
+        if code == MAIN_CODE:
+            slope, intercept = measure.square_law_fit(amplitudes, volts)
+            trips[code] = measure.square_law_zero(slope, intercept, offset_volts)
+        else:
+            trips[code] = measure.shifted_code_trip(slope, amplitudes[-1], volts[-1], offset_volts)
     for stale in ("windows.txt", "offset.txt"):
         (folder / stale).rename(folder / f"{name}.{stale}")
     return trips, offset_volts, agreement
@@ -169,10 +176,10 @@ def main(argv=None):
     nominal_header = folder / "nominal_header.spice"
     nominal_header.write_text(re.sub(r"(\.lib\s+\S+\s+\w+?)_mismatch\b", r"\1", header.read_text()))
     try:
-        sample_trips, sample_offset, sample_agreement = run("sample", header, netlist, folder, (8, 7, 9) if args.trim else (8,))
+        sample_trips, sample_offset, sample_agreement = run("sample", header, netlist, folder, (MAIN_CODE, MAIN_CODE - 1, MAIN_CODE + 1) if args.trim else (MAIN_CODE,))
         nominal_trip, _, nominal_agreement = run("nominal", nominal_header, netlist, folder)
-        nominal_trip = nominal_trip[8]
-        sample_trip = sample_trips[8]
+        nominal_trip = nominal_trip[MAIN_CODE]
+        sample_trip = sample_trips[MAIN_CODE]
         error_db = measure.decibels(sample_trip, nominal_trip)
         if args.trim:
             trim_code = min(sample_trips, key=lambda code: abs(measure.decibels(sample_trips[code], nominal_trip)))

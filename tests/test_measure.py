@@ -46,6 +46,15 @@ def test_trip_is_not_fooled_by_a_factor_of_two_in_amplitude():
     assert doubled == pytest.approx(0.098, rel=1e-9)
 
 
+def test_shifted_code_trip_matches_a_full_fit():
+    # Same slope at both codes, 3 mV less of DAC charge at the lower code
+    slope = 22.0
+    amplitudes = [0.040, 0.060]
+    lower = [slope * (a * a - 0.049 ** 2) + 0.003 for a in amplitudes]
+    expected = measure.square_law_trip(amplitudes, lower)
+    assert measure.shifted_code_trip(slope, 0.060, lower[1]) == pytest.approx(expected, rel=1e-9)
+
+
 @pytest.mark.parametrize("amplitudes, volts", [
     ([0.04], [0.01]),
     ([0.04, 0.04], [0.01, 0.02]),
