@@ -3,7 +3,7 @@
 PYTHON ?= build/venv/bin/python
 BUILD := build
 
-.PHONY: all rtl layout plots demo test signoff clean
+.PHONY: all rtl layout plots demo test signoff crossings clean
 
 all: rtl layout
 
@@ -48,6 +48,10 @@ test: rtl $(PYTHON)
 
 signoff: rtl layout $(PYTHON)
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config; done
+
+# CROSSINGS OF THE RANGES, OUTSIDE CI
+crossings: rtl layout
+	python3 scripts/crossings.py -j 2
 
 clean:
 	rm -rf $(BUILD)
