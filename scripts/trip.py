@@ -22,11 +22,13 @@ MAIN_CODE = 8
 # Latch offset: at code 0 and no tone, a bench current into INT sets each window voltage. A
 # coarse staircase of 150 nA steps (4 mV a window) over +-16 mV, then a fine one of 19 nA steps
 # across the coarse step where the decision turned, one step a frame after one frame of rest.
+# The staircase opens 300 ns after SETTLE: with 100 ns its first three windows still carried the
+# bias lines' settling, and a fine step read 1.2 mV wide where 0.5 mV was drawn.
 COARSE_LOW_NA = -600.0
 COARSE_STEP_NA = 150.0
 COARSE_STEPS = 9
 FINE_STEPS = 9
-OFFSET_SETTLE_NS = 100
+OFFSET_SETTLE_NS = 300
 # Largest time step. 0.5 ns (80 points a cycle of the 25 MHz tone) moved a window voltage by 0.1%
 # against 0.2 ns at typical, the same in the sample and the nominal run.
 STEP = "0.5n"
