@@ -1,77 +1,132 @@
 .subckt alkid_conveyor VDD VSS VBN VBP PD PDB SETTLE INP INN VG
 
-* GATE BIAS REPLICAS
-XMB1 GNREF VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1      ; one VBP unit, 5 uA into the NMOS replica
-XMR1 GNREF GNREF MID VSS sg13_lv_nmos w=10u l=0.3u ng=2 ; half of a follower, so each follower runs at twice its current
-XMR2 GPREF GPREF MID MID sg13_lv_pmos w=20u l=0.3u ng=4 ; half of a follower
-XMB2 GPREF VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1      ; one VBN unit, 5 uA out of the PMOS replica
-XMD1 GNREF PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMD2 GPREF PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* LOCAL REFERENCE
+* The follower current follows (VDD - VSG) / R, close to UT / R over the corners, so the
+* follower resistance keeps its share of Rin. VBN and VBP are not used.
+XMREF PREF PREF VDD VDD sg13_lv_pmos w=20u l=1u ng=4
+XRREF PREF RREFB VSS rppd w=0.5u l=200u b=0        ; 5.7 uA at slow
+XMREFS RREFB PDB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; narrow, it leaks across the supply in power-down
+XMREFU PREF PDB VDD VDD sg13_lv_pmos w=0.5u l=0.25u ng=1
 
-* MIDPOINT AND OUTPUT REFERENCE
-* MID anchors the replicas and the X nodes at half supply. REF takes the output return
-* on its own divider, so that mirror offsets move VG and leave the follower headroom alone.
-XMD3 DIVTOP PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XRD1 DIVTOP MID VSS rhigh w=0.5u l=60u b=0
-XRD2 MID VSS VSS rhigh w=0.5u l=60u b=0
-XRD3 DIVTOP REF VSS rhigh w=0.5u l=18u b=0              ; raised ratio offsets the sinking mirror error
-XRD4 REF VSS VSS rhigh w=0.5u l=30u b=0
+* NMOS LINE
+XMSN NREF PREF VDD VDD sg13_lv_pmos w=20u l=1u ng=4
+XMND NREF NREF VSS VSS sg13_lv_nmos w=12u l=1u ng=2  ; full unit current, since NREF also holds the 96 um gate of XMB
+XMNDD NREF PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+
+* FOLLOWER REPLICA
+* One NMOS and one PMOS replica in series with the PMOS gate at VSS, so nothing sets the
+* replica midpoint but the devices themselves. Power-down holds GNREF at VDD, near its level.
+XMSR GNREF PREF VDD VDD sg13_lv_pmos w=20u l=1u ng=4
+XMRN GNREF GNREF XR VSS sg13_lv_nmos w=4u l=0.5u ng=1 ; a third of a follower
+XMRP RPB VSS XR XR sg13_lv_pmos w=8u l=0.5u ng=2
+XMRS RPB PDB VSS VSS sg13_lv_nmos w=0.5u l=0.25u ng=1
+XMRU GNREF PDB VDD VDD sg13_lv_pmos w=0.5u l=0.25u ng=1
 
 * SETTLE INVERTER
-XMI1 SETTLEB SETTLE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMI2 SETTLEB SETTLE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMI1 SETTLEB SETTLE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMI2 SETTLEB SETTLE VSS VSS sg13_lv_nmos w=0.3u l=0.25u ng=1
 
 * INPUT LEG P
-XCNP INP GNP cap_cmim w=26u l=26u                        ; 1 pF, so the gate capacitance costs under 3 percent
-XCPP INP GPP cap_cmim w=26u l=26u
-XRNP GNREF GNP VSS rppd w=0.5u l=208u b=0               ; about 110 kohm, high-pass near 1.4 MHz; rppd for a small spread over the corners
-XRPP GPREF GPP VSS rppd w=0.5u l=208u b=0
-XSNP GNP SETTLEB GNREF VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XSPP GPP SETTLE GPREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMNP AP GNP XP VSS sg13_lv_nmos w=20u l=0.3u ng=4        ; wide for weak inversion, low VGS and high gm per current
-XMPP BP GPP XP XP sg13_lv_pmos w=40u l=0.3u ng=8         ; bulk at source to keep VSG low
-XMAP AP AP VDD VDD sg13_lv_pmos w=10u l=0.25u ng=2
-XMBP BP BP VSS VSS sg13_lv_nmos w=4u l=0.25u ng=1
+* While SETTLE is high the NMOS gate also sees XRFP, a 5 MHz corner that lets the tone through,
+* so little of it is stored when the corner returns to 1.2 MHz.
+XCNP INP GNP cap_cmim w=31.6u l=31.6u             ; 1.5 pF, 0.98 of the tone reaches the gate
+XCPP INP GPP cap_cmim w=31.6u l=31.6u
+XRNP GNREF GNP VSS rppd w=0.5u l=140u b=0          ; 78 kohm at slow, 1.2 to 1.8 MHz over the corners
+XRPP VSS GPP VSS rppd w=0.5u l=140u b=0
+XRFP GNP FNP VSS rppd w=0.5u l=30u b=0
+XSFP FNP SETTLEB GNREF VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small, for little charge on release
+XMNP AP GNP XP VSS sg13_lv_nmos w=12u l=0.5u ng=3
+XMPP BP GPP XP XP sg13_lv_pmos w=24u l=0.5u ng=6    ; bulk at source
 
 * INPUT LEG N
-XCNN INN GNN cap_cmim w=26u l=26u
-XCPN INN GPN cap_cmim w=26u l=26u
-XRNN GNREF GNN VSS rppd w=0.5u l=208u b=0
-XRPN GPREF GPN VSS rppd w=0.5u l=208u b=0
-XSNN GNN SETTLEB GNREF VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XSPN GPN SETTLE GPREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMNN AN GNN XN VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XMPN BN GPN XN XN sg13_lv_pmos w=40u l=0.3u ng=8
-XMAN AN AN VDD VDD sg13_lv_pmos w=10u l=0.25u ng=2
-XMBN BN BN VSS VSS sg13_lv_nmos w=4u l=0.25u ng=1
+* Drains sit near the rails through switches that open in power-down.
+XCNN INN GNN cap_cmim w=31.6u l=31.6u
+XCPN INN GPN cap_cmim w=31.6u l=31.6u
+XRNN GNREF GNN VSS rppd w=0.5u l=140u b=0
+XRPN VSS GPN VSS rppd w=0.5u l=140u b=0
+XRFN GNN FNN VSS rppd w=0.5u l=30u b=0
+XSFN FNN SETTLEB GNREF VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMNN AN GNN XN VSS sg13_lv_nmos w=12u l=0.5u ng=3
+XMPN BN GPN XN XN sg13_lv_pmos w=24u l=0.5u ng=6
+XMAN AN PD VDD VDD sg13_lv_pmos w=2u l=0.25u ng=1
+XMBN BN PDB VSS VSS sg13_lv_nmos w=1u l=0.25u ng=1
 
 * INPUT RESISTOR
-* The centre tap stays open. Tied to MID, the followers drove MID through Rin and MID set the
-* replicas that bias the followers, so MID crept for microseconds after release.
-XRIP XP RTAP VSS rppd w=1u l=9.5u b=0
-XRIN RTAP XN VSS rppd w=1u l=9.5u b=0
-XCIN XP XN cap_cmim w=22u l=22u                          ; lead zero against the mirror and output poles
+* The centre tap stays open (see conveyor-centre-tap). XCIN cancels the pole that Cf and the
+* output Cgd make across Rz.
+XRIP XP RTAP VSS rppd w=1u l=6.1u b=0
+XRIN RTAP XN VSS rppd w=1u l=6.1u b=0
+XCIN XP XN cap_cmim w=13.25u l=13.25u
 
-* OUTPUTS
-* Each leg drives its own output at six times its follower currents. ZN carries the opposite
-* current into REF, so REF stays an AC ground without a low-impedance driver.
-XMOP VG AP VDD VDD sg13_lv_pmos w=60u l=0.25u ng=12
-XMON VG BP VSS VSS sg13_lv_nmos w=24u l=0.25u ng=6
-XRZP VG REF VSS rppd w=1u l=23u b=0
-XMOPN ZN AN VDD VDD sg13_lv_pmos w=60u l=0.25u ng=12
-XMONN ZN BN VSS VSS sg13_lv_nmos w=24u l=0.25u ng=6
-XRZN ZN REF VSS rppd w=1u l=23u b=0
-XCD ZN VSS cap_cmim w=7.3u l=7.3u                        ; stands in for the squarer load on VG
+* FOLD
+XMA AP PREF VDD VDD sg13_lv_pmos w=100u l=1u ng=20   ; with XMSM, 1.7 times the 22 uA signal peak at slow
+XMB BP NREF VSS VSS sg13_lv_nmos w=96u l=1u ng=16
+XMCP ZP VCP AP VDD sg13_lv_pmos w=10u l=0.25u ng=2
+XMCN ZN VCN BP VSS sg13_lv_nmos w=5u l=0.25u ng=1
+
+* VG SERVO
+* The servo holds the mean of VG at VDD / 2 by trimming the current into AP. XCLP hangs from
+* VT, so the filter starts at zero error on release. While SETTLE is high XRLF shortens the
+* filter from 1 us to 0.27 us and a stiff divider holds VT against the filter current.
+XMVT VTT PD VDD VDD sg13_lv_pmos w=4u l=0.25u ng=1
+XRVT1 VTT VT VSS rhigh w=0.5u l=148u b=0
+XRVT2 VT VSS VSS rhigh w=0.5u l=148u b=0
+XSVT1 VTT SETTLEB VTS1 VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XRVT3 VTS1 VT VSS rhigh w=0.5u l=14.8u b=0
+XRVT4 VT VTS2 VSS rhigh w=0.5u l=14.8u b=0
+XSVT2 VTS2 SETTLE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XRLP VG VGL VSS rhigh w=0.5u l=368u b=0
+XRLF VG VGLF VSS rhigh w=0.5u l=100u b=0
+XSLN VGLF SETTLE VGL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XSLP VGLF SETTLEB VGL VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XCLP VGL VT cap_cmim w=26u l=26u
+XMS1 SP VGL ST VSS sg13_lv_nmos w=8u l=2u ng=2
+XMS2 VDD VT ST VSS sg13_lv_nmos w=8u l=2u ng=2
+XMST ST NREF VSS VSS sg13_lv_nmos w=12u l=1u ng=2
+XMSD SP SP VDD VDD sg13_lv_pmos w=2.5u l=0.25u ng=1  ; short, so SP slews in tens of ns on release
+XMSM AP SP VDD VDD sg13_lv_pmos w=20u l=0.25u ng=4
+XMSU SP PDB VDD VDD sg13_lv_pmos w=0.5u l=0.25u ng=1
+
+* CASCODE GATES
+XMCPH CPH PD VDD VDD sg13_lv_pmos w=2u l=0.25u ng=1
+XRCP CPH CPA VSS rppd w=0.5u l=96u b=0             ; 0.16 V across XMA at slow
+XMCPR VCP VCP CPA VDD sg13_lv_pmos w=1.5u l=0.25u ng=1
+XMCPS VCP NREF VSS VSS sg13_lv_nmos w=6u l=1u ng=1
+XMCNS VCN PREF VDD VDD sg13_lv_pmos w=10u l=1u ng=2
+XMCNR VCN VCN CNA VSS sg13_lv_nmos w=0.5u l=0.25u ng=1
+XRCN CNA VSS VSS rppd w=0.5u l=75u b=0             ; 0.15 V across XMB at slow
+XMCND VCN PD VSS VSS sg13_lv_nmos w=0.5u l=0.25u ng=1
+
+* CLASS-AB CONTROL
+XMOPR FPA FPA VDDO VDD sg13_lv_pmos w=6u l=0.25u ng=1 ; on VDDO, so the header drop cancels
+XMFPR VFP VFP FPA FPA sg13_lv_pmos w=8u l=0.25u ng=2
+XMFPS VFP NREF VSS VSS sg13_lv_nmos w=12u l=1u ng=2
+XMFNS VFN PREF VDD VDD sg13_lv_pmos w=20u l=1u ng=4
+XMFNR VFN VFN FNA VSS sg13_lv_nmos w=4u l=0.25u ng=1
+XMONR FNA FNA VSS VSS sg13_lv_nmos w=2u l=0.25u ng=1
+XMFND VFN PD VSS VSS sg13_lv_nmos w=0.5u l=0.25u ng=1
+XMFP ZN VFP ZP ZP sg13_lv_pmos w=16u l=0.25u ng=4
+XMFN ZP VFN ZN VSS sg13_lv_nmos w=10u l=0.25u ng=2
+
+* OUTPUT
+* Power-down opens the header and pulls ZN low, so ZP, VG and ZN rest at VSS with no current
+* through Rz.
+XMOH VDDO PD VDD VDD sg13_lv_pmos w=20u l=0.25u ng=4
+XMOP VG ZP VDDO VDD sg13_lv_pmos w=16u l=0.25u ng=4
+XMON VG ZN VSS VSS sg13_lv_nmos w=8u l=0.25u ng=2
+XMZD ZN PD VSS VSS sg13_lv_nmos w=0.5u l=0.25u ng=1
+XRZA ZP VG VSS rppd w=0.5u l=75u b=0               ; Rz = Rza || Rzb, 21 kohm at slow
+XRZB VG ZN VSS rppd w=0.5u l=75u b=0
+XCFA ZP VG cap_cmim w=2u l=2u                       ; damps the output loop
+XCFB VG ZN cap_cmim w=2u l=2u
 
 * WIRE LOADS
 Cw1 VG VSS 20f
-Cw2 ZN VSS 20f
-Cw3 XP VSS 5f
-Cw4 XN VSS 5f
-Cw5 MID VSS 10f
-Cw6 REF VSS 10f
-Cw7 AP VSS 5f
-Cw8 AN VSS 5f
-Cw9 BP VSS 5f
-Cw10 BN VSS 5f
+Cw2 ZP VSS 10f
+Cw3 ZN VSS 10f
+Cw4 XP VSS 10f
+Cw5 XN VSS 10f
+Cw6 AP VSS 10f
+Cw7 BP VSS 10f
+Cw8 GNREF VSS 5f
 .ends alkid_conveyor
