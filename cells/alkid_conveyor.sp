@@ -67,7 +67,8 @@ XMCN ZN VCN BP VSS sg13_lv_nmos w=5u l=0.25u ng=1
 * VG SERVO
 * The servo holds the mean of VG at VDD / 2 by trimming the current into AP. XCLP hangs from
 * VT, so the filter starts at zero error on release. While SETTLE is high XRLF shortens the
-* filter from 1 us to 0.27 us and a stiff divider holds VT against the filter current.
+* filter from 1 us to 0.27 us and a stiff divider holds VT against the filter current. The
+* pair and its mirror hang from the output header, so power-down leaves them no supply.
 XMVT VTT PD VDD VDD sg13_lv_pmos w=4u l=0.25u ng=1
 XRVT1 VTT VT VSS rhigh w=0.5u l=148u b=0
 XRVT2 VT VSS VSS rhigh w=0.5u l=148u b=0
@@ -81,11 +82,10 @@ XSLN VGLF SETTLE VGL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XSLP VGLF SETTLEB VGL VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XCLP VGL VT cap_cmim w=26u l=26u
 XMS1 SP VGL ST VSS sg13_lv_nmos w=8u l=2u ng=2
-XMS2 VDD VT ST VSS sg13_lv_nmos w=8u l=2u ng=2
+XMS2 VDDO VT ST VSS sg13_lv_nmos w=8u l=2u ng=2
 XMST ST NREF VSS VSS sg13_lv_nmos w=12u l=1u ng=2
-XMSD SP SP VDD VDD sg13_lv_pmos w=2.5u l=0.25u ng=1  ; short, so SP slews in tens of ns on release
-XMSM AP SP VDD VDD sg13_lv_pmos w=20u l=0.25u ng=4
-XMSU SP PDB VDD VDD sg13_lv_pmos w=0.5u l=0.25u ng=1
+XMSD SP SP VDDO VDD sg13_lv_pmos w=2.5u l=0.25u ng=1 ; short, so SP slews in tens of ns on release
+XMSM AP SP VDDO VDD sg13_lv_pmos w=20u l=0.25u ng=4
 
 * CASCODE GATES
 XMCPH CPH PD VDD VDD sg13_lv_pmos w=2u l=0.25u ng=1
