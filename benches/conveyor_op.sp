@@ -44,6 +44,8 @@ alterparam pd_start=0
 reset
 op
 * SATURATION MARGINS
+* Every device that carries bias current, except the switches that are meant to sit in triode
+* while on (XMOH, XMAN, XMBN, XMREFS, XMRS, XMCPH, XMVT).
 let margin_min = 1
 let margin_ref = abs(@n.xdut.xmref.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmref.nsg13_lv_pmos[vdss])
 if margin_ref lt margin_min
@@ -182,9 +184,14 @@ let ivdd_ua = -i(vdut)*1e6
 let vg_dc = v(vg)
 print margin_min ivdd_ua vg_dc
 
-* RELEASE WITH THE TONE ON
+* POWER-DOWN CURRENT
 alterparam pd_start=1
 reset
+op
+let ipd_na = -i(vdut)*1e9
+print ipd_na
+
+* RELEASE WITH THE TONE ON
 save vg
 tran 0.2n 3.1u
 linearize v(vg)

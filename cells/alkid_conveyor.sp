@@ -23,7 +23,7 @@ XMRS RPB PDB VSS VSS sg13_lv_nmos w=0.5u l=0.25u ng=1
 XMRU GNREF PDB VDD VDD sg13_lv_pmos w=0.5u l=0.25u ng=1
 
 * SETTLE INVERTER
-XMI1 SETTLEB SETTLE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMI1 SETTLEB SETTLE VDD VDD sg13_lv_pmos w=1u l=0.25u ng=1
 XMI2 SETTLEB SETTLE VSS VSS sg13_lv_nmos w=0.3u l=0.25u ng=1
 
 * INPUT LEG P
@@ -67,7 +67,7 @@ XMCN ZN VCN BP VSS sg13_lv_nmos w=5u l=0.25u ng=1
 * VG SERVO
 * The servo holds the mean of VG at VDD / 2 by trimming the current into AP. XCLP hangs from
 * VT, so the filter starts at zero error on release. While SETTLE is high XRLF shortens the
-* filter from 1 us to 0.27 us and a stiff divider holds VT against the filter current. The
+* filter from 1 us to about 0.25 us and a stiff divider holds VT against the filter current. The
 * pair and its mirror hang from the output header, so power-down leaves them no supply.
 XMVT VTT PD VDD VDD sg13_lv_pmos w=4u l=0.25u ng=1
 XRVT1 VTT VT VSS rhigh w=0.5u l=148u b=0

@@ -1,102 +1,149 @@
 Conveyor: folded class-AB stage with a transimpedance output
 ============================================================
 
-Each input leg drives a complementary source-follower pair (MNP and MPP for INP, MNN and MPN
-for INN) whose gates take the leg through their own MIM (1.5 pF) and are biased through rppd
-resistors from one-VGS replicas. The X nodes carry Rin between them. The follower drains of
-the INP leg are folded into common-gate devices (MCP, MCN) that are fed near the rails by the
-sources MA and MB, so each follower only needs its own VDSAT above X. The folded currents
-are summed at the gates ZP and ZN of a class-AB push-pull output (MOP, MON) with a floating
-class-AB control (MFP, MFN) between them. Rz (Rza and Rzb in parallel) returns from VG to ZP
-and ZN, so the output stage forces the folded current through Rz. The INN leg drains go to the
-rails. No current mirror sits in the signal path.
+Each input leg drives a complementary source-follower pair (XMNP and XMPP for INP, XMNN and
+XMPN for INN) whose gates take the leg through their own 1.5 pF MIM. The X nodes carry Rin
+between them. The follower drains of the INP leg are folded into common-gate devices (XMCP,
+XMCN) that are fed near the rails by XMA with the servo mirror XMSM, and by XMB. The folded
+currents reach the gates ZP and ZN of a class-AB push-pull output (XMOP, XMON) with a floating
+class-AB control (XMFP, XMFN) between them. Rz (XRZA and XRZB in parallel) returns from VG to
+ZP and ZN, so the output stage forces the folded current through Rz. No current mirror sits in
+the signal path.
 
 ::
 
-    INP -||- GNP  MNP: drain AP, source XP        AP -- MCP (gate VCP) --> ZP --+-- MOP (VDD)
-    INP -||- GPP  MPP: drain BP, source XP        BP -- MCN (gate VCN) --> ZN --+-- MON (VSS)
-    INN -||- GNN, GPN  MNN, MPN: drains at rails, source XN            MFP, MFN between ZP and ZN
-    XP -- Rin -- XN       MA: VDD to AP        MB: BP to VSS           ZP -- Rza -- VG -- Rzb -- ZN
-
-Why this and not mirrors
-------------------------
-
-In weak inversion at -40 C the kit's devices have a soft knee (an L = 1 um PMOS carries 83 to
-91% of its 0.6 V current at 0.11 V) and an NMOS at L = 2 um loses 13% from 0.6 V to 0.3 V.
-A common-gate output into Rz compresses 6% at 0.34 V peak at slow, because it stacks two such
-devices at each rail. Mirrored push-pull outputs reach the rails but carry their mismatch
-(about 3% in G for weak-inversion mirrors of a few um2) and their output conductance (18% of G
-at L = 1 um) straight into G. The transimpedance loop keeps a single device at each rail and
-takes the knee and the output conductance out of G.
-
-Headroom at ss, 1.14 V, -40 C
------------------------------
-
-Figures are from DC sweeps of single devices at their planned density. XREF is a divider tap
-at 0.51 VDD (0.585 V).
-
-=====================  =====================================================  =========
-branch                 sum                                                    margin
-=====================  =====================================================  =========
-NMOS replica           VSD source 0.10 + VGS MRN 0.42 (VSB 0.58) + XREF       +30 mV
-PMOS replica           XREF - VSG MRP 0.46 (bulk at source) - VDS sink 0.10   +25 mV
-INP follower leg       AP = 1.14 - VSD MA 0.15, MNP at XP + 0.09 swing        +0.22 V
-fold to output         AP 0.99 - ZP 0.63 on MCP, ZN 0.41 - BP 0.15 on MCN     +0.16 V
-floating control       ZP - ZN = 1.14 - VSG MOP 0.49 - VGS MON 0.41 = 0.24    +0.13 V
-MOP and MFP replicas   VSG 0.49 + VSG 0.49 + VDS sink 0.10                    +60 mV
-MON and MFN replicas   VGS 0.41 + VGS 0.47 (VSB 0.41) + VSD source 0.10       +0.16 V
-output                 VG from 0.10 to 1.04 V, one device at each rail        in loop
-=====================  =====================================================  =========
+    INP -||- GNP  XMNP: drain AP, source XP       AP -- XMCP (gate VCP) --> ZP --+-- XMOP (VDDO)
+    INP -||- GPP  XMPP: drain BP, source XP       BP -- XMCN (gate VCN) --> ZN --+-- XMON (VSS)
+    INN -||- GNN, GPN  XMNN, XMPN: drains at AN, BN      XMFP, XMFN between ZP and ZN
+    XP -- Rin || Cin -- XN    XMA, XMSM: VDD to AP    XMB: BP to VSS    ZP -- Rza -- VG -- Rzb -- ZN
 
 Gain
 ----
 
-    G = kc Rz / (Rin + RsP + RsN) T / (1 + T),   Rz = Rza || Rzb
+    G = kc Af Rz / (Rin + RsP + RsN) T / (1 + T),   Rz = Rza || Rzb
 
-kc = Cc / (Cc + Cg) is the coupling loss (about 0.97), RsP and RsN are the follower pairs'
-output resistances 1 / (gmn + gmbn + gmp), and T is the output loop gain, gm of MOP and MON
-times their parallel output resistance (about 40). Rz is near 20 kohm and Rin near 6.4 kohm,
-both rppd. The followers run in weak inversion, so Rs is proportional to n UT / Iq. Their
-current comes from a local reference, a PMOS diode and rppd resistor, which gives
-Iq = (VDD - VSG) / Rref. That current rises 1.5 times from slow to fast, close to the 1.54
-ratio of absolute temperature, so Rs / Rin stays within 3% over the corners where the bias
-lines (2.5 times) would move it by 25%. Rs is 15 to 20% of the sum, so G holds within about
-2%. VBN and VBP stay as ports and are not used inside. The squarer's bias resistors load VG
-but not G, because the output is driven from a low impedance.
+kc is the coupling loss (0.98), Af the gain of a follower pair into X (about 0.86, because the
+NMOS body sits at VSS), and RsP and RsN are the pairs' output resistances, about 0.75 kohm each
+at slow. The output loop gain T is gm of XMOP and XMON times Rz, not times their output
+resistance, because the output must supply the whole signal current through Rz. With 21 uA
+in each output device at slow and 66 uA at fast, gm is 0.84 to 1.39 mS and T is 17 to 25. Rz is
+21 kohm and Rin 3.6 kohm at slow, both rppd. The followers run in weak inversion, so Rs follows
+n UT / Iq. Their current comes from a local reference, a PMOS diode and rppd resistor, and
+tracks (VDD - VSG) / R, so Rs and T move G by 2.4% over the corners. VBN and VBP stay as ports
+and are not used.
 
-Bias currents
--------------
+Bias
+----
 
-================================  ==========  ===========
-branch                            slow (uA)   typical (uA)
-================================  ==========  ===========
-reference and lines               5           6.5
-follower replicas and XREF        7.5         9
-INP leg (MA)                      37          48
-INN leg                           20          26
-output stage, quiescent           22          29
-output and cascode bias           8           10
-total                             100         about 130
-================================  ==========  ===========
+The follower replica is one NMOS diode (XMRN) above one PMOS (XMRP) whose gate is at VSS, fed
+from the top by XMSR. The PMOS follower gates are biased from VSS through their rppd
+resistors, so no divider sets the replica midpoint and no two sources meet at one node. The
+NMOS follower gates take GNREF through their own rppd resistors.
+
+A servo holds the mean of VG at VT = VDD / 2. VG is filtered by XRLP into XCLP, whose other
+plate is VT, and an NMOS pair compares the filtered VG with VT. The pair's output current is
+mirrored eight times into AP, so under a third of the fold current passes through the servo.
+Its loop gain is about 4 (gm of XMS1 is 47 uS at slow), which leaves VG's mean 19 to 36 mV
+below VT. Its high-pass adds to the gate couplings', and VG's response is 3 dB down at 2.4 MHz
+at slow and 3.5 MHz at fast.
+
+Headroom at ss, 1.14 V, -40 C
+-----------------------------
+
+Figures are VDS - VDSAT from the operating point of conveyor_op at slow (signoff sim,
+schematic).
+
+=====================  ==========================================  ==========
+branch                 limiting device                             margin
+=====================  ==========================================  ==========
+replica                XMSR, 0.19 V above GNREF                    +85 mV
+INP follower leg       XMA at 0.16 V, XMB at 0.16 V                +56 mV
+fold to output         XMCN, ZN 0.46 V over BP 0.16 V               +0.18 V
+floating control       XMFN and XMFP, ZP - ZN = 0.15 V             +54 mV
+class-AB replicas      XMFPS under XMOPR and XMFPR                 +43 mV
+servo                  XMSM, parallel to XMA                       +59 mV
+output                 VG from 0.10 to 1.04 V, one device at rail  in loop
+=====================  ==========================================  ==========
+
+At fast the fold cascodes XMCP and XMCN sit 5 to 27 mV inside triode, because the fold current
+there is 1.8 times that at slow. The saturation row holds at slow only.
+
+Supply current
+--------------
+
+=================================  =========  ===========  ========
+branch                             slow (uA)  typical (uA)  fast (uA)
+=================================  =========  ===========  ========
+reference, NREF, replica           17         22           30
+INP leg (XMA and XMSM)             37         53           77
+INN leg                            17         25           35
+output stage, quiescent            21         38           66
+cascode, class-AB and servo bias   22         32           47
+total                              114        170          255
+=================================  =========  ===========  ========
+
+Typical is 20 uA above the 150 uA budget. The output stage carries most of it, because its
+current sets both T and the bandwidth.
 
 Start-up and power-down
 -----------------------
 
-The reference has no loop and is up in a few ns. While SETTLE is high, transmission gates tie
-each follower gate to its replica, and eight more copies of each replica with their own
-sources are switched in. They charge the four couplings (about 3 pC per replica) in about
-60 ns at the same current density, so the level does not step when SETTLE falls. The output
-stage is DC coupled and settles with its own loop. In power-down the reference branch is
-open, every PMOS gate is pulled to VDD and every NMOS gate to VSS, the dividers are open and
-VG is pulled to VSS. Every path from VDD to VSS has an off PMOS in it, because an off NMOS
-leaks 18 nA/um at ff, 1.32 V, 85 C.
+In power-down the reference is open, PREF is at VDD, NREF and the cascode and class-AB lines
+are at VSS, the output header XMOH is open and ZN is pulled to VSS, so ZP, VG and ZN rest at
+VSS with no current through Rz. GNREF and the NMOS follower gates are held at VDD, within 0.2
+to 0.6 V of their working level, and the PMOS follower gates sit at VSS, their working level.
+The servo pair and its mirror hang from VDDO and have no supply. The conveyor draws 92 nA at
+fast in power-down.
+
+On release the reference is up in a few ns, the replica pulls GNREF down, the output and the
+servo come up within 100 ns, and VG's mean reaches VT. While SETTLE is high:
+
+- XRFP and XRFN (about 20 kohm) shift the NMOS gate couplings to a 5 MHz corner, so the common
+  level settles with a 25 ns time constant and the tone is passed rather than stored;
+- XRLF shortens the servo filter to about 0.25 us and a second divider holds VT stiff against
+  the filter current;
+- the squarer holds its own gates, so VG's step from VSS is absorbed there.
+
+When SETTLE falls the gate couplings return to 1.2 MHz and the servo filter to 1 us. The tone
+held in the couplings differs from their new steady state by about 15% of the leg amplitude,
+which VG shows as a 30 mV step in its mean that decays with the coupling time constant. The
+swing stays within 2% of its final value from 320 ns after release (conveyor_op settle_ns).
 
 Flatness
 --------
 
-The output loop is a two-pole transimpedance stage, f0 = sqrt(gm2 / (Rz CL CZ)) / 2 pi, near
-450 MHz with gm2 = 1.5 mS, CL = 100 fF (squarer MIMs in series with T1 and T2, wire, drains)
-and CZ = 90 fF. Cf across Rz sets Q near 0.75, which keeps the response within 0.1 dB to
-150 MHz and within 0.5 dB for Q between 0.6 and 0.9. The X nodes (Rs against about 60 fF)
-and the fold nodes (1/gm of MCP and MCN against 50 fF) sit above 1 GHz. The gate high-pass at
-1.5 MHz costs 0.1 dB at 10 MHz.
+The output loop is a two-pole transimpedance stage, damped by Cf (XCFA and XCFB, 2 um x 2 um
+MIMs) across Rza and Rzb. Cf and the output devices' Cgd make a pole with Rz near 300 MHz, and
+XCIN (260 fF) across Rin puts a zero against it. The response stays within +0.46 and -0.36 dB
+of its 25 MHz value from 10 to 150 MHz over the three corners. The low end loses 0.1 to 0.2 dB
+at 10 MHz to the gate couplings and the servo together.
+
+Review findings
+---------------
+
+=====  ==========================================================  =================================================
+case   fix as built                                                figure (signoff sim, schematic)
+=====  ==========================================================  =================================================
+C1     Rz at 21 kohm and Rin at 3.6 kohm, MIM Cf, XCIN across Rin  conveyor_gain.flat_db 0.12, 0.14 and 0.33 dB
+C2     servo on the fold current, target VT = VDD / 2              conveyor_op.vg_dc 0.549, 0.573 and 0.624 V
+C3     5 MHz fast-settle resistors while SETTLE is high            conveyor_op.settle_ns 320, 320 and 315 ns
+C4     T of 17 to 25 from 21 to 66 uA in the output devices       conveyor_gain.g 2.57, 2.52 and 2.51
+C5     series replica with the PMOS gate at VSS, no XREF           XMSR at 0.19 V, margin +85 mV at slow
+C6     GNREF held at VDD in power-down, servo filter from VT       order as in Start-up above
+C7     fold current 37 uA at slow, 1.7 times the 22 uA peak        conveyor_gain.lin_pct 0.78% at slow
+C8     PMOS off in power-down at L = 0.25 um or more, sizes given  conveyor_op.ipd_na 92 nA at fast
+=====  ==========================================================  =================================================
+
+Figures are given for slow, typical and fast in that order.
+
+Departures from the first plan
+------------------------------
+
+- The servo trims the current into AP through a PMOS mirror, not XMB. An NMOS pair driving
+  XMB's diode ran out of headroom at fast, where its source sat above the diode's gate.
+- Rza equals Rzb. The servo sets VG's mean, and the ratio alone left VG 40 to 60 mV below VDD
+  / 2 with the fold balanced.
+- The INN leg keeps its drains near the rails through power-down switches instead of dummy fold
+  nodes. Its follower current is 10% above the INP leg's at slow, which moves G by under 1%.
+- VG rests at VSS in power-down. The squarer holds its gates through SETTLE, which covers VG's
+  rise to its working level.
