@@ -27,7 +27,7 @@ XMI1 SETTLEB SETTLE VDD VDD sg13_lv_pmos w=1u l=0.25u ng=1
 XMI2 SETTLEB SETTLE VSS VSS sg13_lv_nmos w=0.3u l=0.25u ng=1
 
 * INPUT LEG P
-* While SETTLE is high the NMOS gate also sees XRFP, a 5 MHz corner that lets the tone through,
+* While SETTLE is high the NMOS gate also sees XRFP, a 6 MHz corner that lets the tone through,
 * so little of it is stored when the corner returns to 1.2 MHz.
 XCNP INP GNP cap_cmim w=31.6u l=31.6u             ; 1.5 pF, 0.98 of the tone reaches the gate
 XCPP INP GPP cap_cmim w=31.6u l=31.6u
@@ -56,7 +56,7 @@ XMBN BN PDB VSS VSS sg13_lv_nmos w=1u l=0.25u ng=1
 * output Cgd make across Rz.
 XRIP XP RTAP VSS rppd w=1u l=6.1u b=0
 XRIN RTAP XN VSS rppd w=1u l=6.1u b=0
-XCIN XP XN cap_cmim w=13.25u l=13.25u
+XCIN XP XN cap_cmim w=12.25u l=12.25u
 
 * FOLD
 XMA AP PREF VDD VDD sg13_lv_pmos w=100u l=1u ng=20   ; with XMSM, 1.7 times the 22 uA signal peak at slow

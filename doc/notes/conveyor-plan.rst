@@ -58,11 +58,11 @@ branch                 limiting device                             margin
 =====================  ==========================================  ==========
 replica                XMSR, 0.19 V above GNREF                    +85 mV
 INP follower leg       XMA at 0.16 V, XMB at 0.16 V                +56 mV
-fold to output         XMCN, ZN 0.46 V over BP 0.16 V               +0.18 V
-floating control       XMFN and XMFP, ZP - ZN = 0.15 V             +54 mV
-class-AB replicas      XMFPS under XMOPR and XMFPR                 +43 mV
-servo                  XMSM, parallel to XMA                       +59 mV
-output                 VG from 0.10 to 1.04 V, one device at rail  in loop
+fold to output         XMCN, ZN 0.45 V over BP 0.16 V              +0.18 V
+floating control       XMFN and XMFP, ZP - ZN = 0.15 V             +51 mV
+class-AB replicas      XMFPS under XMOPR and XMFPR                 +40 mV
+servo                  XMSM, parallel to XMA                       +51 mV
+output                 VG from 0.11 to 1.00 V, one device at rail  in loop
 =====================  ==========================================  ==========
 
 At fast the fold cascodes XMCP and XMCN sit 5 to 27 mV inside triode, because the fold current
@@ -83,7 +83,9 @@ total                              114        170          255
 =================================  =========  ===========  ========
 
 Typical is 20 uA above the 150 uA budget. The output stage carries most of it, because its
-current sets both T and the bandwidth.
+current sets both T and the bandwidth. A reference cut by a fifth (XRREF at 250 um, with Rin
+and XCIN retuned) draws 144 uA at typical and meets the gain, flatness and saturation rows, but
+the swing then settles 75 ns later (395 ns in conveyor_op at slow), so we kept the settling.
 
 Start-up and power-down
 -----------------------
@@ -92,14 +94,15 @@ In power-down the reference is open, PREF is at VDD, NREF and the cascode and cl
 are at VSS, the output header XMOH is open and ZN is pulled to VSS, so ZP, VG and ZN rest at
 VSS with no current through Rz. GNREF and the NMOS follower gates are held at VDD, within 0.2
 to 0.6 V of their working level, and the PMOS follower gates sit at VSS, their working level.
-The servo pair and its mirror hang from VDDO and have no supply. The conveyor draws 92 nA at
-fast in power-down.
+The servo pair and its mirror hang from VDDO and have no supply. The conveyor draws 88 nA at
+fast in power-down, half of it through XMRU, which holds GNREF at VDD.
 
 On release the reference is up in a few ns, the replica pulls GNREF down, the output and the
 servo come up within 100 ns, and VG's mean reaches VT. While SETTLE is high:
 
-- XRFP and XRFN (about 20 kohm) shift the NMOS gate couplings to a 5 MHz corner, so the common
-  level settles with a 25 ns time constant and the tone is passed rather than stored;
+- XRFP and XRFN (about 20 kohm with their switches) shift the NMOS gate couplings to a 6 MHz
+  corner, so the common level settles with a 25 ns time constant and the tone is passed
+  rather than stored;
 - XRLF shortens the servo filter to about 0.25 us and a second divider holds VT stiff against
   the filter current;
 - the squarer holds its own gates, so VG's step from VSS is absorbed there.
@@ -107,16 +110,18 @@ servo come up within 100 ns, and VG's mean reaches VT. While SETTLE is high:
 When SETTLE falls the gate couplings return to 1.2 MHz and the servo filter to 1 us. The tone
 held in the couplings differs from their new steady state by about 15% of the leg amplitude,
 which VG shows as a 30 mV step in its mean that decays with the coupling time constant. The
-swing stays within 2% of its final value from 320 ns after release (conveyor_op settle_ns).
+swing stays within 2% of its final value from 320 ns after release (conveyor_op settle_ns at
+slow), with SETTLE falling at 230 ns.
 
 Flatness
 --------
 
 The output loop is a two-pole transimpedance stage, damped by Cf (XCFA and XCFB, 2 um x 2 um
 MIMs) across Rza and Rzb. Cf and the output devices' Cgd make a pole with Rz near 300 MHz, and
-XCIN (260 fF) across Rin puts a zero against it. The response stays within +0.46 and -0.36 dB
-of its 25 MHz value from 10 to 150 MHz over the three corners. The low end loses 0.1 to 0.2 dB
-at 10 MHz to the gate couplings and the servo together.
+XCIN (225 fF) across Rin puts a zero against it. In AC sweeps of the conveyor with the
+squarer's input load (hand runs, schematic) the response stays within +0.38 and -0.27 dB of
+its 25 MHz value from 10 to 150 MHz over the three corners, with its peak near 100 MHz at
+slow. The low end loses 0.1 to 0.2 dB at 10 MHz to the gate couplings and the servo together.
 
 Review findings
 ---------------
@@ -124,17 +129,20 @@ Review findings
 =====  ==========================================================  =================================================
 case   fix as built                                                figure (signoff sim, schematic)
 =====  ==========================================================  =================================================
-C1     Rz at 21 kohm and Rin at 3.6 kohm, MIM Cf, XCIN across Rin  conveyor_gain.flat_db 0.12, 0.14 and 0.33 dB
-C2     servo on the fold current, target VT = VDD / 2              conveyor_op.vg_dc 0.549, 0.573 and 0.624 V
-C3     5 MHz fast-settle resistors while SETTLE is high            conveyor_op.settle_ns 320, 320 and 315 ns
-C4     T of 17 to 25 from 21 to 66 uA in the output devices       conveyor_gain.g 2.57, 2.52 and 2.51
+C1     Rz at 21 kohm and Rin at 3.6 kohm, MIM Cf, XCIN across Rin  conveyor_gain.flat_db 0.20, 0.13 and 0.23 dB
+C2     servo on the fold current, target VT = VDD / 2              conveyor_op.vg_dc 0.551, 0.573 and 0.624 V
+C3     6 MHz fast-settle resistors while SETTLE is high            conveyor_op.settle_ns 320, 320 and 315 ns
+C4     T of 17 to 25 from 21 to 66 uA in the output devices       conveyor_gain.g 2.57, 2.52 and 2.52
 C5     series replica with the PMOS gate at VSS, no XREF           XMSR at 0.19 V, margin +85 mV at slow
 C6     GNREF held at VDD in power-down, servo filter from VT       order as in Start-up above
-C7     fold current 37 uA at slow, 1.7 times the 22 uA peak        conveyor_gain.lin_pct 0.78% at slow
-C8     PMOS off in power-down at L = 0.25 um or more, sizes given  conveyor_op.ipd_na 92 nA at fast
+C7     fold current 37 uA at slow, 1.7 times the 22 uA peak        conveyor_gain.lin_pct 0.84% at slow
+C8     PMOS off in power-down at L = 0.25 um or more, sizes given  conveyor_op.ipd_na 88 nA at fast
 =====  ==========================================================  =================================================
 
-Figures are given for slow, typical and fast in that order.
+Figures are given for slow, typical and fast in that order. Over 20 mismatch samples at
+typical (`signoff sim signoff/alkid.toml conveyor_gain --corner typical --samples 20`, with
+XCIN at 13.25 um before its last trim) G spans 2.49 to 2.57 with a sigma of 0.019, 0.77%. In
+pdrel at slow, with the sequencer's own SETTLE, VG's swing settles 386 ns after release.
 
 Departures from the first plan
 ------------------------------
@@ -144,6 +152,6 @@ Departures from the first plan
 - Rza equals Rzb. The servo sets VG's mean, and the ratio alone left VG 40 to 60 mV below VDD
   / 2 with the fold balanced.
 - The INN leg keeps its drains near the rails through power-down switches instead of dummy fold
-  nodes. Its follower current is 10% above the INP leg's at slow, which moves G by under 1%.
+  nodes. Its follower current is 10% above the INP leg's at slow, which raises G by about 1%.
 - VG rests at VSS in power-down. The squarer holds its gates through SETTLE, which covers VG's
   rise to its working level.
