@@ -204,3 +204,82 @@ corner figures are those of the CI run recorded in the README.
      - Sampler 8 um wide with half-size dummies, HOLD equal to Cint
        (doc/notes/hold-sampler.rst).
      - trip's nominal offset_mv at typical.
+
+Review of the conveyor's new plan
+---------------------------------
+
+The first-cut conveyor missed its gain, flatness, linearity and headroom rows at slow, so it was
+replanned as a folded class-AB stage with a transimpedance output (doc/notes/conveyor-plan.rst).
+One reviewer read only the specification and the new plan, and reported the cases below by hand
+calculation. The last column gives `signoff sim signoff/alkid.toml BENCH --corner C` on the
+built schematic (branch conveyor, commit abce77b), at slow, typical and fast in that order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - C1
+     - The output devices' Cgd lies across Rz, so the output loop peaks near 156 MHz with a Q
+       near 0.49 and the flatness row fails.
+     - serious
+     - Rz lowered to 21 kohm and Rin to 3.6 kohm, a MIM Cf across Rz and a MIM across Rin
+       against the pole that Cf makes.
+     - conveyor_flatness: 0.20, 0.13 and 0.23 dB.
+   * - C2
+     - VG's DC level is set by nothing. The midpoint sits at 0.53 V at slow, a 0.45 V peak
+       reaches 0.08 V, and the mismatch of the fold sources moves it by 37 mV.
+     - serious
+     - A slow servo holds VG's mean at VDD/2 by trimming the fold current, with Rz split
+       equally.
+     - conveyor_op.vg_dc: 0.551, 0.573 and 0.624 V.
+   * - C3
+     - The input high-pass (106 ns) restarts when SETTLE falls, and the settle ties pass little
+       tone, so VG carries a 0.2 V step that decays to 30 mV only by 430 ns.
+     - serious
+     - While SETTLE is high, about 20 kohm joins each gate coupling for a 6 MHz corner, so the
+       tone is passed rather than stored.
+     - conveyor_op.settle_ns (VG's swing within 2%): 320, 320 and 315 ns after release, with
+       SETTLE falling at 230 ns; pdrel settle_vg_swing_ns 386, 245 and 282 ns.
+   * - C4
+     - Body effect and a loop gain short of 40 move G by 3 to 6%, and G's mismatch was not
+       shown.
+     - moderate
+     - G set with the measured follower loss; loop gain 17 to 25.
+     - conveyor_gain: 2.569, 2.520 and 2.519. Over 20 samples at typical, G from 2.49 to
+       2.57, sigma 0.77%.
+   * - C5
+     - The replicas' sources and sinks sit at 0.10 V out of saturation, and the XREF divider
+       absorbs the replicas' current difference (28 mV).
+     - moderate
+     - A series replica with no XREF, its source at 0.19 V.
+     - conveyor_op at slow: the replica source's margin +85 mV, margin_min +40 mV.
+   * - C6
+     - The fast-settle charge takes about 120 ns, the release order is unstated, and VG pulled
+       to VSS in power-down steps the squarer's couplings.
+     - moderate
+     - GNREF and the NMOS follower gates rest at VDD, the servo filter starts at its target,
+       and the squarer holds its own gates through SETTLE; the order is in the plan note.
+     - pdrel's VG swing settling above.
+   * - C7
+     - Fold headroom at the peak leaves 4.6 uA in the cascode.
+     - moderate
+     - Fold current 37 uA at slow, 1.7 times the 22 uA signal peak.
+     - conveyor_linearity at slow: 0.84%.
+   * - C8
+     - The INN leg is unequal, current flows through Rz between the output gates, a short PMOS
+       leaks 3.3 nA/um when off, and the sizes were not stated.
+     - minor
+     - PMOS that are off in power-down have L of 0.25 um or more; the INN drains sit near the
+       rails through switches; every size is in the netlist.
+     - conveyor_op.ipd_na: 0.17, 4.2 and 88 nA.
+
+The review found the follower current's tracking of the thermal voltage, the absence of mirrors
+in the signal path, the 50 ohm source, the noise and the current sound. The built stage draws
+169 uA at typical against the plan's 150 uA, because the output stage's current sets both its
+loop gain and its bandwidth, and a fifth less current made VG settle 75 ns later. The fold
+cascodes sit 5 to 27 mV inside triode at fast, where the saturation row does not apply.
