@@ -249,7 +249,8 @@ built schematic (branch conveyor, commit abce77b), at slow, typical and fast in 
      - Body effect and a loop gain short of 40 move G by 3 to 6%, and G's mismatch was not
        shown.
      - moderate
-     - G set with the measured follower loss; loop gain 17 to 25.
+     - Rz and Rin sized on the simulated gain, which includes the followers' loss; loop gain
+       17 to 25.
      - conveyor_gain: 2.569, 2.520 and 2.519. Over 20 samples at typical, G from 2.49 to
        2.57, sigma 0.77%.
    * - C5
