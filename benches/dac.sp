@@ -13,18 +13,19 @@ VT1 THR1 0 0
 VT0 THR0 0 {vdd}
 
 * BIAS STAND-IN
+* The stand-ins and the T1 copy have no mismatch, so samples show the DAC's own spread.
 IBN VDD VBN 5u
-XMBN VBN VBN 0 0 sg13_lv_nmos w=2u l=2u ng=1
+XMBN VBN VBN 0 0 sg13_lv_nmos w=2u l=2u ng=1 mm_ok=0
 XMBNOFF VBN PD 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 IBP VBP 0 5u
-XMBP VBP VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XMBP VBP VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1 mm_ok=0
 XMBPOFF VBP PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * THRESHOLD LEVEL AND T1 COPY
 VGN VGN 0 0.22
 VDN DN 0 0.6
 VSN SN 0 0.3
-XTN DN SN 0 0 sg13_lv_nmos w=0.9u l=1u ng=6
+XTN DN SN 0 0 sg13_lv_nmos w=0.9u l=1u ng=6 mm_ok=0
 
 * HOST REFERENCE AND INTEGRATOR CLAMP
 VHOST HOST 0 0.5

@@ -2,6 +2,7 @@ alkid_vtbias loop gain
 .param vdd=1.2
 .include ../cells/alkid_bias.sp
 .include ../cells/alkid_vtbias.sp
+.include ../cells/alkid_dac.sp
 
 * SUPPLIES
 VDD vdd 0 {vdd}
@@ -31,7 +32,35 @@ CDAC vgn 0 50f
 IDAC vgn 0 2u
 CSQ vgp 0 30f
 
+* DAC LEVEL LOOP OPENED AT XMA'S GATE
+* A second VT bias with closed loops gives VGN. XRB is raised to 10 Gohm for the AC run, which
+* passes the gate's DC level as the usual large inductor would.
+XVTD vdd 0 vbn vbp pd pdb vgnd vgpd vgnd vgpd alkid_vtbias
+XDAC vdd 0 vbn vbp pd pdb vref vgnd vdd 0 0 0 intd alkid_dac
+VINTD intd 0 0.5
+CBD xdac.ag acd 1
+VACD acd 0 dc 0 ac 1
+
+* DAC LEVEL LOOP CLOSED, VREF STEP
+VREFS vrefs_src 0 pwl(0 0.5 2u 0.5 2.002u 0.52)
+RREFS vrefs_src vrefs 1k
+XDACS vdd 0 vbn vbp pd pdb vrefs vgnd vdd 0 0 0 intd alkid_dac
+
 .control
+* the step moves the level by 0.3 x 20 mV
+tran 1n 4u
+let level = v(xdacs.vga) - v(vgnd)
+meas tran level_before find level at=1.99u
+meas tran level_after find level at=3.99u
+meas tran level_peak max level from=2u to=4u
+let dac_step_overshoot_pct = (level_peak - level_after)/(level_after - level_before)*100
+let level_err = abs((level - level_after)/(level_after - level_before))
+meas tran t_settle when level_err=0.02 fall=last
+let dac_step_settle_ns = (t_settle - 2u)*1e9
+print dac_step_overshoot_pct dac_step_settle_ns
+
+* open the DAC loop
+altermod xdac.xrb:rmod_rsil rsh=1e10
 op
 let vgn_op = v(vgn)
 let vgp_op = v(vgp)
@@ -46,5 +75,11 @@ meas ac pm_n_deg find phn when vdb(vgn)=0
 meas ac pm_p_deg find php when vdb(vgp)=0
 meas ac ugf_n_hz when vdb(vgn)=0
 meas ac ugf_p_hz when vdb(vgp)=0
+let loopd = -v(xdac.outa)/v(xdac.ag)
+let phd = 180 + 180/pi*cph(loopd)
+let magd = db(loopd)
+meas ac pm_dac_deg find phd when magd=0
+meas ac ugf_dac_hz when magd=0
+
 .endc
 .end
