@@ -1,9 +1,42 @@
 .subckt alkid_vtbias VDD VSS VBN VBP PD PDB VGN VGP RGN RGP
 
 * NMOS LOOP
-* One unit current spread over 24 copies of T1 is 0.23 uA in each, which is
-* the current of T1 at its threshold at VDS = 0.6 V.
+* The replicas carry one bias unit plus VGN over a resistor. The unit falls with the cold
+* and slow corner, where T1's threshold current does not, and VGN rises there, so the sum
+* follows the threshold current of T1 at every corner. 55 copies of T1 share it.
 XNS rdn VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1           $ unit PMOS
+XNF VDD rdn VGN VSS sg13_lv_nmos w=4u l=2u ng=2           $ VGS near 0.38 V puts rdn at 0.6 V
+XNB1 VGN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1          $ unit NMOS
+XNB2 VGN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1          $ unit NMOS
+
+* VGN OVER A RESISTOR
+XYF yd rdn yn VSS sg13_lv_nmos w=2.3u l=2u ng=1           $ follows XNF at its current density
+XYR yn VSS VSS rppd w=0.5u l=54.6u b=0                    $ 28 kohm, 7.6 uA at typical
+XYD yd yd VDD VDD sg13_lv_pmos w=4u l=4u ng=1
+XYM rdn yd VDD VDD sg13_lv_pmos w=4u l=4u ng=1
+XYU yd PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* PMOS LOOP BIAS
+* As for the NMOS loop, VSG of VGP over a resistor adds to a share of one bias unit.
+XPS rdp VBN VSS VSS sg13_lv_nmos w=0.75u l=2u ng=1        $ 0.37 of a unit
+XZF zd rdp zp zp sg13_lv_pmos w=16u l=0.3u ng=4           $ own well, follows XPF
+XZR VDD zp VSS rppd w=0.5u l=180u b=0                     $ 94 kohm, 3.6 uA at typical
+XZD zd zd VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XZM rdp zd VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XZU zd PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* NMOS LOOP POLE AND CLAMPS
+XND1 rdn PD VSS VSS sg13_lv_nmos w=0.5u l=0.2u ng=1
+XND2 VGN PD VSS VSS sg13_lv_nmos w=1u l=0.2u ng=1
+Cw1 VGN VSS 10f
+Cw2 rdn VSS 5f
+Cw5 yd VSS 2f
+XNC rdn VSS cap_cmim w=26u l=26u                          $ dominant pole, 1 pF
+Cw6 yn VSS 2f
+Cw7 zd VSS 2f
+Cw8 zp VSS 2f
+
+* NMOS REPLICAS
 XRN1 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
 XRN2 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
 XRN3 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
@@ -28,17 +61,39 @@ XRN21 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
 XRN22 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
 XRN23 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
 XRN24 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XNF VDD rdn VGN VSS sg13_lv_nmos w=4u l=2u ng=2           $ VGS near 0.38 V puts rdn at 0.6 V
-XNB1 VGN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1          $ unit NMOS
-XNB2 VGN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1          $ unit NMOS
-XNC rdn VSS cap_cmim w=26u l=26u                          $ dominant pole, 1 pF
-XND1 rdn PD VSS VSS sg13_lv_nmos w=0.5u l=0.2u ng=1
-XND2 VGN PD VSS VSS sg13_lv_nmos w=1u l=0.2u ng=1
-Cw1 VGN VSS 10f
-Cw2 rdn VSS 5f
+XRN25 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN26 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN27 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN28 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN29 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN30 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN31 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN32 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN33 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN34 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN35 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN36 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN37 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN38 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN39 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN40 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN41 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN42 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN43 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN44 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN45 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN46 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN47 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN48 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN49 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN50 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN51 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN52 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN53 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN54 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN55 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
 
 * PMOS LOOP
-XPS rdp VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1           $ unit NMOS
 XRP1 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
 XRP2 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
 XRP3 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
@@ -66,7 +121,7 @@ XRP24 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
 XPF VSS rdp VGP VGP sg13_lv_pmos w=80u l=0.3u ng=16       $ own well and wide, so that rdp stays near 0.6 V
 XPB1 VGP VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1          $ unit PMOS
 XPB2 VGP VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1          $ unit PMOS
-XPC rdp VSS cap_cmim w=26u l=26u                          $ dominant pole, 1 pF
+XPC rdp VSS cap_cmim w=14u l=14u                          $ dominant pole, 0.3 pF, small for a fast start
 XPD1 rdp PDB VDD VDD sg13_lv_pmos w=0.5u l=0.2u ng=1
 XPD2 VGP PDB VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1
 Cw3 VGP VSS 10f
