@@ -18,8 +18,8 @@ XMSN kick nbias VSS VSS sg13_lv_nmos w=2u l=2u ng=1       $ unit NMOS, releases 
 XMSD kick PD VSS VSS sg13_lv_nmos w=0.5u l=0.2u ng=1
 
 * OUTPUT LINES
-XMPL VBP VBP VDD VDD sg13_lv_pmos w=16u l=2u ng=2         $ two unit fingers for drive
-XMNS VBP nbias VSS VSS sg13_lv_nmos w=4u l=2u ng=2
+XMPL VBP VBP VDD VDD sg13_lv_pmos w=32u l=2u ng=4         $ four unit fingers, so the line recovers in 30 ns
+XMNS VBP nbias VSS VSS sg13_lv_nmos w=8u l=2u ng=4
 XMNL VBN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1          $ unit NMOS
 XMPS VBN pbias VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 Cw3 VBN VSS 20f
@@ -34,10 +34,10 @@ XMBA pba pbias pbtail VSS sg13_lv_nmos w=6u l=0.5u ng=6
 XMBB pbb VBP pbtail VSS sg13_lv_nmos w=5u l=0.5u ng=5
 XMBLA pba pba VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 XMBLB pbb pbb VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XMBOA pbm pba VDD VDD sg13_lv_pmos w=1u l=1u ng=1
-XMBOB pbo pbb VDD VDD sg13_lv_pmos w=1u l=1u ng=1
+XMBOA pbm pba VDD VDD sg13_lv_pmos w=2u l=1u ng=1        $ full copies, so pbo turns in a few ns
+XMBOB pbo pbb VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 XMBMA pbm pbm VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
-XMBMB pbo pbm VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XMBMB pbo pbm VSS VSS sg13_lv_nmos w=1u l=1u ng=1
 XMBD pbo PD VSS VSS sg13_lv_nmos w=0.5u l=0.2u ng=1
 XMBP VBP pbo VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1        $ weak enough not to overshoot
 
@@ -48,10 +48,10 @@ XNBA nba nbias nbtail VDD sg13_lv_pmos w=12u l=0.5u ng=6
 XNBB nbb VBN nbtail VDD sg13_lv_pmos w=10u l=0.5u ng=5
 XNBLA nba nba VSS VSS sg13_lv_nmos w=1u l=1u ng=1
 XNBLB nbb nbb VSS VSS sg13_lv_nmos w=1u l=1u ng=1
-XNBOA nbm nba VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
-XNBOB nbo nbb VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XNBOA nbm nba VSS VSS sg13_lv_nmos w=1u l=1u ng=1        $ full copies, so nbo turns in a few ns
+XNBOB nbo nbb VSS VSS sg13_lv_nmos w=1u l=1u ng=1
 XNBMA nbm nbm VDD VDD sg13_lv_pmos w=1u l=1u ng=1
-XNBMB nbo nbm VDD VDD sg13_lv_pmos w=1u l=1u ng=1
+XNBMB nbo nbm VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 XNBD nbo PDB VDD VDD sg13_lv_pmos w=0.5u l=0.2u ng=1
 XNBP VBN nbo VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1        $ weak enough not to overshoot
 
