@@ -83,11 +83,14 @@ let i8_span = (vecmax(isink) - vecmin(isink))/mean(isink)
 set span_kept = $&i8_span
 
 * POWER-DOWN
-* The bias stand-in releases VBP and VBN in power-down, as the bias block does.
+* The stand-ins release VBP and VBN and pull VGN to VSS in power-down, as the bias and VT
+* blocks do. With VGN left at threshold the replicas would draw their threshold current
+* through XMRU.
 alter vpd dc = $vdd_kept
 alter vpdb dc = 0
 alter ibp dc = 0
 alter ibn dc = 0
+alter vgn dc = 0
 op
 let idd_off = -i(vdut)
 set off_kept = $&idd_off

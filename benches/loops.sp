@@ -1,4 +1,4 @@
-alkid_vtbias loop gain
+VT and DAC level loop gains
 .param vdd=1.2
 .include ../cells/alkid_bias.sp
 .include ../cells/alkid_vtbias.sp
