@@ -46,7 +46,7 @@ corner    VGN (mV)    VGP (mV)
 ========  ==========  ==========
 slow      -0.56       +0.64
 typical   -1.43       -0.62
-fast      +0.08       +0.33
+fast      +0.02       +0.31
 ========  ==========  ==========
 
 The NMOS loop keeps its 1 pF pole capacitor, and the fault patch that shrinks it still takes the
