@@ -13,18 +13,19 @@ VT1 THR1 0 0
 VT0 THR0 0 {vdd}
 
 * BIAS STAND-IN
+* The stand-ins and the T1 copy have no mismatch, so samples show the DAC's own spread.
 IBN VDD VBN 5u
-XMBN VBN VBN 0 0 sg13_lv_nmos w=2u l=2u ng=1
+XMBN VBN VBN 0 0 sg13_lv_nmos w=2u l=2u ng=1 mm_ok=0
 XMBNOFF VBN PD 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 IBP VBP 0 5u
-XMBP VBP VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XMBP VBP VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1 mm_ok=0
 XMBPOFF VBP PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * THRESHOLD LEVEL AND T1 COPY
 VGN VGN 0 0.22
 VDN DN 0 0.6
 VSN SN 0 0.3
-XTN DN SN 0 0 sg13_lv_nmos w=0.9u l=1u ng=6
+XTN DN SN 0 0 sg13_lv_nmos w=0.9u l=1u ng=6 mm_ok=0
 
 * HOST REFERENCE AND INTEGRATOR CLAMP
 VHOST HOST 0 0.5
@@ -82,11 +83,14 @@ let i8_span = (vecmax(isink) - vecmin(isink))/mean(isink)
 set span_kept = $&i8_span
 
 * POWER-DOWN
-* The bias stand-in releases VBP and VBN in power-down, as the bias block does.
+* The stand-ins release VBP and VBN and pull VGN to VSS in power-down, as the bias and VT
+* blocks do. With VGN left at threshold the replicas would draw their threshold current
+* through XMRU.
 alter vpd dc = $vdd_kept
 alter vpdb dc = 0
 alter ibp dc = 0
 alter ibn dc = 0
+alter vgn dc = 0
 op
 let idd_off = -i(vdut)
 set off_kept = $&idd_off
