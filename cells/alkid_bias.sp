@@ -56,15 +56,17 @@ XNBD nbo PDB VDD VDD sg13_lv_pmos w=0.5u l=0.2u ng=1
 XNBP VBN nbo VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1        $ weak enough not to overshoot
 
 * CURRENT DETECTOR
-* The replica is a 3/4 scaled copy of XMN2 and its resistor. Against the
-* VBP line it sinks more than one unit current until the line current
-* reaches roughly half of its final value.
+* The replica is a half-scaled copy of XMN2 and its resistor, so at its final
+* current it sinks half a unit against the unit on VBP. A 3/4 copy left det at
+* 0.5 V at slow, inside the trigger's band, and BIASOK fell after READY.
 XDP det VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1           $ unit PMOS
-XDN det nbias dsrc VSS sg13_lv_nmos w=6u l=2u ng=3          $ three unit fingers
-XDR1 dsrc dr1 VSS rppd w=1u l=25u b=0                     $ four core segments
+XDN det nbias dsrc VSS sg13_lv_nmos w=4u l=2u ng=2          $ two unit fingers
+XDR1 dsrc dr1 VSS rppd w=1u l=25u b=0                     $ six core segments
 XDR2 dr1 dr2 VSS rppd w=1u l=25u b=0
 XDR3 dr2 dr3 VSS rppd w=1u l=25u b=0
-XDR4 dr3 VSS VSS rppd w=1u l=25u b=0
+XDR4 dr3 dr4 VSS rppd w=1u l=25u b=0
+XDR5 dr4 dr5 VSS rppd w=1u l=25u b=0
+XDR6 dr5 VSS VSS rppd w=1u l=25u b=0
 XDD det PD VSS VSS sg13_lv_nmos w=0.5u l=0.2u ng=1
 XDW det VDD VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1       $ holds not-OK while the bias is absent
 Cw5 det VSS 2f
