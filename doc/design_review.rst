@@ -154,6 +154,9 @@ corner figures are those of the CI run recorded in the README.
        The conveyor's start is rebuilt with its new plan (row C3 below).
      - pdrel at typical: READY at 230.4 ns, VG's swing settled at 666 ns, VGN at 480 ns, the
        DAC level at 521 ns, so the margin was -235 ns before the conveyor, VT and DAC repairs.
+       After them, pdrel at slow (cells of commit e7308d4): VG's swing at 424 ns, VGN at 816
+       ns, VGP at 976 ns and the DAC level at 922 ns, a margin of -545 ns, so settle_margin
+       stays in signoff/pending.
    * - R3
      - crest ran the sine first from power-up and the other waves after short power-down
        pulses, and a second sine read -14.9% against the first, as the triangle and square did.

@@ -3,9 +3,10 @@
 ALKID is an activity-detect wake-up receiver for the idle lane of an optical-link transceiver,
 built as a hard macro on IHP SG13G2 with sg13_lv devices (1.14 to 1.32 V, -40 to 85 C). While
 the lane sleeps it measures the true RMS power of a differential wake tone in current mode and
-raises FLAG after two consecutive windows above the threshold. This is the first cut: every
-analog block exists as hand-written SPICE with the kit's devices, the sequencer is synthesisable
-SystemVerilog, and the whole macro works at the typical corner. Nothing is drawn yet.
+raises FLAG after two consecutive windows above the threshold. Every analog block is
+hand-written SPICE with the kit's devices and the sequencer is synthesisable SystemVerilog. The
+core (squarer, integrator and latch) is drawn by a KLayout script from the kit's PCells, and
+every whole-macro deck simulates it from extraction.
 
 ## Block diagram
 
@@ -69,9 +70,10 @@ The plot is the wake deck at typical on the schematic, from `make demo` on the c
 
 - The DAC unit is two 0.15u x 1u devices in series, T1's own finger, because a single 0.15u x 2u
   device sits about 19 mV lower in threshold and gave 25% more current than its square law.
-- The conveyor returns Rz (about 6 kohm, not 3 kohm) to a weak divider, REF, which a dummy output
-  ZN keeps at AC ground. The followers' own output resistance is about half of the input
-  resistance, so G = 2.5 needed the larger Rz. This costs the flatness row for now.
+- The conveyor is a folded class-AB stage with a transimpedance output and a servo on VG's
+  mean (doc/notes/conveyor-plan.rst). It draws 169 uA at typical against the plan's 150 uA.
+- The squarer takes VGN and VGP through a 20 kohm and 2.4 pF filter outside the VT loops,
+  because its bias resistors carry the gate couplings' tone current.
 - BIASOK also needs VDD above about 1.05 V and VREF above about 0.4 V, so no frame runs before
   the host's reference is valid.
 - The sequencer discards the first window after READY and never shows it on HIT.
@@ -104,8 +106,9 @@ that signoff runs use Python's standard library only.
 | cells/ | one subcircuit a file; alkid_core.sp holds the squarer, integrator and latch |
 | rtl/ | alkid_seq.sv, the frame sequencer |
 | benches/ | ngspice decks, named as the figures of signoff/alkid.limits.toml |
-| scripts/ | the measurement code of the benches (Python) and the demo |
-| signoff/ | alkid.toml, the locked limits it includes, and pending |
+| scripts/ | the measurement code of the benches (Python), the demo, and the crossings runs |
+| scripts/layout/ | the core's layout script and the picture of it |
+| signoff/ | alkid.toml, the locked limits it includes, core.toml for the drawn core, and pending |
 | tests/ | pytest tests, and tests/faults with the planted faults |
 | doc/ | design review table and notes on the design failures met |
 
@@ -116,6 +119,15 @@ benches and the project's own block rows, and includes the locked limits. The wh
 include cells/alkid_top.sp and run the sequencer through d_cosim with Icarus, whose outputs pass
 through bridges with 100 ps edges into the macro's own kit-cell drivers. The trip, trim and noise
 benches drive the signal chain without the sequencer, from benches/chain_fixture.sp.
+
+signoff/core.toml is a configuration of kind analog for the drawn core alone. `make layout`
+runs scripts/layout/alkid_core.py in KLayout and writes build/layout/alkid_core.gds, which signoff
+checks with the kit's DRC and with LVS against cells/alkid_core.sp, extracts for capacitance,
+and judges with one row on the core's window voltage. `make plots` redraws doc/core_layout.png
+from it. No GDS is committed. `make crossings` runs the block benches at the crossings of the
+ranges, outside CI (doc/notes/crossings.rst).
+
+![alkid_core as drawn](doc/core_layout.png)
 
 CI's wall time was 1,486 s on 8 cores for `.ci/run` on a clean clone of commit e32ab4d, of which
 the sign-off run took 1,470 s. The trip and trim benches take most of it.
