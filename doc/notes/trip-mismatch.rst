@@ -34,3 +34,22 @@ Fix, attempt 1
 window slope is 22% below nominal, still misses by 0.03 dB. The row stays in signoff/pending. The
 next attempts are the DAC level mirror (degenerated, or the two branches merged) and the
 conveyor's follower bias, whose weak-inversion replicas set G.
+
+Attempts 2 and 3
+----------------
+
+- Attempt 2 (commit f751915): latch input pair 32u x 1u, squarer mirrors 1.2u x 4u and 0.6u x
+  16u, HOLD sampler sized for the 10 ns dump. `signoff sim signoff/alkid.toml trip --corner
+  typical` on commit 3629eaa gave 15 of 20 samples from -1.05 to +0.57 dB, sigma near 0.48 dB,
+  with latch offsets within 3.7 mV. Five samples gave no value, because the offset staircase
+  opened 100 ns after SETTLE and its first windows still carried the bias lines' settling.
+- Attempt 3 (branch bias): DAC units and their replicas of four times the area at the same
+  W/L, and a degenerated level mirror. The same command on that branch, before the rebuilt
+  conveyor was merged, gave 19 of 20 samples from -0.94 to +1.01 dB, sigma about 0.42 dB.
+
+With the rebuilt conveyor, the new bias cells and the gate bias filters merged (commit
+e7308d4), the trip bench gives no value at any sample, nor with `--samples 0`. The latch now
+turns between -17.9 and -10.5 mV of INT less HOLD in the nominal run, where it turned near
++3.6 mV before, and the first window of the fine staircase reads 4 mV off its drawn step, so
+the fine stage cannot resolve the turn. The cause of the shift is not found yet. The row stays
+in signoff/pending, with attempt 3's figure as its best.
