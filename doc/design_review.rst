@@ -190,8 +190,9 @@ corner figures are those of the CI run recorded in the README.
      - Every whole-macro deck starts from a supply ramp of 20 ns with PD high (wake, quiet,
        pdrel, supply, frame and each segment of burst, tones and crest); function already
        ramped.
-     - every deck's operating point is the trivial one at zero supply; the logs show no
-       transient fallback.
+     - Not yet shown. The wake log at typical on commit 3629eaa printed no fallback, but the
+       CI run on commit e7308d4 notes that wake, quiet, pdrel and frame reached their operating
+       point only through ngspice's transient fallback. R6 stays open in signoff/pending.
    * - F1
      - Found while repairing R4: the chain fixture's dump began during the strobe, and the latch
        offset was found with INT forced through 10 ohm, which hides the kickback on INT.

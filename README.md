@@ -28,39 +28,41 @@ fires on the edge that closes the eighth, and INT is dumped half a cycle later.
 
 ## Results
 
-Figures from `signoff run signoff/alkid.toml` in `.ci/run` on a clean clone (commit e32ab4d, 2026-12-24), all on the
-schematic (no block is drawn yet). Typical is tt, 1.2 V, 27 C; slow is ss, 1.14 V, -40 C with
-wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. The verdict is SIGNOFF OPEN: every
-failing row is on signoff/pending.
+Figures from `signoff run signoff/alkid.toml` in `.ci/run` on a clean clone of commit e7308d4
+(2026-12-24). Every whole-macro deck simulates alkid_core from its extracted layout and the
+other blocks from their schematics. Typical is tt, 1.2 V, 27 C; slow is ss, 1.14 V, -40 C with
+wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. That run ended SIGNOFF FAIL, because
+quiet_30mv at fast and bias_startup_release at typical failed and were not yet on
+signoff/pending; both have been added since, and no whole CI run has been made after that.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| wake_80mv (FLAG on 80 mV rms, 25 MHz) | 1 | 1 | 0 | 1 | missed at slow |
-| quiet_30mv (hits in 20 frames, 30 mV rms) | at most 0 | 0 | 0 | 0 | met |
-| ready_after_release | at most 300 ns | 200.8 ns | 553.6 ns | 677.3 ns | missed at slow and fast |
-| burst_to_flag (worst of four start phases) | at most 600 ns | 390 ns | no FLAG | 350 ns | missed at slow |
-| bias_startup_release | at most 150 ns | 144.8 ns | 271.6 ns | 149.3 ns | missed at slow |
-| bias_startup_ramp | at most 300 ns | 37.5 ns | 32.9 ns | 28.2 ns | met |
-| vt_loop_n_stability | at least 60 deg | 86.4 | 87.1 | 88.6 | met |
-| vt_loop_p_stability | at least 60 deg | 84.6 | 85.9 | 83.2 | met |
+| wake_80mv (FLAG on 80 mV rms, 25 MHz) | 1 | 1 | 1 | 1 | met |
+| quiet_30mv (hits in 20 frames, 30 mV rms) | at most 0 | 0 | 0 | 19 | missed at fast |
+| ready_after_release | at most 300 ns | 190.4 ns | 230.4 ns | 190.3 ns | met |
+| burst_to_flag (worst of four start phases) | at most 600 ns | 395 ns | 435 ns | 395 ns | met |
+| bias_startup_release | at most 150 ns | 152.3 ns | 142.2 ns | 148.3 ns | missed at typical |
+| bias_startup_ramp | at most 300 ns | | 27.2 ns | | met (16.1 to 27.2 ns) |
+| vt_loop_n_stability, vt_loop_p_stability | at least 60 deg | 81.5, 71.6 | 82.6, 70.7 | 86.1, 71.6 | met |
+| dac_level_loop_stability | at least 60 deg | 71.4 | 66.1 | 75.7 | met |
 | function_typical (failed steps) | at most 0 | 0 | | | met |
-| crest_triangle | within 20% | -15.3% | | | met |
-| crest_square | within 20% | -15.1% | | | met |
-| trip_mismatch (20 samples) | within 1.5 dB | -1.24 to +1.53 dB | | | missed at one sample |
-| active_current (sequencer not counted) | at most 400 uA | 249.0 uA | | | met |
-| powerdown_current (sequencer not counted) | at most 1 uA | | | 1.14 uA | missed |
+| crest_triangle, crest_square | within 20% | +0.41%, +0.22% | | | met |
+| trip_mismatch (20 samples) | within 1.5 dB | not measured | | | open |
+| active_current (sequencer not counted) | at most 400 uA | 306.9 uA | | | met |
+| powerdown_current (sequencer not counted) | at most 1 uA | | | 0.676 uA | met |
 | model_window, seq_bench, seq_reset, flow rows | | | | | not built yet |
-| false_wake_30mv (stretch, an estimate from .noise) | at most 1 per hour | 1.1e-151 | 0 | 1.4e-110 | met |
-| burst_to_flag_20mhz and _30mhz (stretch) | at most 600 ns | 390 ns | no FLAG | 350 ns | missed at slow |
-| trip_after_trim (stretch, 20 samples) | within 0.5 dB | -0.69 to +1.31 dB | | | missed |
+| false_wake_30mv (stretch, an estimate from .noise) | at most 1 per hour | 1.3e-74 | | | met (up to 2.2e-41) |
+| burst_to_flag_20mhz and _30mhz (stretch) | at most 600 ns | 350 ns | 390 ns | 350 ns | met |
+| trip_after_trim (stretch, 20 samples) | within 0.5 dB | not measured | | | open |
 
-The project's own block rows in signoff/alkid.toml hold the plan's budgets. The squarer's two
-halves, the DAC's square law, and the high-pass corners of every gate coupling (1.12 to 1.84 MHz,
-held between 1 and 2 MHz for case 4.1 of the second review) are met at every corner. The
-conveyor's gain (2.44 to 2.66), flatness, linearity and headroom, and VGN and VGP against the
-thresholds (up to 20 mV), are missed at the corners and listed in signoff/pending.
-trip_mismatch misses by 0.03 dB at one sample; doc/notes/trip-mismatch.rst splits its spread by
-block and records the first attempt.
+The project's own rows hold the blocks' budgets. The conveyor's gain (2.519 to 2.569),
+flatness (at most 0.23 dB), linearity (0.84% at slow), headroom (+40 mV at slow) and high-pass
+corners, VGN and VGP within 1.5 mV of the thresholds, the squarer's halves, the DAC's square law
+and the co-simulated frame are met at every corner. settle_margin (-545 ns at slow) is missed,
+because VGN, VGP and the DAC level settle late after release. The trip and trim benches give no
+value on these cells: the latch turns near -15 mV of INT less HOLD, which the offset staircase
+cannot resolve, and the same shift is the likely cause of the false hits of quiet_30mv at fast
+(doc/notes/trip-mismatch.rst).
 
 ![INT, HOLD, READY, HIT and FLAG in the wake deck at typical](doc/wake_typical.png)
 
@@ -129,5 +131,7 @@ ranges, outside CI (doc/notes/crossings.rst).
 
 ![alkid_core as drawn](doc/core_layout.png)
 
-CI's wall time was 1,486 s on 8 cores for `.ci/run` on a clean clone of commit e32ab4d, of which
-the sign-off run took 1,470 s. The trip and trim benches take most of it.
+CI's wall time was 3,078 s on 8 cores for `.ci/run` on a clean clone of commit e7308d4, of
+which the models configuration's rows took 2,984 s. That is over the 45 minutes that CI may
+take, and it stays listed in signoff/pending (ci_time). The whole-macro decks with the
+extracted core, the per-segment runs and the trip and trim benches take most of it.
