@@ -47,7 +47,7 @@ XCONV vdd 0 vbn vbp pd pdb settle inp inn vg alkid_conveyor
 XCORE vdd 0 vbn vbp pd pdb settle rst rstb sample sampleb strobeb vg vgn vgp int dec alkid_core
 XDAC vdd 0 vbn vbp pd pdb vref vgnl thr3 thr2 thr1 thr0 int alkid_dac
 CWVG vg 0 20f
-* gate bias filters as in alkid_top
+* GATE BIAS FILTERS, AS IN ALKID_TOP
 XRFN vgnl vgn 0 rppd w=0.5u l=38.5u b=0
 XCFN vgn 0 cap_cmim w=40u l=40u
 XRFP vgpl vgp 0 rppd w=0.5u l=38.5u b=0

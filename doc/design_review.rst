@@ -182,7 +182,8 @@ corner figures are those of the CI run recorded in the README.
      - The locked row dac_level_loop_stability (loops.pm_dac_deg), and VGA against VGN in
        pdrel's list of settling nodes.
      - loops prints pm_dac_deg; pdrel prints settle_dac_level_ns (521 ns at typical before
-       the repair).
+       the repair). CI on commit e7308d4 (schematic): pm_dac_deg 66.1 to 75.7 deg, met; the DAC
+       level settles 922 ns after release at slow (pdrel), so settle_margin stays open.
    * - R6
      - quiet and pdrel reached their operating point through ngspice's transient fallback,
        which can leave latches metastable.

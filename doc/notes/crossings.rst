@@ -5,7 +5,7 @@ The locked corners move process, supply, temperature and passives together. We r
 block benches at four crossings as well, with `make crossings` (scripts/crossings.py, which
 writes build/crossings/crossings.toml and calls `signoff sim` for each bench and crossing).
 These runs are outside CI. All figures are schematic, with the cells of commit 1f1c7c4 for the
-conveyor and of commit 3629eaa for the squarer.
+conveyor and of commit 8bee93c for the squarer.
 
 ============  ======================================================
 crossing      transistors, supply, temperature, passives

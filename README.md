@@ -55,6 +55,9 @@ signoff/pending; both have been added since, and no whole CI run has been made a
 | burst_to_flag_20mhz and _30mhz (stretch) | at most 600 ns | 350 ns | 390 ns | 350 ns | met |
 | trip_after_trim (stretch, 20 samples) | within 0.5 dB | not measured | | | open |
 
+The per-corner phase margins are from `signoff sim signoff/alkid.toml loops --corner C` on the
+same cells (branch bias, schematic); the CI run gives only their least and greatest, which agree.
+
 The project's own rows hold the blocks' budgets. The conveyor's gain (2.519 to 2.569),
 flatness (at most 0.23 dB), linearity (0.84% at slow), headroom (+40 mV at slow) and high-pass
 corners, VGN and VGP within 1.5 mV of the thresholds, the squarer's halves, the DAC's square law
