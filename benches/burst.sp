@@ -8,8 +8,9 @@ ALKID burst: start of an 80 mV rms burst to FLAG, one start phase within a frame
 .options method=gear reltol=1e-4
 
 * DEFINED START
-VSUP vdd 0 pwl(0 0 {t_ramp} {vdd})
-VPD pdsrc 0 pwl(0 0 {t_ramp} {vdd} {t_release} {vdd} {t_release+200p} 0)
+* PD is high from the start, so the run begins at the power-down operating point.
+VSUP vdd 0 {vdd}
+VPD pdsrc 0 pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
 
 * BURST
 * From zero phase, and on until the end of the run.
@@ -19,7 +20,7 @@ BTONEN srcn 0 V = 0.6 - v(envelope)*{amp_mv*1e-3/sqrt(2)}*sin({2*pi*freq}*(time 
 
 .control
 save v(flag)
-tran 0.2n $&t_stop
+tran 0.5n $&t_stop
 let flag_at = 0
 meas tran flag_at when v(flag)=$&half_supply rise=1 from=$&t_burst
 if flag_at gt t_burst

@@ -33,9 +33,9 @@ VRST rstsrc 0 pulse({rst_initial*vdd} 0 {t_open} 100p 100p {t_frame-10n-100p} {t
 VSTROBE strobesrc 0 pulse(0 {vdd} {t_open+t_frame-20n} 100p 100p {10n-100p} {t_frame})
 XPDB pdb pd vdd 0 sg13g2_inv_2
 XSETTLE settle settlesrc vdd 0 sg13g2_buf_2
-XRSTB rstb rstsrc vdd 0 sg13g2_inv_2
+XRSTB rstb rstsrc pd vdd 0 sg13g2_nor2_2
 XRST rst rstb vdd 0 sg13g2_inv_2
-XSMPD smpd rstsrc vdd 0 sg13g2_buf_1
+XSMPD smpd rstsrc pd vdd 0 sg13g2_or2_1
 XSMPB sampleb smpd vdd 0 sg13g2_inv_1
 XSMP sample sampleb vdd 0 sg13g2_inv_1
 XSTRB strobeb strobesrc vdd 0 sg13g2_inv_2

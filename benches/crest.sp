@@ -9,8 +9,9 @@ ALKID crest: window voltage of one 60 mV rms wave at DAC code 0, wave set by the
 .options method=gear reltol=1e-4
 
 * DEFINED START
-VSUP vdd 0 pwl(0 0 {t_ramp} {vdd})
-VPD pdsrc 0 pwl(0 0 {t_ramp} {vdd} {t_release} {vdd} {t_release+200p} 0)
+* PD is high from the start, so the run begins at the power-down operating point.
+VSUP vdd 0 {vdd}
+VPD pdsrc 0 pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
 
 * WAVES
 * The square wave is a sine clipped at 1/6.37 of its peak, which gives straight 2 ns edges;
@@ -23,7 +24,7 @@ BTONEN srcn 0 V = 0.6 - 0.5*v(wave)
 
 .control
 save v(wave) v(xdut.int) v(xdut.xcore.hold) v(ready)
-tran 0.2n $&t_stop
+tran 0.5n $&t_stop
 * Read in the third frame after READY, just before its strobe.
 meas tran ready_at when v(ready)=$&half_supply rise=1
 let read_at = ready_at + 540n - 0.2n

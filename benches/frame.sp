@@ -5,14 +5,15 @@ ALKID frame: the co-simulated sequencer's settle count and frame period against 
 .options method=gear reltol=1e-4
 
 * DEFINED START
-VSUP vdd 0 pwl(0 0 {t_ramp} {vdd})
-VPD pdsrc 0 pwl(0 0 {t_ramp} {vdd} {t_release} {vdd} {t_release+200p} 0)
+* PD is high from the start, so the run begins at the power-down operating point.
+VSUP vdd 0 {vdd}
+VPD pdsrc 0 pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
 VTONEP srcp 0 0.6
 VTONEN srcn 0 0.6
 
 .control
 save v(sq_clk) v(sq_biasok) v(sq_ready) v(sq_strobe)
-tran 0.2n 1.25u
+tran 0.5n 1.25u
 meas tran biasok_at when v(sq_biasok)=$&half_supply rise=1
 meas tran ready_at when v(sq_ready)=$&half_supply rise=1
 

@@ -20,7 +20,7 @@ BTONEN srcn 0 V = 0.6 - v(amp)*{1e-3/sqrt(2)}*sin({2*pi*freq}*time + {pi/4})
 
 .control
 save v(ready) v(flag) v(hit) v(sq_biasok) v(vref)
-tran 0.2n 5.8u
+tran 0.5n 5.8u
 let high = 0.6
 let errors = 0
 

@@ -2,7 +2,7 @@
 * tone legs srcp and srcn; this file adds the macro, its sequencer and the bench's other sources.
 
 .param vref_volts=0.5 vref_start=0.5 vref_on=1n vref_rise=1n
-.param fclk=50meg clk_delay=10n thr_code=8 t_ramp=20n
+.param fclk=50meg clk_delay=10n thr_code=8
 .param thr3={floor(thr_code/8)} thr2={floor(thr_code/4)-2*floor(thr_code/8)}
 .param thr1={floor(thr_code/2)-2*floor(thr_code/4)} thr0={thr_code-2*floor(thr_code/2)}
 

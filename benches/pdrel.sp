@@ -6,10 +6,9 @@ ALKID pdrel: power-down release to ready, and the chain's settling against READY
 .options method=gear reltol=1e-4
 
 * DEFINED START
-* The supply ramps from zero with PD high, so the operating point is the trivial one at zero
-* and every run starts from the same power-down state.
-VSUP vdd 0 pwl(0 0 {t_ramp} {vdd})
-VPD pdsrc 0 pwl(0 0 {t_ramp} {vdd} {t_release} {vdd} {t_release+200p} 0)
+* PD is high from the start, so the run begins at the power-down operating point.
+VSUP vdd 0 {vdd}
+VPD pdsrc 0 pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
 
 * TONE
 * Present through power-down and release, so the couplings settle with the signal on them.

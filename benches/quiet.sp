@@ -5,10 +5,9 @@ ALKID quiet: 30 mV rms at 25 MHz gives no hit in 20 frames
 .options method=gear reltol=1e-4
 
 * DEFINED START
-* The supply ramps from zero with PD high, so the operating point is the trivial one at zero
-* and every run starts from the same power-down state.
-VSUP vdd 0 pwl(0 0 {t_ramp} {vdd})
-VPD pdsrc 0 pwl(0 0 {t_ramp} {vdd} {t_release} {vdd} {t_release+200p} 0)
+* PD is high from the start, so the run begins at the power-down operating point.
+VSUP vdd 0 {vdd}
+VPD pdsrc 0 pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
 
 * TONE
 * Present before release with its peaks on the rising clock edges, so SETTLE opens at a peak
@@ -18,7 +17,7 @@ BTONEN srcn 0 V = 0.6 - {amp_mv*1e-3/sqrt(2)}*sin({2*pi*freq}*(time - clk_delay)
 
 .control
 save v(hit) v(ready) v(flag)
-tran 0.2n 4.3u
+tran 0.5n 4.3u
 meas tran ready_at when v(ready)=$&half_supply rise=1
 * HIT shows frame n from 20 ns after its strobe; frame 1 is the discarded one.
 let hits = 0

@@ -5,16 +5,15 @@ ALKID supply: active current while running frames, power-down current
 .options method=gear reltol=1e-4
 
 * DEFINED START
-* The supply ramps from zero with PD high, so the operating point is the trivial one at zero
-* and every run starts from the same power-down state.
-VSUP vdd 0 pwl(0 0 {t_ramp} {vdd})
-VPD pdsrc 0 pwl(0 0 {t_ramp} {vdd} {t_release} {vdd} {t_release+200p} 0)
+* PD is high from the start, so the run begins at the power-down operating point.
+VSUP vdd 0 {vdd}
+VPD pdsrc 0 pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
 BTONEP srcp 0 V = 0.6 + {amp_mv*1e-3/sqrt(2)}*sin({2*pi*freq}*time)
 BTONEN srcn 0 V = 0.6 - {amp_mv*1e-3/sqrt(2)}*sin({2*pi*freq}*time)
 
 .control
 save i(vsup) v(ready)
-tran 0.2n 2.6u
+tran 0.5n 2.6u
 * Power-down current after the nets have leaked to rest, with the clock running at the pin.
 meas tran pd_avg avg i(vsup) from=1.0u to=1.4u
 let pd_ua = -pd_avg*1e6

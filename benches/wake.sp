@@ -6,10 +6,9 @@ ALKID wake: 80 mV rms at 25 MHz raises FLAG
 .options method=gear reltol=1e-4
 
 * DEFINED START
-* The supply ramps from zero with PD high, so the operating point is the trivial one at zero
-* and every run starts from the same power-down state.
-VSUP vdd 0 pwl(0 0 {t_ramp} {vdd})
-VPD pdsrc 0 pwl(0 0 {t_ramp} {vdd} {t_release} {vdd} {t_release+200p} 0)
+* PD is high from the start, so the run begins at the power-down operating point.
+VSUP vdd 0 {vdd}
+VPD pdsrc 0 pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
 
 * TONE
 * Present from the start at 45 degrees to the clock, so SETTLE opens away from a zero crossing.
@@ -18,7 +17,7 @@ BTONEN srcn 0 V = 0.6 - {amp_mv*1e-3/sqrt(2)}*sin({2*pi*freq}*time + {pi/4})
 
 .control
 save v(flag) v(ready)
-tran 0.2n 1.5u
+tran 0.5n 1.5u
 meas tran flag_end find v(flag) at=1.49u
 meas tran flag_at when v(flag)=$&half_supply rise=1
 let flag_high = flag_end gt half_supply

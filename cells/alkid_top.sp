@@ -9,11 +9,13 @@ XBOK SQ_BIASOK BIASOK VDD VSS sg13g2_buf_1
 XDEC SQ_DEC DEC VDD VSS sg13g2_buf_1
 
 * SWITCH DRIVERS
+* PD also closes the dump and HOLD's sampler, so INT, HOLD and VR have a DC path in power-down
+* whatever the sequencer's outputs are at power-up.
 XSETTLE SETTLE SQ_SETTLE VDD VSS sg13g2_buf_2
-XRSTB RSTB SQ_RST VDD VSS sg13g2_inv_2
+XRSTB RSTB SQ_RST PD VDD VSS sg13g2_nor2_2
 XRST RST RSTB VDD VSS sg13g2_inv_2
 * SAMPLE takes one more stage than RST, so HOLD opens after the dump switch.
-XSMPD SMPD SQ_SAMPLE VDD VSS sg13g2_buf_1
+XSMPD SMPD SQ_SAMPLE PD VDD VSS sg13g2_or2_1
 XSMPB SAMPLEB SMPD VDD VSS sg13g2_inv_1
 XSMP SAMPLE SAMPLEB VDD VSS sg13g2_inv_1
 XSTRB STROBEB SQ_STROBE VDD VSS sg13g2_inv_2

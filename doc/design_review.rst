@@ -161,7 +161,7 @@ corner figures are those of the CI run recorded in the README.
      - crest ran the sine first from power-up and the other waves after short power-down
        pulses, and a second sine read -14.9% against the first, as the triangle and square did.
      - serious
-     - Each segment of burst, tones and crest is its own ngspice run from the same supply ramp
+     - Each segment of burst, tones and crest is its own ngspice run from the same power-down operating point
        (scripts/segments.py), and crest reads the sine first and last
        (doc/notes/cosim-reset.rst).
      - project row crest_repeat: the second sine read -0.255% against the first; triangle
@@ -188,12 +188,13 @@ corner figures are those of the CI run recorded in the README.
      - quiet and pdrel reached their operating point through ngspice's transient fallback,
        which can leave latches metastable.
      - moderate
-     - Every whole-macro deck starts from a supply ramp of 20 ns with PD high (wake, quiet,
-       pdrel, supply, frame and each segment of burst, tones and crest); function already
-       ramped.
-     - Not yet shown. The wake log at typical on commit 3629eaa printed no fallback, but the
-       CI run on commit e7308d4 notes that wake, quiet, pdrel and frame reached their operating
-       point only through ngspice's transient fallback. R6 stays open in signoff/pending.
+     - Every whole-macro deck starts at the power-down operating point, with the supply at VDD
+       and PD high from time zero (wake, quiet, pdrel, supply, frame and each segment of burst,
+       tones and crest; function ramps its supply over 1 us). The macro closes the dump and
+       HOLD's sampler in power-down, so INT, HOLD and VR have a DC path before the sequencer
+       runs, and the decks use ngspice's KLU solver (doc/notes/defined-start.rst).
+     - The deck logs: no "Transient op" line. The CI run recorded in the README holds the notes
+       of every deck.
    * - F1
      - Found while repairing R4: the chain fixture's dump began during the strobe, and the latch
        offset was found with INT forced through 10 ohm, which hides the kickback on INT.

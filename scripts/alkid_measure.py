@@ -241,6 +241,20 @@ def turning_step(windows, decisions):
     return windows[turn - 1], windows[turn]
 
 
+def step_offset(records, half_supply, resolution=1.5e-3):
+    """Latch offset from one staircase of small steps: the middle of the step where it turns."""
+    windows, decisions = [], []
+    for record in records:
+        if record.get("stage") != "step" or "window_v" not in record or "decision" not in record:
+            raise MeasureError(f"a staircase record is incomplete: {record}")
+        windows.append(spice_number(record["window_v"]))
+        decisions.append(spice_number(record["decision"]) > half_supply)
+    low, high = turning_step(windows, decisions)
+    if high - low > resolution:
+        raise MeasureError(f"the staircase turned across {1e3 * (high - low):.2f} mV, more than {1e3 * resolution:.2f} mV")
+    return (low + high) / 2
+
+
 def staircase_offset(records, half_supply, resolution=1e-3):
     """Latch offset from a coarse and a fine staircase: the middle of the fine step where it turns.
 

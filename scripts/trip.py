@@ -19,14 +19,18 @@ AMPLITUDES_MV = (40.0, 60.0)
 # tone's start with a 110 ns time constant, and earlier windows read up to 10% off.
 READ_WINDOWS = (4, 5)
 MAIN_CODE = 8
-# Latch offset: at code 0 and no tone, a bench current into INT sets each window voltage. A
-# coarse staircase of 150 nA steps (4 mV a window) over +-16 mV, then a fine one of 19 nA steps
-# across the coarse step where the decision turned, one step a frame after one frame of rest.
-# The staircase opens 300 ns after SETTLE: with 100 ns its first three windows still carried the
-# bias lines' settling, and a fine step read 1.2 mV wide where 0.5 mV was drawn.
-COARSE_LOW_NA = -600.0
+# Latch offset: at code 0 and no tone, a bench current into INT sets each window voltage. One
+# staircase of 37.5 nA steps (1 mV a window) over +-6 mV follows one frame of rest. Only if the
+# latch does not turn inside it, a second run takes a coarse staircase of 150 nA steps over
+# +-24 mV and then a fine one of 19 nA steps across the coarse step where the decision turned.
+# The staircase opens 300 ns after SETTLE and starts at its low end, so the first frames, where
+# VR and the bias lines still settle, lie far below the turn.
+STEP_LOW_NA = -225.0
+STEP_NA = 37.5
+STEP_COUNT = 13
+COARSE_LOW_NA = -900.0
 COARSE_STEP_NA = 150.0
-COARSE_STEPS = 9
+COARSE_STEPS = 13
 FINE_STEPS = 9
 OFFSET_SETTLE_NS = 300
 # Largest time step. 0.5 ns (80 points a cycle of the 25 MHz tone) moved a window voltage by 0.1%
@@ -103,13 +107,18 @@ def staircase(label, low, step, steps):
     ]
 
 
-def offset_body():
+def offset_body(wide=False):
     # Vectors made after a tran live in its plot only, so the search keeps its state in the const plot.
     lines = [
         "alterparam amp_mv=0",
         "alterparam thr_code=0",
         f"alterparam t_settle={OFFSET_SETTLE_NS}n",
         "setplot const",
+    ]
+    if not wide:
+        lines += [f"let step_low = {STEP_LOW_NA * 1e-9}", f"let step_size = {STEP_NA * 1e-9}"]
+        return "\n".join(lines + staircase("step", "step_low", "step_size", STEP_COUNT))
+    lines += [
         f"let coarse_low = {COARSE_LOW_NA * 1e-9}",
         f"let coarse_step = {COARSE_STEP_NA * 1e-9}",
     ]
@@ -140,15 +149,27 @@ def offset_body():
     return "\n".join(lines)
 
 
+def latch_offset(name, header, netlist, folder, half_supply):
+    """The offset from the step staircase of the first run, or from a wide search in a run of its own."""
+    steps = measure.records((folder / "offset.txt").read_text(), "stage")
+    try:
+        return measure.step_offset(steps, half_supply)
+    except measure.MeasureError as error:
+        print(f"{name}: {error}; searching wider", file=sys.stderr)
+    (folder / "offset.txt").rename(folder / f"{name}.step_offset.txt")
+    measure.run_ngspice(folder, f"{name}_wide", deck(header, netlist, offset_body(wide=True)))
+    steps = measure.records((folder / "offset.txt").read_text(), "stage")
+    return measure.staircase_offset(steps, half_supply, resolution=1.5e-3)
+
+
 def run(name, header, netlist, folder, codes=(MAIN_CODE,)):
     """Trip at each code, from window voltages and one latch offset, in one ngspice run so that one mismatch draw serves all."""
     for stale in ("windows.txt", "offset.txt"):
         (folder / stale).unlink(missing_ok=True)
     measure.run_ngspice(folder, name, deck(header, netlist, window_body(codes) + "\n" + offset_body()))
     windows = measure.records((folder / "windows.txt").read_text(), "code")
-    steps = measure.records((folder / "offset.txt").read_text(), "stage")
     half_supply = float(os.environ["SIGNOFF_VDD"]) / 2
-    offset_volts = measure.staircase_offset(steps, half_supply)
+    offset_volts = latch_offset(name, header, netlist, folder, half_supply)
     trips = {}
     agreement = 0.0
     slope = None

@@ -92,6 +92,28 @@ def test_staircase_sign_follows_the_offset():
     assert measure.staircase_offset(staircase_records(-0.006), 0.6) < -0.005
 
 
+def step_records(offset, low=-0.007, step=0.001, steps=14, high=1.2):
+    windows = [low + index * step for index in range(steps)]
+    lines = [f"stage = step window_v = {window:.6e} decision = {high if window > offset else 0.0:.4e}" for window in windows]
+    return measure.records("\n".join(lines), "stage")
+
+
+@pytest.mark.parametrize("offset", [0.0031, -0.0047, 0.0, -0.00649])
+def test_step_staircase_finds_the_offset_to_half_a_step(offset):
+    assert measure.step_offset(step_records(offset), 0.6) == pytest.approx(offset, abs=0.0005 + 1e-9)
+
+
+@pytest.mark.parametrize("offset", [0.0075, -0.0081])
+def test_step_staircase_outside_its_span_fails(offset):
+    with pytest.raises(measure.MeasureError):
+        measure.step_offset(step_records(offset), 0.6)
+
+
+def test_step_staircase_with_a_wide_step_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.step_offset(step_records(0.001, step=0.004, steps=5), 0.6)
+
+
 def test_staircase_outside_the_span_fails():
     records = measure.records("\n".join(f"stage = coarse window_v = {-0.016 + 0.004 * index} decision = 1.2" for index in range(9)), "stage")
     with pytest.raises(measure.MeasureError):

@@ -21,7 +21,7 @@ their charge through a short power-down, so only the first segment started from 
 crest, a second sine read -14.9% against the first, as the triangle and square did.
 
 Each segment of burst, tones and crest is now its own ngspice run, started by
-scripts/segments.py from the same supply ramp with PD high and released at the same clock phase,
+scripts/segments.py from the same power-down operating point (doc/notes/defined-start.rst) and released at the same clock phase,
 so every segment has the same history and the sequencer starts from its reset. crest reads the
 sine first and last, and the project row crest_repeat holds the two within 1%. The trip bench has
 no sequencer and keeps its alterparam and reset loop.
