@@ -92,6 +92,31 @@ STANDARD_CELLS = {
     "XNANDB": ("sg13g2_nand2_1", {"Y": "DECB", "A": "DEC", "B": "OUTAN"}),
 }
 
+# LATCH
+# The latch is drawn as its left half and the mirror image of that half, so that both sides of
+# the StrongARM see the same parasitics. The mirror swaps these nets and devices.
+LATCH_SWAP = {a: b for pair in [("X1", "X2"), ("OUTA", "OUTB"), ("OUTAN", "OUTBN"), ("DEC", "DECB"), ("INT", "HOLD"),
+                                ("XM1", "XM2"), ("XM3", "XM4"), ("XM5", "XM6"), ("XM7", "XM8"), ("XM9", "XM10"),
+                                ("XMT", "XMT"), ("XINVA", "XINVB"), ("XNANDB", "XNANDA")]
+              for a, b in (pair, pair[::-1])}
+# Rows of the left half from the bottom, each island from the outer edge in. The regeneration pairs
+# are cross-quads across the axis, and the input pair reads B B A A A A B B | A A B B B B A A in pairs of fingers.
+LATCH_ROWS = [
+    ("cells", ["XINVA", "XNANDB"]),
+    ("nmos", [("OUTA", ["dummy", "XM5", "dummy"]), ("OUTA", ["XM7"]), ("X1", ["XM9"])]),
+    ("nmos", [("OUTB", ["dummy", "XM6", "dummy"])]),
+    ("pmos", [("X2", ["dummy", "XM4", "dummy"]), ("X1", ["dummy", "XM3", "XM3", "dummy"]), ("X2", ["dummy", "XM4", "dummy"]),
+              ("VDD", ["XMT"])]),
+    ("pmos", [("TAIL", ["dummy"] + ["XM2"] * 4 + ["XM1"] * 8 + ["XM2"] * 4 + ["dummy"])]),
+]
+# pair: channel where it crosses the axis, each net from its track on one side to the other track on the far side
+LATCH_CROSSINGS = {("DECB", "DEC"): 0, ("OUTA", "OUTB"): 1, ("X1", "X2"): 4, ("HOLD", "INT"): 4}
+LATCH_THROUGH = ["TAIL", "STROBEB", "VSS", "VDD"]  # continue across the axis in every channel
+LATCH_TRACKS = ["OUTAN", "OUTA", "OUTB", "X1", "X2", "TAIL", "DECB", "DEC", "HOLD", "INT", "STROBEB", "VSS", "VDD"]
+AXIS_CLEAR = 2.5   # no terminal this close to the axis, where the crossings run
+CROSS_REACH = 2.0
+CROSS_STEP = 0.8
+
 PORTS = "VDD VSS VBN VBP PD PDB SETTLE RST RSTB SAMPLE SAMPLEB STROBEB VG VGN VGP INT DEC".split()
 PROBED = ["HOLD", "VR"]
 WIDE = {"INT": 0.8, "HOLD": 0.8, "VR": 0.8, "VSS": 0.6, "VDD": 0.6}
@@ -110,10 +135,6 @@ NMOS_ROW = [
     ("D3R", ["XMN3R", "XMN3RO"]),
     ("VR", ["XMRN"] * 4),
     ("HOLD", ["XMDN", "XMSN", "XMSN", "XMSN", "XMSN", "XMDN"]),
-    ("OUTA", ["dummy", "XM5", "XM6", "dummy"]),
-    ("OUTB", ["dummy", "XM6", "XM5", "dummy"]),
-    ("OUTA", ["XM7", "XM8"]),
-    ("X1", ["XM9", "XM10"]),
     ("VR", ["XMVRS"] * 2),
     ("VSS", ["XMVRD"] * 4),
 ]
@@ -128,11 +149,6 @@ PMOS_ROW = [
     ("D3R", ["dummy", "XMP1RO", "XMP1R", "XMP1R", "XMP1RO", "dummy"]),
     ("VR", ["XMRP"] * 8),
     ("HOLD", ["XMDP", "XMSP", "XMSP", "XMSP", "XMSP", "XMDP"]),
-    ("TAIL", ["dummy"] + (["XM1"] * 2 + ["XM2"] * 4 + ["XM1"] * 2) * 4 + ["dummy"]),
-    ("VDD", ["XMT"] * 2),
-    ("X1", ["dummy"] + ["XM3"] * 2 + ["dummy"]),
-    ("X2", ["dummy"] * 2 + ["XM4"] * 4 + ["dummy"] * 2),
-    ("X1", ["dummy"] + ["XM3"] * 2 + ["dummy"]),
     ("VDD", ["XMVR1", "XMVR2"] + [f"XMVR{n}" for n in range(3, 15)]),
 ]
 
@@ -183,9 +199,12 @@ class Drawing:
         self.layers = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
         self.texts = {name: self.layout.layer(spec[0], TEXT_PURPOSE) for name, spec in LAYERS.items()}
         self.dry = False
+        self.flip = None  # x of the axis while a half is drawn mirrored
         self.variants = {}
 
     def box(self, layer, x0, y0, x1, y1):
+        if self.flip is not None:
+            x0, x1 = 2 * self.flip - x0, 2 * self.flip - x1
         if not self.dry:
             self.top.shapes(self.layers[layer]).insert(
                 pya.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
@@ -195,6 +214,8 @@ class Drawing:
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, layer, net, x, y):
+        if self.flip is not None:
+            x = 2 * self.flip - x
         self.top.shapes(self.texts[layer]).insert(pya.DText(net, snap(x), snap(y)))
 
     def pcell(self, name, params):
@@ -208,6 +229,8 @@ class Drawing:
 
     def place(self, cell, x, y, rotation=0):
         transform = pya.DCplxTrans(1.0, rotation, False, snap(x), snap(y))
+        if self.flip is not None:
+            transform = pya.DCplxTrans(1.0, 180, True, 2 * self.flip, 0) * transform
         if not self.dry:
             self.top.insert(pya.DCellInstArray(cell.cell_index(), transform))
         return transform
@@ -517,38 +540,195 @@ def lay_row(drawing, islands, bottom):
     return found, x - ISLAND_GAP, max(island.top for island in islands) - bottom, spans
 
 
-def draw_cells(drawing, left):
-    """The latch's kit cells from left; returns terminals, rails, top and right edge."""
+def kit_cells(drawing):
+    """The latch's kit cells: copies in the layout, each with its pin spots and width."""
     kit = pya.Layout()
     kit.read(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
     pin_layer, text_layer, boundary_layer = kit.find_layer(8, 2), kit.find_layer(8, 25), kit.find_layer(189, 4)
-    copies = {}
-    found = []
-    cell_x = snap(left)
-    cell_y = 0.5
-    for name, (kit_name, pins) in STANDARD_CELLS.items():
+    cells = {}
+    for kit_name in sorted({kit_name for kit_name, _ in STANDARD_CELLS.values()}):
         source = kit.cell(kit_name)
-        if kit_name not in copies:
-            copies[kit_name] = drawing.layout.create_cell(kit_name)
-            copies[kit_name].copy_tree(source)
-        drawing.place(copies[kit_name], cell_x, cell_y)
+        copy = drawing.layout.create_cell(kit_name)
+        copy.copy_tree(source)
+        spots = {}
         for text in source.each_shape(text_layer):
-            pin = text.text.string
-            if pin not in pins:
-                continue
             point = pya.DPoint(text.dtext.x, text.dtext.y)
-            shape = next(s.dbbox() for s in source.each_shape(pin_layer) if s.dbbox().contains(point))
-            px = cell_x + shape.center().x
-            py = cell_y + (shape.center().y if shape.height() < 0.6 else 1.68)
-            drawing.via("Metal1", px, py)
-            found.append((pins[pin], snap(px), snap(py)))
-        boundary = next(source.each_shape(boundary_layer)).dbbox()
-        cell_x += boundary.width()
-    # Rails carried out to the left of the cells, where their supply verticals land.
-    drawing.box("Metal1", left - 3.0, cell_y - 0.22, cell_x, cell_y + 0.22)
-    drawing.box("Metal1", left - 3.0, cell_y + 3.56, cell_x, cell_y + 4.0)
-    rails = [("VSS", left - 2.4, cell_y), ("VDD", left - 1.2, cell_y + 3.78)]
-    return found, rails, cell_y + 4.0, cell_x
+            shape = next((s.dbbox() for s in source.each_shape(pin_layer) if s.dbbox().contains(point)), None)
+            if shape is not None:
+                spots[text.text.string] = (shape.center().x, shape.center().y if shape.height() < 0.6 else 1.68)
+        cells[kit_name] = (copy, spots, next(source.each_shape(boundary_layer)).dbbox().width())
+    return cells
+
+
+def cross(drawing, axis, lower, upper):
+    """Swaps two adjacent tracks at the axis: the lower one rises on Metal4, the upper one drops on Metal2."""
+    half = TRACK / 2
+    drawing.box("Metal3", axis - CROSS_REACH, lower - half, axis, lower + half)
+    drawing.via("Metal3", axis, lower)
+    drawing.box("Metal4", axis - half, lower, axis + half, upper)
+    drawing.via("Metal3", axis, upper)
+    drawing.box("Metal3", axis, upper - half, axis + CROSS_REACH, upper + half)
+    drawing.box("Metal3", axis - CROSS_REACH, upper - half, axis - CROSS_STEP, upper + half)
+    drawing.via("Metal2", axis - CROSS_STEP, upper)
+    drawing.box("Metal2", axis - CROSS_STEP - half, lower - half, axis - CROSS_STEP + half, upper)
+    drawing.box("Metal2", axis - CROSS_STEP, lower - half, axis + CROSS_STEP, lower + half)
+    drawing.via("Metal2", axis + CROSS_STEP, lower)
+    drawing.box("Metal3", axis + CROSS_STEP, lower - half, axis + CROSS_REACH, lower + half)
+
+
+def draw_latch(drawing, left):
+    """The latch from left with its bottom at y = 0; returns its ports as terminals, its top and right edge."""
+    left = snap(left)
+    inner = left + 2.0
+    cells = kit_cells(drawing)
+
+    # LEFT HALF, DRY
+    # Terminals are found at a row bottom of 0 first; each row's own go to the channel above it.
+    drawing.dry = True
+    rows = []
+    for kind, entries in LATCH_ROWS:
+        row = {"kind": kind, "terminals": [], "islands": [], "cells": []}
+        x = inner
+        if kind == "cells":
+            cell_y = 0.5
+            for name in entries:
+                kit_name, pins = STANDARD_CELLS[name]
+                copy, spots, width = cells[kit_name]
+                row["cells"].append((copy, x))
+                for pin, net in pins.items():
+                    px, py = spots[pin]
+                    row["terminals"].append((net, snap(x + px), snap(cell_y + py)))
+                x += width
+            row["terminals"] += [("VSS", left + 0.6, cell_y), ("VDD", left + 1.2, cell_y + 3.78)]
+            row["height"] = cell_y + 4.0
+        else:
+            height = 0.0
+            for first, fingers in entries:
+                island = Island(drawing, kind, first, fingers)
+                row["islands"].append((island, x))
+                row["terminals"] += island.draw(drawing, x, DIFFUSION_Y)
+                height = max(height, island.top)
+                x += island.right - island.left + ISLAND_GAP
+            x -= ISLAND_GAP
+            row["terminals"].append(("VSS" if kind == "nmos" else "VDD", left + 0.6, TAP_HEIGHT / 2))
+            row["height"] = height
+        row["right"] = x
+        rows.append(row)
+    drawing.dry = False
+    axis = snap(max(row["right"] for row in rows) + AXIS_CLEAR)
+    for row in rows:
+        for net, x, _ in row["terminals"]:
+            if x > axis - AXIS_CLEAR:
+                raise SystemExit(f"latch: {net} at {x:.2f} is too near the axis at {axis:.2f}")
+
+    # CHANNELS AND COLUMNS
+    top_channel = len(rows) - 1
+    channels = {}
+    for index, row in enumerate(rows):
+        for net, x, _ in row["terminals"]:
+            channels.setdefault(net, set()).add(index)
+    exports = {"STROBEB": axis, "VSS": axis - 1.2, "VDD": axis + 1.2}
+    for net in list(exports) + ["DEC"]:
+        channels[net].add(top_channel)
+    columns = {}
+    for net in LATCH_TRACKS:
+        if len(channels.get(net, ())) > 1:
+            columns[net] = snap(left + 1.8 + 0.9 * len(columns))
+    hold_x = next(x for net, x, y in rows[top_channel]["terminals"] if net == "HOLD" and y > DIFFUSION_Y)
+    exports["DEC"] = columns["DEC"] + 0.8
+    exports["HOLD"] = hold_x
+    crossing = {net: channel for pair, channel in LATCH_CROSSINGS.items() for net in pair}
+    spans = {}
+    for index, row in enumerate(rows):
+        for net, x, _ in row["terminals"]:
+            spans.setdefault((index, net), []).append(x)
+    for net, x in columns.items():
+        for channel in channels[net]:
+            spans.setdefault((channel, net), []).append(x)
+    for net in ("DEC", "HOLD"):
+        spans[(top_channel, net)].append(exports[net])
+    ends = {}
+    for (channel, net), xs in spans.items():
+        low, high = min(xs) - 0.5, max(xs) + 0.5
+        if net in LATCH_THROUGH:
+            high = axis
+        elif crossing.get(net) == channel:
+            if high > axis - CROSS_REACH:
+                raise SystemExit(f"latch: {net} reaches into the crossing")
+            high = axis - CROSS_REACH
+        ends[(channel, net)] = (low, high)
+    order = {}
+    for channel in range(len(rows)):
+        nets = sorted({net for c, net in ends if c == channel}, key=LATCH_TRACKS.index)
+        order[channel] = nets
+    for pair, channel in LATCH_CROSSINGS.items():
+        places = sorted(order[channel].index(net) for net in pair)
+        if places[1] - places[0] != 1:
+            raise SystemExit(f"latch: {pair} are not neighbours in channel {channel}")
+
+    # HEIGHTS
+    bottoms, tracks = [], {}
+    y = 0.0
+    for index, row in enumerate(rows):
+        bottoms.append(y)
+        y += row["height"] + CHANNEL_MARGIN + TRACK / 2
+        for net in order[index]:
+            tracks[(index, net)] = snap(y)
+            y += TRACK + TRACK_GAP
+        y += CHANNEL_MARGIN - TRACK_GAP - TRACK / 2
+    top = y
+
+    # BOTH HALVES
+    for flip in (None, axis):
+        drawing.flip = flip
+        for index, row in enumerate(rows):
+            bottom = bottoms[index]
+            terminals = []
+            if row["kind"] == "cells":
+                for copy, x in row["cells"]:
+                    drawing.place(copy, x, bottom + 0.5)
+                drawing.box("Metal1", left, bottom + 0.28, axis, bottom + 0.72)
+                drawing.box("Metal1", left, bottom + 4.06, axis, bottom + 4.5)
+                for net, x, y in row["terminals"]:
+                    drawing.via("Metal1", x, bottom + y)
+            else:
+                for island, x in row["islands"]:
+                    island.draw(drawing, x, bottom + DIFFUSION_Y)
+                # The n-taps of both halves meet at the axis, since their buried layers may not stand 1.5 um apart.
+                reach = axis - 0.5 if row["kind"] == "nmos" else axis - 0.24
+                tap = drawing.pcell("ptap1" if row["kind"] == "nmos" else "ntap1",
+                                    {"w": f"{snap(reach - left):.3f}u", "l": f"{TAP_HEIGHT}u"})
+                drawing.place(tap, left, bottom)
+                drawing.via("Metal1", left + 0.6, bottom + TAP_HEIGHT / 2)
+            for net, x, y in row["terminals"]:
+                track_y = tracks[(index, net)]
+                drawing.box("Metal2", x - STUB / 2, bottom + y - 0.145, x + STUB / 2, track_y + 0.145)
+                drawing.via("Metal2", x, track_y)
+        pmos = [index for index, row in enumerate(rows) if row["kind"] == "pmos"]
+        well_top = max(bottoms[i] + DIFFUSION_Y + max(island.diffusion_top for island, _ in rows[i]["islands"]) for i in pmos)
+        drawing.box("NWell", left - 0.6, bottoms[pmos[0]] - 0.6, axis, well_top + 0.4)
+        for (channel, net), (low, high) in ends.items():
+            y = tracks[(channel, net)]
+            drawing.box("Metal3", low, y - TRACK / 2, high, y + TRACK / 2)
+        for net, x in columns.items():
+            ys = [tracks[(channel, net)] for channel in channels[net]]
+            drawing.box("Metal4", x - TRACK / 2, min(ys) - 0.3, x + TRACK / 2, max(ys) + 0.3)
+            for y in ys:
+                drawing.via("Metal3", x, y)
+    drawing.flip = None
+
+    # AXIS
+    for pair, channel in LATCH_CROSSINGS.items():
+        ys = sorted(tracks[(channel, net)] for net in pair)
+        cross(drawing, axis, *ys)
+    ports = []
+    for net, x in exports.items():
+        y = tracks[(top_channel, net)]
+        if net != "HOLD":
+            drawing.via("Metal2", x, y)
+        ports.append((net, snap(x), y))
+    ports.append(("INT", snap(2 * axis - hold_x), tracks[(top_channel, "HOLD")]))
+    return ports, top, 2 * axis - left
 
 
 def landing(drawing, x, y):
@@ -562,6 +742,8 @@ def main():
     drawing = Drawing()
     router = Router(drawing)
     placed = [f for row in (NMOS_ROW, PMOS_ROW) for first, fingers in row for f in fingers]
+    half = [f for kind, entries in LATCH_ROWS if kind != "cells" for _, fingers in entries for f in fingers if f != "dummy"]
+    placed += half + [LATCH_SWAP[f] for f in half]
     for device, (_, _, _, _, ng) in DEVICES.items():
         if placed.count(device) != ng:
             raise SystemExit(f"{device}: {placed.count(device)} fingers placed, ng={ng}")
@@ -579,14 +761,13 @@ def main():
         rights.append(right)
     drawing.dry = False
 
-    # ROW 0: RESISTORS, AND THE LATCH'S KIT CELLS UNDER ITS REGENERATION PAIRS
+    # ROW 0: RESISTORS AND THE LATCH
     resistors = [ResistorIsland(drawing, name) for name in ROW0_RESISTORS]
     found, resistors_right, resistors_top, _ = lay_row(drawing, resistors, 0.0)
-    latch = next(island for island in rows[0][1] if "XM5" in island.fingers)
-    cells, rails, cells_top, cells_right = draw_cells(drawing, max(latch.x + 3.5, resistors_right + 4.0))
-    router.stubs[0] = found + cells
-    heights_of_rows[0] = max(resistors_top, cells_top)
-    band_right = max(rights + [cells_right])
+    ports, latch_top, latch_right = draw_latch(drawing, resistors_right + 4.0)
+    router.stubs[0] = found + ports
+    heights_of_rows[0] = max(resistors_top, latch_top)
+    band_right = max(rights + [latch_right])
 
     # CAPACITOR PLACES
     units = {}
@@ -606,9 +787,6 @@ def main():
         return [px for stubs in router.stubs.values() for n, px, _ in stubs if n == net]
 
     # METAL4 COLUMNS
-    # Fixed places first: the kit cells' rails, which rise to channel 0.
-    for net, x, y in rails:
-        router.vertical(net, router.column(net, x, x, x, WIDE[net]), {0}, [y])
     # The gate couplings stand left of the rows, each beside the channel of its gate.
     side_columns = {}
     for offset, (name, channel) in enumerate(SIDE_CAPS):
@@ -694,7 +872,7 @@ def main():
     ends = {"plate": plate_landing, "bank top": bank_y + 2.0, "bank bottom": bank_y - 2.0,
             "tap 1": row_bottoms[1] + TAP_HEIGHT / 2, "tap 2": row_bottoms[2] + TAP_HEIGHT / 2}
     ends.update({f"side {name}": tab for name, (_, tab) in side_places.items()})
-    stacks = [ends["tap 1"], ends["tap 2"]] + [y for _, _, y in rails]
+    stacks = [ends["tap 1"], ends["tap 2"]]
     for vertical in router.verticals:
         vertical["points"] = [ends.get(p, p) for p in vertical["points"]]
         for point in vertical["points"]:
