@@ -105,8 +105,7 @@ LATCH_ROWS = [
     ("cells", ["XINVA", "XNANDB"]),
     ("nmos", [("OUTA", ["dummy", "XM5", "dummy"]), ("OUTA", ["XM7"]), ("X1", ["XM9"])]),
     ("nmos", [("OUTB", ["dummy", "XM6", "dummy"])]),
-    ("pmos", [("X2", ["dummy", "XM4", "dummy"]), ("X1", ["dummy", "XM3", "XM3", "dummy"]), ("X2", ["dummy", "XM4", "dummy"]),
-              ("VDD", ["XMT"])]),
+    ("pmos", [("X2", ["XM4"]), ("X1", ["XM3", "XM3"]), ("X2", ["XM4"]), ("VDD", ["XMT"])]),
     ("pmos", [("TAIL", ["dummy"] + ["XM2"] * 4 + ["XM1"] * 8 + ["XM2"] * 4 + ["dummy"])]),
 ]
 # pair: channel where it crosses the axis, each net from its track on one side to the other track on the far side
