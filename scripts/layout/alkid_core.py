@@ -99,11 +99,12 @@ LATCH_SWAP = {a: b for pair in [("X1", "X2"), ("OUTA", "OUTB"), ("OUTAN", "OUTBN
                                 ("XM1", "XM2"), ("XM3", "XM4"), ("XM5", "XM6"), ("XM7", "XM8"), ("XM9", "XM10"),
                                 ("XMT", "XMT"), ("XINVA", "XINVB"), ("XNANDB", "XNANDA")]
               for a, b in (pair, pair[::-1])}
-# Rows of the left half from the bottom, each island from the outer edge in. The regeneration pairs
+# Rows of the left half from the bottom, each island from the outer edge in and each row ending
+# at the same distance from the axis. The regeneration pairs
 # are cross-quads across the axis, and the input pair reads B B A A A A B B | A A B B B B A A in pairs of fingers.
 LATCH_ROWS = [
     ("cells", ["XINVA", "XNANDB"]),
-    ("nmos", [("OUTA", ["dummy", "XM5", "dummy"]), ("OUTA", ["XM7"]), ("X1", ["XM9"])]),
+    ("nmos", [("X1", ["XM9"]), ("OUTA", ["XM7"]), ("OUTA", ["dummy", "XM5", "dummy"])]),
     ("nmos", [("OUTB", ["dummy", "XM6", "dummy"])]),
     ("pmos", [("X2", ["XM4"]), ("X1", ["XM3", "XM3"]), ("X2", ["XM4"]), ("VDD", ["XMT"])]),
     ("pmos", [("TAIL", ["dummy"] + ["XM2"] * 4 + ["XM1"] * 8 + ["XM2"] * 4 + ["dummy"])]),
@@ -598,7 +599,6 @@ def draw_latch(drawing, left):
                     px, py = spots[pin]
                     row["terminals"].append((net, snap(x + px), snap(cell_y + py)))
                 x += width
-            row["terminals"] += [("VSS", left + 0.6, cell_y), ("VDD", left + 1.2, cell_y + 3.78)]
             row["height"] = cell_y + 4.0
         else:
             height = 0.0
@@ -609,12 +609,24 @@ def draw_latch(drawing, left):
                 height = max(height, island.top)
                 x += island.right - island.left + ISLAND_GAP
             x -= ISLAND_GAP
-            row["terminals"].append(("VSS" if kind == "nmos" else "VDD", left + 0.6, TAP_HEIGHT / 2))
             row["height"] = height
         row["right"] = x
         rows.append(row)
     drawing.dry = False
-    axis = snap(max(row["right"] for row in rows) + AXIS_CLEAR)
+
+    # Rows shorter than the widest are moved in to the axis.
+    widest = max(row["right"] for row in rows)
+    for row in rows:
+        shift = snap(widest - row["right"])
+        row["islands"] = [(island, x + shift) for island, x in row["islands"]]
+        row["cells"] = [(copy, x + shift) for copy, x in row["cells"]]
+        row["terminals"] = [(net, snap(x + shift), y) for net, x, y in row["terminals"]]
+        row["left"] = inner + shift
+        if row["kind"] == "cells":
+            row["terminals"] += [("VSS", left + 0.6, 0.5), ("VDD", left + 1.2, 4.28)]
+        else:
+            row["terminals"].append(("VSS" if row["kind"] == "nmos" else "VDD", left + 0.6, TAP_HEIGHT / 2))
+    axis = snap(widest + AXIS_CLEAR)
     for row in rows:
         for net, x, _ in row["terminals"]:
             if x > axis - AXIS_CLEAR:
@@ -629,12 +641,19 @@ def draw_latch(drawing, left):
     exports = {"STROBEB": axis, "VSS": axis - 1.2, "VDD": axis + 1.2}
     for net in list(exports) + ["DEC"]:
         channels[net].add(top_channel)
+    # Columns stand just outside the shorter rows, over the input pair.
     columns = {}
-    for net in LATCH_TRACKS:
+    edge = min(row["left"] for row in rows if row["right"] < widest) - 1.0
+    for net in reversed(LATCH_TRACKS):
         if len(channels.get(net, ())) > 1:
-            columns[net] = snap(left + 1.8 + 0.9 * len(columns))
+            columns[net] = snap(edge - 0.9 * len(columns))
+    if min(columns.values()) < left + 0.6:
+        raise SystemExit("latch: no room for the columns")
     hold_x = next(x for net, x, y in rows[top_channel]["terminals"] if net == "HOLD" and y > DIFFUSION_Y)
-    exports["DEC"] = columns["DEC"] + 0.8
+    exports["DEC"] = columns["DEC"] + 0.45
+    rising = [x for net, x, y in rows[top_channel]["terminals"] if net in ("HOLD", "INT")]
+    if any(abs(x - exports["DEC"]) < 0.6 for x in rising):
+        raise SystemExit("latch: the DEC port meets an input's stub")
     exports["HOLD"] = hold_x
     crossing = {net: channel for pair, channel in LATCH_CROSSINGS.items() for net in pair}
     spans = {}
