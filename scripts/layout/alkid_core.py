@@ -99,9 +99,9 @@ LATCH_SWAP = {a: b for pair in [("X1", "X2"), ("OUTA", "OUTB"), ("OUTAN", "OUTBN
                                 ("XM1", "XM2"), ("XM3", "XM4"), ("XM5", "XM6"), ("XM7", "XM8"), ("XM9", "XM10"),
                                 ("XMT", "XMT"), ("XINVA", "XINVB"), ("XNANDB", "XNANDA")]
               for a, b in (pair, pair[::-1])}
-# Rows of the left half from the bottom, each island from the outer edge in and each row ending
-# at the same distance from the axis. The regeneration pairs
-# are cross-quads across the axis, and the input pair reads B B A A A A B B | A A B B B B A A in pairs of fingers.
+# Rows of the left half from the bottom, each island from the outer edge in. Every row ends at
+# the same distance from the axis, so the regeneration pairs are cross-quads across it, and the
+# input pair reads B B A A A A B B | A A B B B B A A in pairs of fingers.
 LATCH_ROWS = [
     ("cells", ["XINVA", "XNANDB"]),
     ("nmos", [("X1", ["XM9"]), ("OUTA", ["XM7"]), ("OUTA", ["dummy", "XM5", "dummy"])]),
@@ -109,13 +109,14 @@ LATCH_ROWS = [
     ("pmos", [("X2", ["XM4"]), ("X1", ["XM3", "XM3"]), ("X2", ["XM4"]), ("VDD", ["XMT"])]),
     ("pmos", [("TAIL", ["dummy"] + ["XM2"] * 4 + ["XM1"] * 8 + ["XM2"] * 4 + ["dummy"])]),
 ]
-# pair: channel where it crosses the axis, each net from its track on one side to the other track on the far side
+# pair: the channel where it crosses the axis, each net changing tracks with the other
 LATCH_CROSSINGS = {("DECB", "DEC"): 0, ("OUTA", "OUTB"): 1, ("X1", "X2"): 4, ("HOLD", "INT"): 4}
 LATCH_THROUGH = ["TAIL", "STROBEB", "VSS", "VDD"]  # continue across the axis in every channel
 LATCH_TRACKS = ["OUTAN", "OUTA", "OUTB", "X1", "X2", "TAIL", "DECB", "DEC", "HOLD", "INT", "STROBEB", "VSS", "VDD"]
 AXIS_CLEAR = 2.5   # no terminal this close to the axis, where the crossings run
 CROSS_REACH = 2.0
 CROSS_STEP = 0.8
+CELL_Y = 0.5
 
 PORTS = "VDD VSS VBN VBP PD PDB SETTLE RST RSTB SAMPLE SAMPLEB STROBEB VG VGN VGP INT DEC".split()
 PROBED = ["HOLD", "VR"]
@@ -590,16 +591,15 @@ def draw_latch(drawing, left):
         row = {"kind": kind, "terminals": [], "islands": [], "cells": []}
         x = inner
         if kind == "cells":
-            cell_y = 0.5
             for name in entries:
                 kit_name, pins = STANDARD_CELLS[name]
                 copy, spots, width = cells[kit_name]
                 row["cells"].append((copy, x))
                 for pin, net in pins.items():
                     px, py = spots[pin]
-                    row["terminals"].append((net, snap(x + px), snap(cell_y + py)))
+                    row["terminals"].append((net, snap(x + px), snap(CELL_Y + py)))
                 x += width
-            row["height"] = cell_y + 4.0
+            row["height"] = CELL_Y + 4.0
         else:
             height = 0.0
             for first, fingers in entries:
@@ -623,7 +623,7 @@ def draw_latch(drawing, left):
         row["terminals"] = [(net, snap(x + shift), y) for net, x, y in row["terminals"]]
         row["left"] = inner + shift
         if row["kind"] == "cells":
-            row["terminals"] += [("VSS", left + 0.6, 0.5), ("VDD", left + 1.2, 4.28)]
+            row["terminals"] += [("VSS", left + 0.6, CELL_Y), ("VDD", left + 1.2, CELL_Y + 3.78)]
         else:
             row["terminals"].append(("VSS" if row["kind"] == "nmos" else "VDD", left + 0.6, TAP_HEIGHT / 2))
     axis = snap(widest + AXIS_CLEAR)
@@ -675,10 +675,7 @@ def draw_latch(drawing, left):
                 raise SystemExit(f"latch: {net} reaches into the crossing")
             high = axis - CROSS_REACH
         ends[(channel, net)] = (low, high)
-    order = {}
-    for channel in range(len(rows)):
-        nets = sorted({net for c, net in ends if c == channel}, key=LATCH_TRACKS.index)
-        order[channel] = nets
+    order = {channel: sorted({net for c, net in ends if c == channel}, key=LATCH_TRACKS.index) for channel in range(len(rows))}
     for pair, channel in LATCH_CROSSINGS.items():
         places = sorted(order[channel].index(net) for net in pair)
         if places[1] - places[0] != 1:
@@ -701,12 +698,11 @@ def draw_latch(drawing, left):
         drawing.flip = flip
         for index, row in enumerate(rows):
             bottom = bottoms[index]
-            terminals = []
             if row["kind"] == "cells":
                 for copy, x in row["cells"]:
-                    drawing.place(copy, x, bottom + 0.5)
-                drawing.box("Metal1", left, bottom + 0.28, axis, bottom + 0.72)
-                drawing.box("Metal1", left, bottom + 4.06, axis, bottom + 4.5)
+                    drawing.place(copy, x, bottom + CELL_Y)
+                drawing.box("Metal1", left, bottom + CELL_Y - 0.22, axis, bottom + CELL_Y + 0.22)
+                drawing.box("Metal1", left, bottom + CELL_Y + 3.56, axis, bottom + CELL_Y + 4.0)
                 for net, x, y in row["terminals"]:
                     drawing.via("Metal1", x, bottom + y)
             else:
