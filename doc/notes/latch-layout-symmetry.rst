@@ -26,14 +26,13 @@ Cause
 The first drawing put the latch's devices in the core's shared NMOS and PMOS rows and routed its
 nets through the general channel router, whose track order follows the left edges. The tracks
 of X1 and X2, and of OUTA and OUTB, had different neighbours and crossed different nets, which
-gave the unequal coupling in the table below. The extracted core
-(Magic, typical) decided high with INT 9.9 to 10.6 mV below HOLD, against 6.3 to 7.0 mV above
-it for the schematic. That is -17 mV against the 53 mV that one threshold current gives in a
+gave the unequal coupling in the table below. The extracted core (Magic, typical) decided high
+with INT 9.9 to 10.6 mV below HOLD, against 6.3 to 7.0 mV above it for the schematic. That is -17 mV against the 53 mV that one threshold current gives in a
 window, which puts the trip 1.7 dB low.
 
-A second cause showed once the drawing was mirrored. Magic puts a net's leftover diffusion area
-and perimeter (5.3 um2 and 62 um for each output here) on one device terminal of that net,
-the first one that it meets, and it meets them in the same order in both halves. OUTA's share
+A second cause showed once the drawing was mirrored. Magic puts a net's remaining diffusion
+area and perimeter (5.3 um2 and 62 um for each output here) on the first terminal of that net
+that it meets, and it scans in one direction, so the two halves are not met alike. OUTA's share
 landed on a PMOS dummy and OUTB's on an NMOS dummy, which gave junctions of different kinds and
 an offset of +2.4 mV at typical and +5.3 mV at fast. The PMOS regeneration fingers now have no
 dummies beside them, so the outputs' shares both land on their NMOS dummies and are equal.
@@ -87,8 +86,8 @@ Other effects
 - OUTA and OUTB each carry 47 fF of wiring against 34 and 40 fF before. From STROBEB's fall to
   OUTA and OUTB being half the supply apart, the latch takes 2.5 to 3.6 ns at typical, 2.8 to
   4.6 ns at slow and 2.2 to 3.1 ns at fast over the sweep, within 0.3 ns of the first drawing.
-- The core is 288.1 x 159.4 um (45,912 um2) against 326.7 x 129.1 um, because the latch now
-  stands under its own rows beside the resistors and is taller than them.
+- The core is 288.1 x 159.4 um (45,912 um2) against 326.7 x 129.1 um (42,177 um2), because the
+  latch now stands beside the resistors below the shared rows and is taller than them.
 - core_window reads 48.68, 58.24 and 44.78 mV at typical, slow and fast, against 49.80, 59.37
   and 45.99 mV before.
 - The layout fault now drops the via of the HOLD bar in the left half only, where HOLD drives
