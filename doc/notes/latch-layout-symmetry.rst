@@ -93,4 +93,4 @@ Other effects
 - The layout fault now drops the via of the HOLD bar in the left half only, where HOLD drives
   XM2, and LVS still catches it.
 - With this core, `signoff sim signoff/alkid.toml quiet --corner fast` gives no hit in 20 frames
-  of the 30 mV tone, against 19 before, and the wake deck at fast still raises FLAG (750 ns).
+  of the 30 mV tone, against 19 before, and the wake deck at fast still raises FLAG.
