@@ -42,16 +42,11 @@ XSTRB strobeb strobesrc vdd 0 sg13g2_inv_2
 
 * BLOCKS
 XBIAS vdd 0 pd pdb vref vbn vbp biasok alkid_bias
-XVT vdd 0 vbn vbp pd pdb vgnl vgpl vgnl vgpl alkid_vtbias
+XVT vdd 0 vbn vbp pd pdb vgnl vgpl vgnl vgpl vgn vgp settle alkid_vtbias
 XCONV vdd 0 vbn vbp pd pdb settle inp inn vg alkid_conveyor
 XCORE vdd 0 vbn vbp pd pdb settle rst rstb sample sampleb strobeb vg vgn vgp int dec alkid_core
 XDAC vdd 0 vbn vbp pd pdb vref vgnl thr3 thr2 thr1 thr0 int alkid_dac
 CWVG vg 0 20f
-* GATE BIAS FILTERS, AS IN ALKID_TOP
-XRFN vgnl vgn 0 rppd w=0.5u l=38.5u b=0
-XCFN vgn 0 cap_cmim w=40u l=40u
-XRFP vgpl vgp 0 rppd w=0.5u l=38.5u b=0
-XCFP vgp vdd cap_cmim w=40u l=40u
 CWVGN vgn 0 20f
 CWVGP vgp 0 20f
 CDEC dec 0 5f

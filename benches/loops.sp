@@ -19,7 +19,7 @@ VLN dln 0 0.6
 VLP dlp 0 0.6
 
 * DUT WITH BOTH LOOPS BROKEN
-XDUT vdd 0 vbn vbp pd pdb vgn vgp rgn rgp alkid_vtbias
+XDUT vdd 0 vbn vbp pd pdb vgn vgp rgn rgp vgnf vgpf 0 alkid_vtbias
 LBN vgn rgn 1g
 CBN rgn acn 1
 VACN acn 0 dc 0 ac 1
@@ -35,7 +35,7 @@ CSQ vgp 0 30f
 * DAC LEVEL LOOP OPENED AT XMA'S GATE
 * A second VT bias with closed loops gives VGN. XRB is raised to 10 Gohm for the AC run, which
 * passes the gate's DC level as the usual large inductor would.
-XVTD vdd 0 vbn vbp pd pdb vgnd vgpd vgnd vgpd alkid_vtbias
+XVTD vdd 0 vbn vbp pd pdb vgnd vgpd vgnd vgpd vgndf vgpdf 0 alkid_vtbias
 XDAC vdd 0 vbn vbp pd pdb vref vgnd vdd 0 0 0 intd alkid_dac
 VINTD intd 0 0.5
 CBD xdac.ag acd 1

@@ -17,14 +17,16 @@ BTONEP srcp 0 V = 0.6 + {amp_mv*1e-3/sqrt(2)}*sin({2*pi*freq}*time + {pi/4})
 BTONEN srcn 0 V = 0.6 - {amp_mv*1e-3/sqrt(2)}*sin({2*pi*freq}*time + {pi/4})
 
 .control
-save v(ready) v(xdut.vg) v(xdut.vgn) v(xdut.vgp) v(xdut.vbn) v(xdut.vbp) v(xdut.xdac.vga)
+save v(ready) v(xdut.vg) v(xdut.vgn) v(xdut.vgp) v(xdut.vbn) v(xdut.vbp) v(xdut.xdac.vga) v(xdut.vgnl)
 tran 0.2n $&t_stop
 meas tran ready_at when v(ready)=$&half_supply rise=1
 echo "t_release = $&t_release ready_at = $&ready_at t_stop = $&t_stop freq = $&freq" > pdrel_times.txt
 
 * The run lasts 2.6 us past release, over ten time constants of the slowest gate coupling.
-linearize v(xdut.vg) v(xdut.vgn) v(xdut.vgp) v(xdut.vbn) v(xdut.vbp) v(xdut.xdac.vga)
-let dac_level = v(xdut.xdac.vga) - v(xdut.vgn)
+* VGN and VGP are read where the squarer takes them, after the filters, and the DAC level
+* against the loop node that the DAC references.
+linearize v(xdut.vg) v(xdut.vgn) v(xdut.vgp) v(xdut.vbn) v(xdut.vbp) v(xdut.xdac.vga) v(xdut.vgnl)
+let dac_level = v(xdut.xdac.vga) - v(xdut.vgnl)
 set wr_singlescale
 set wr_vecnames
 wrdata pdrel.txt v(xdut.vg) v(xdut.vgn) v(xdut.vgp) v(xdut.vbn) v(xdut.vbp) dac_level

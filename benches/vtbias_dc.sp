@@ -16,7 +16,7 @@ XLN dln vbn 0 0 sg13_lv_nmos w=76u l=2u ng=38
 XLP dlp vbp vdd vdd sg13_lv_pmos w=304u l=2u ng=38
 VLN dln 0 0.6
 VLP dlp 0 0.6
-XDUT vdd 0 vbn vbp pd pdb vgn vgp vgn vgp alkid_vtbias
+XDUT vdd 0 vbn vbp pd pdb vgn vgp vgn vgp vgnf vgpf 0 alkid_vtbias
 IDAC vgn 0 2u
 
 * T1 AND T2 FOR THE EXTRACTION

@@ -25,20 +25,10 @@ XHIT HIT SQ_HIT VDD VSS sg13g2_buf_2
 
 * ANALOG BLOCKS
 XBIAS VDD VSS PD PDB VREF VBN VBP BIASOK alkid_bias
-XVT VDD VSS VBN VBP PD PDB VGNL VGPL VGNL VGPL alkid_vtbias
+XVT VDD VSS VBN VBP PD PDB VGNL VGPL VGNL VGPL VGN VGP SETTLE alkid_vtbias
 XCONV VDD VSS VBN VBP PD PDB SETTLE INP INN VG alkid_conveyor
 XCORE VDD VSS VBN VBP PD PDB SETTLE RST RSTB SAMPLE SAMPLEB STROBEB VG VGN VGP INT DEC alkid_core
 XDAC VDD VSS VBN VBP PD PDB VREF VGNL THR3 THR2 THR1 THR0 INT alkid_dac
-
-* GATE BIAS FILTERS
-* The squarer's bias resistors carry the gate couplings' tone current, up to 3 uA at 25 MHz.
-* Into the loops' followers it swung VGN by 50 mV and shifted it through the replicas, so
-* the squarer takes VGN and VGP through an RC outside the loops. The DAC takes VGNL, because
-* its level current returns through VGN and would drop 24 mV across the resistor.
-XRFN VGNL VGN VSS rppd w=0.5u l=38.5u b=0                $ 20 kohm, 48 ns with XCFN
-XCFN VGN VSS cap_cmim w=40u l=40u                       $ 2.4 pF
-XRFP VGPL VGP VSS rppd w=0.5u l=38.5u b=0
-XCFP VGP VDD cap_cmim w=40u l=40u
 
 * WIRE LOADS
 CWVBN VBN VSS 30f

@@ -1,4 +1,4 @@
-.subckt alkid_vtbias VDD VSS VBN VBP PD PDB VGN VGP RGN RGP
+.subckt alkid_vtbias VDD VSS VBN VBP PD PDB VGN VGP RGN RGP VGNF VGPF SETTLE
 
 * NMOS LOOP
 * The replicas carry one bias unit plus VGN over a resistor. The unit falls with the cold
@@ -126,5 +126,66 @@ XPD1 rdp PDB VDD VDD sg13_lv_pmos w=0.5u l=0.2u ng=1
 XPD2 VGP PDB VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1
 Cw3 VGP VSS 10f
 Cw4 rdp VSS 5f
+
+* NMOS LOOP START BOOST
+* Until XQN, three copies of T1 at VGN, outweighs a sixteenth of a unit, KN stays high and three
+* bias units charge the pole capacitor beside XNS. The boost is off in steady state, so it takes
+* no part in the loop's phase margin.
+XQN KN VGN VSS VSS sg13_lv_nmos w=2.7u l=1u ng=18
+XQNR KN VBP VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
+XQNU KN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XQNIP KNB KN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XQNIN KNB KN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XNK1 BN VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1           $ unit PMOS
+XNK2 BN VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1           $ unit PMOS
+XNK3 BN VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1           $ unit PMOS
+XNKS rdn KNB BN VDD sg13_lv_pmos w=1u l=0.13u ng=1
+Cw9 KN VSS 2f
+
+* PMOS LOOP START BOOST
+* As for the NMOS loop, with three copies of T2 at VGP against a thirteenth of a unit.
+XQP KPB VGP VDD VDD sg13_lv_pmos w=9.36u l=1u ng=18
+XQPR KPB VBN VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1
+XQPU KPB PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XQPIP KP KPB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XQPIN KP KPB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XPK1 BP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1           $ unit NMOS
+XPKS rdp KP BP VSS sg13_lv_nmos w=1u l=0.13u ng=1
+Cw10 KPB VSS 2f
+
+* GATE BIAS FILTERS
+* The squarer's bias resistors carry the gate couplings' tone current, up to 3 uA at 25 MHz.
+* The RC keeps it out of the followers, where the replicas would rectify it and shift VGN.
+* The resistor is low so that the gate couplings' recovery after SETTLE, which flows through
+* it, moves VGNF and VGPF little. The DAC stays on VGN, because its level current returns
+* through it.
+XRFN VGN VGNF VSS rppd w=2u l=38.5u b=0                  $ 5 kohm, 48 ns with XCFN
+XCFN VGNF VSS cap_cmim w=80u l=80u                      $ 9.6 pF
+XRFP VGP VGPF VSS rppd w=2u l=38.5u b=0
+XCFP VGPF VDD cap_cmim w=80u l=80u
+
+* FILTER PRECHARGE
+* While SETTLE is high, copies of XNF and XPF at their current density drive the filter
+* capacitors from the loops' own pole nodes, so the filters start near their level when
+* SETTLE falls. Both copies are off in power-down.
+XENP ENB SETTLE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XENQ ENB PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XENN ENB SETTLE ENS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XENM ENS PDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XEIP EN ENB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XEIN EN ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XNGS NGD ENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XNG NGD rdn VGNF VSS sg13_lv_nmos w=8u l=2u ng=4          $ twice XNF
+XNGT VGNF EN NGB VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XNGB1 NGB VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1         $ unit NMOS
+XNGB2 NGB VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1         $ unit NMOS
+XNGB3 NGB VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1         $ unit NMOS
+XNGB4 NGB VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1         $ unit NMOS
+XPGS PGD EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XPG PGD rdp VGPF VGPF sg13_lv_pmos w=40u l=0.3u ng=8      $ half XPF, own well
+XPGT VGPF ENB PGB VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XPGB1 PGB VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1         $ unit PMOS
+Cw11 ENB VSS 2f
+Cw12 EN VSS 2f
 
 .ends
