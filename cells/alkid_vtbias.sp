@@ -128,11 +128,11 @@ Cw3 VGP VSS 10f
 Cw4 rdp VSS 5f
 
 * NMOS LOOP START BOOST
-* Until XQN, three copies of T1 at VGN, outweighs a sixteenth of a unit, KN stays high and three
+* Until XQN, six copies of T1 at VGN, outweighs a fiftieth of a unit, KN stays high and three
 * bias units charge the pole capacitor beside XNS. The boost is off in steady state, so it takes
 * no part in the loop's phase margin.
-XQN KN VGN VSS VSS sg13_lv_nmos w=2.7u l=1u ng=18
-XQNR KN VBP VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
+XQN KN VGN VSS VSS sg13_lv_nmos w=5.4u l=1u ng=36
+XQNR KN VBP VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1
 XQNU KN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XQNIP KNB KN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XQNIN KNB KN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
@@ -143,9 +143,9 @@ XNKS rdn KNB BN VDD sg13_lv_pmos w=1u l=0.13u ng=1
 Cw9 KN VSS 2f
 
 * PMOS LOOP START BOOST
-* As for the NMOS loop, with three copies of T2 at VGP against a thirteenth of a unit.
-XQP KPB VGP VDD VDD sg13_lv_pmos w=9.36u l=1u ng=18
-XQPR KPB VBN VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1
+* As for the NMOS loop, with six copies of T2 at VGP against a twenty-seventh of a unit.
+XQP KPB VGP VDD VDD sg13_lv_pmos w=18.72u l=1u ng=36
+XQPR KPB VBN VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1
 XQPU KPB PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XQPIP KP KPB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XQPIN KP KPB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
