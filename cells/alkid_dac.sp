@@ -21,41 +21,41 @@ XMI1 N1 VD TAIL VDD sg13_lv_pmos w=4u l=2u ng=2 ; PMOS pair for the 0.15 V input
 XMI2 OUTA X TAIL VDD sg13_lv_pmos w=4u l=2u ng=2
 XML1 N1 N1 VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ; as XMA
 XML2 OUTA N1 VSS VSS sg13_lv_nmos w=1u l=2u ng=1
-XCC OUTA VSS cap_cmim w=45u l=45u ; 3 pF dominant pole
+XCC OUTA VSS cap_cmim w=35u l=35u ; 1.8 pF dominant pole
 XMOFF OUTA PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * Silicided gate resistor of about 15 ohm. The loops bench raises its sheet resistance to
 * open the loop at XMA's gate, so rsil must stay unused elsewhere in that bench.
 XRB OUTA AG VSS rsil w=1u l=1u b=0
 
 * START BOOST
-* XMQ is a copy of XMA. Until it carries a quarter of the level current, KS stays high and
+* XMQ is a copy of XMA. Until it carries about two fifths of the level current, KS stays high and
 * two bias units charge XCC beside the tail. The boost is off once the loop has settled, so
 * it takes no part in the loop's phase margin.
 XMBS0 BS0 VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 XMBK0 BS0 KS OUTA VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMBS1 BS1 VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 XMBK1 BS1 KS OUTA VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMQ KS OUTA VSS VSS sg13_lv_nmos w=1u l=2u ng=1
-XMQR KS VBP VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 ; a sixteenth of a unit
+XMQ KS OUTA VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMQR KS VBP VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ; three sixteenths of a unit
 XMQU KS PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * LEVEL CURRENT
-* XMA equals a load device at about its current, so the amplifier output rests where its
+* XMA runs at the current density of a load device, so the amplifier output rests where its
 * own load does and the systematic offset stays small.
-XMA DA AG VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+XMA DA AG VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XMPD DA DA SMD VDD sg13_lv_pmos w=0.7u l=5.6u ng=1 ; long for matching of XMPX against XMPG
 XMPX X DA SMX VDD sg13_lv_pmos w=0.7u l=5.6u ng=1
 XMPG VGA DA SMG VDD sg13_lv_pmos w=0.7u l=5.6u ng=1
 XMPU DA PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XRMD VDD SMD VSS rhigh w=2u l=62u b=0 ; 50 mV of degeneration for the mirror's matching
-XRMX VDD SMX VSS rhigh w=2u l=62u b=0
-XRMG VDD SMG VSS rhigh w=2u l=62u b=0
-XRX1 X RX1 VSS rhigh w=2u l=62u b=0
-XRX2 RX1 RX2 VSS rhigh w=2u l=62u b=0
-XRX3 RX2 VSS VSS rhigh w=2u l=62u b=0
-XRG1 VGA RG1 VSS rhigh w=2u l=62u b=0
-XRG2 RG1 RG2 VSS rhigh w=2u l=62u b=0
-XRG3 RG2 VGN VSS rhigh w=2u l=62u b=0
+XRMD VDD SMD VSS rhigh w=4u l=62u b=0 ; 50 mV of degeneration for the mirror's matching
+XRMX VDD SMX VSS rhigh w=4u l=62u b=0
+XRMG VDD SMG VSS rhigh w=4u l=62u b=0
+XRX1 X RX1 VSS rhigh w=4u l=62u b=0
+XRX2 RX1 RX2 VSS rhigh w=4u l=62u b=0
+XRX3 RX2 VSS VSS rhigh w=4u l=62u b=0
+XRG1 VGA RG1 VSS rhigh w=4u l=62u b=0
+XRG2 RG1 RG2 VSS rhigh w=4u l=62u b=0
+XRG3 RG2 VGN VSS rhigh w=4u l=62u b=0
 
 * THRESHOLD UNITS
 * A unit is four 0.3u x 1u devices of two T1 fingers each in series, so W/L stays at
