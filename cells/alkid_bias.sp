@@ -14,7 +14,9 @@ Cw2 pbias VSS 5f
 * START-UP
 XMSU pbias kick nbias VSS sg13_lv_nmos w=2u l=0.5u ng=1   $ injects into both diodes
 XMSP kick PD VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1       $ weak pull-up, under 1 uA
-XMSN kick nbias VSS VSS sg13_lv_nmos w=2u l=2u ng=1       $ unit NMOS, releases the kick
+* XMSN is weaker than a unit, so the kick lets go only once the core is close to its current.
+* With a full unit the core crept up its last 5% with a 45 ns time constant at typical.
+XMSN kick nbias VSS VSS sg13_lv_nmos w=1.75u l=2u ng=1
 XMSD kick PD VSS VSS sg13_lv_nmos w=0.5u l=0.2u ng=1
 
 * OUTPUT LINES
