@@ -134,8 +134,8 @@ Cw4 rdp VSS 5f
 XQN KN VGN VSS VSS sg13_lv_nmos w=5.4u l=1u ng=36
 XQNR KN VBP VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1
 XQNU KN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XQNIP KNB KN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XQNIN KNB KN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XQNIP KNB KN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+XQNIN KNB KN VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
 XNK1 BN VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1           $ unit PMOS
 XNK2 BN VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1           $ unit PMOS
 XNK3 BN VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1           $ unit PMOS
@@ -147,8 +147,8 @@ Cw9 KN VSS 2f
 XQP KPB VGP VDD VDD sg13_lv_pmos w=18.72u l=1u ng=36
 XQPR KPB VBN VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1
 XQPU KPB PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XQPIP KP KPB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XQPIN KP KPB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XQPIP KP KPB VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+XQPIN KP KPB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
 XPK1 BP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1           $ unit NMOS
 XPKS rdp KP BP VSS sg13_lv_nmos w=1u l=0.13u ng=1
 Cw10 KPB VSS 2f
@@ -167,13 +167,14 @@ XCFP VGPF VDD cap_cmim w=80u l=80u
 * FILTER PRECHARGE
 * While SETTLE is high, copies of XNF and XPF at their current density drive the filter
 * capacitors from the loops' own pole nodes, so the filters start near their level when
-* SETTLE falls. Both copies are off in power-down.
-XENP ENB SETTLE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XENQ ENB PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XENN ENB SETTLE ENS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XENM ENS PDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XEIP EN ENB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XEIN EN ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* SETTLE falls. Both copies are off in power-down. The gates that switch them and the boosts
+* are drawn at 0.5 um length to keep their leakage out of the power-down current.
+XENP ENB SETTLE VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+XENQ ENB PDB VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+XENN ENB SETTLE ENS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+XENM ENS PDB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+XEIP EN ENB VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+XEIN EN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
 XNGS NGD ENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XNG NGD rdn VGNF VSS sg13_lv_nmos w=8u l=2u ng=4          $ twice XNF
 XNGT VGNF EN NGB VSS sg13_lv_nmos w=2u l=0.13u ng=1
