@@ -167,8 +167,7 @@ XCFP VGPF VDD cap_cmim w=80u l=80u
 * FILTER PRECHARGE
 * While SETTLE is high, copies of XNF and XPF at their current density drive the filter
 * capacitors from the loops' own pole nodes, so the filters start near their level when
-* SETTLE falls. Both copies are off in power-down. The gates that switch them and the boosts
-* are drawn at 0.5 um length to keep their leakage out of the power-down current.
+* SETTLE falls. Both copies are off in power-down.
 XENP ENB SETTLE VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
 XENQ ENB PDB VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
 XENN ENB SETTLE ENS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
