@@ -29,7 +29,7 @@ VACP acp 0 dc 0 ac 1
 
 * SQUARER AND DAC LOADS
 CDAC vgn 0 50f
-IDAC vgn 0 2u
+IDAC 0 vgn 2.4u                                          $ the DAC level string returns its current into VGN
 CSQ vgp 0 30f
 
 * DAC LEVEL LOOP OPENED AT XMA'S GATE

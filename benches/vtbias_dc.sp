@@ -17,7 +17,7 @@ XLP dlp vbp vdd vdd sg13_lv_pmos w=304u l=2u ng=38
 VLN dln 0 0.6
 VLP dlp 0 0.6
 XDUT vdd 0 vbn vbp pd pdb vgn vgp vgn vgp vgnf vgpf 0 alkid_vtbias
-IDAC vgn 0 2u
+IDAC 0 vgn 2.4u                                          $ the DAC level string returns its current into VGN
 
 * T1 AND T2 FOR THE EXTRACTION
 VDN dn 0 0.6
