@@ -15,9 +15,10 @@ import alkid_measure as measure
 
 ROOT = Path(__file__).resolve().parents[1]
 AMPLITUDES_MV = (40.0, 60.0)
-# Windows 4 and 5 after SETTLE opens, 1.0 and 1.2 us into the run: the couplings settle from the
-# tone's start with a 110 ns time constant, and earlier windows read up to 10% off.
-READ_WINDOWS = (4, 5)
+# Windows 6 and 7 after SETTLE opens, 1.4 and 1.6 us into the run. Windows 4 and 5 still
+# differed by 1.7% at typical while VG's mean crept after SETTLE; from window 6 on, consecutive
+# windows agree within 0.4%, the rest being the tone's phase at the window edges.
+READ_WINDOWS = (6, 7)
 MAIN_CODE = 8
 # Latch offset: at code 0 and no tone, a bench current into INT sets each window voltage. One
 # staircase of 37.5 nA steps (1 mV a window) over +-6 mV follows one frame of rest. Only if the
