@@ -71,15 +71,22 @@ let loopn = -v(vgn)/v(rgn)
 let loopp = -v(vgp)/v(rgp)
 let phn = 180 + 180/pi*cph(loopn)
 let php = 180 + 180/pi*cph(loopp)
-meas ac pm_n_deg find phn when vdb(vgn)=0
-meas ac pm_p_deg find php when vdb(vgp)=0
+meas ac pm_n_found find phn when vdb(vgn)=0
+meas ac pm_p_found find php when vdb(vgp)=0
 meas ac ugf_n_hz when vdb(vgn)=0
 meas ac ugf_p_hz when vdb(vgp)=0
 let loopd = -v(xdac.outa)/v(xdac.ag)
 let phd = 180 + 180/pi*cph(loopd)
 let magd = db(loopd)
-meas ac pm_dac_deg find phd when magd=0
+meas ac pm_dac_found find phd when magd=0
 meas ac ugf_dac_hz when magd=0
+
+* The continuous phase may start a whole turn up or down at 1 kHz, so each margin is wrapped
+* into -180 to 180 deg.
+let pm_n_deg = pm_n_found - 360*floor((pm_n_found + 180)/360)
+let pm_p_deg = pm_p_found - 360*floor((pm_p_found + 180)/360)
+let pm_dac_deg = pm_dac_found - 360*floor((pm_dac_found + 180)/360)
+print pm_n_deg pm_p_deg pm_dac_deg
 
 .endc
 .end

@@ -154,9 +154,8 @@ corner figures are those of the CI run recorded in the README.
        The conveyor's start is rebuilt with its new plan (row C3 below).
      - pdrel at typical: READY at 230.4 ns, VG's swing settled at 666 ns, VGN at 480 ns, the
        DAC level at 521 ns, so the margin was -235 ns before the conveyor, VT and DAC repairs.
-       After them, pdrel at slow (cells of commit e7308d4): VG's swing at 424 ns, VGN at 816
-       ns, VGP at 976 ns and the DAC level at 922 ns, a margin of -545 ns, so settle_margin
-       stays in signoff/pending.
+       After the conveyor was rebuilt the margin was -545 ns at slow; after M5 below, CI on
+       commit 4b9854c gives +20.0, +114.8 and +6.9 ns at typical, slow and fast, met.
    * - R3
      - crest ran the sine first from power-up and the other waves after short power-down
        pulses, and a second sine read -14.9% against the first, as the triangle and square did.
@@ -290,3 +289,73 @@ in the signal path, the 50 ohm source, the noise and the current sound. The buil
 169 uA at typical against the plan's 150 uA, because the output stage's current sets both its
 loop gain and its bandwidth, and a fifth less current made VG settle 75 ns later. The fold
 cascodes sit 5 to 27 mV inside triode at fast, where the saturation row does not apply.
+
+Review of the merged cells
+--------------------------
+
+Once the drawn core, the rebuilt conveyor and the bias work were merged (commit e7308d4), the
+trip bench gave no value and quiet_30mv gave 19 hits at fast. The cases below were found by
+rerunning the trip, quiet, wake and frame decks and reading their waveforms. The last column
+gives the CI run on a clean clone of commit 4b9854c (extracted core, other blocks schematic),
+unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - M1
+     - The extracted latch decided high with INT 10 to 19 mV below HOLD, where the schematic
+       turned near zero. The trip fell about 1.7 dB, quiet_30mv gave 19 hits at fast, and the
+       trip bench's staircase could not resolve the turn. The cause was unequal coupling
+       between the latch's own nets in the drawing (X1 to TAIL 16.6 fF against X2 to TAIL
+       9.4 fF, X1 to OUTB 7.2 fF against X2 to OUTA 3.7 fF).
+     - serious
+     - The latch is drawn as one half and its mirror image, routed by hand
+       (doc/notes/latch-layout-symmetry.rst).
+     - An ideal-source latch bench on the extracted core: within 0.4 mV of the schematic at
+       every corner. quiet_30mv: 0 hits at every corner. trip's nominal offset_mv at typical:
+       -1.2 mV.
+   * - M2
+     - At slow, the whole-macro decks reached their operating point only through ngspice's
+       transient fallback, because INT and HOLD floated before the sequencer ran (R6).
+     - moderate
+     - As R6 above (doc/notes/defined-start.rst).
+     - No deck log of the run holds a transient fallback.
+   * - M3
+     - The VT benches loaded VGN with a 2 uA sink for the DAC, where the DAC's level string
+       sources its current into VGN. With the right sign, VGN sits 3.9 mV below T1's threshold
+       at typical and 3.1 mV at fast.
+     - moderate
+     - The stand-in now sources the DAC's 2.4 uA. The loop itself is not yet mended.
+     - vgn_threshold: -3.9 mV at typical and -3.1 mV at fast, missed and listed in
+       signoff/pending; -0.9 mV at slow.
+   * - M4
+     - The trip bench read windows 4 and 5, which differed by 1.7% at typical while VG's mean
+       still crept after SETTLE.
+     - moderate
+     - Windows 6 and 7 are read, and the latch offset comes from one 1 mV staircase read after
+       three frames of rest (doc/notes/chain-fixture-frame.rst).
+     - trip_window_agree: at most 0.21% over 20 samples; trip_mismatch -0.85 to +0.60 dB.
+   * - M5
+     - After release VGN, VGP and the DAC level settled 816 to 976 ns after release at slow,
+       against READY + 200 ns (R2).
+     - serious
+     - The gate-bias filters moved into alkid_vtbias with a precharge while SETTLE is high,
+       start boosts on both VT loops and a faster DAC level loop
+       (doc/notes/settle-after-release.rst).
+     - settle_margin: +20.0, +114.8 and +6.9 ns at typical, slow and fast.
+   * - M6
+     - loops took each phase margin from ngspice's continuous phase, which may start a whole
+       turn up at 1 kHz. Once the DAC stand-in had the right sign it printed 429.9 deg for the
+       NMOS loop at typical, a pass that reads nothing, and the planted fault
+       vt_pole_cap_shrunk was no longer caught (86.9 deg once wrapped).
+     - serious
+     - Each margin is wrapped into -180 to 180 deg. The fault stays in signoff/pending until
+       it is aimed at the part that now sets the NMOS loop's margin.
+     - loops on the final commit: 69.9, 77.2 and 62.3 deg for the NMOS loop at typical, slow
+       and fast.

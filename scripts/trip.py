@@ -21,12 +21,14 @@ AMPLITUDES_MV = (40.0, 60.0)
 READ_WINDOWS = (6, 7)
 MAIN_CODE = 8
 # Latch offset: at code 0 and no tone, a bench current into INT sets each window voltage. One
-# staircase of 37.5 nA steps (1 mV a window) over +-6 mV follows one frame of rest. Only if the
-# latch does not turn inside it, a second run takes a coarse staircase of 150 nA steps over
-# +-24 mV and then a fine one of 19 nA steps across the coarse step where the decision turned.
-# The staircase opens 300 ns after SETTLE and starts at its low end, so the first frames, where
-# VR and the bias lines still settle, lie far below the turn.
-STEP_LOW_NA = -225.0
+# staircase of 37.5 nA steps (1 mV a window) follows three frames of rest, which are not read,
+# because in the first two frames after SETTLE INT less HOLD reads up to 5 mV off its drawn step
+# while VR and the bias lines settle. It is drawn from -9 mV, because the squarer's residual at
+# code 0 adds about 2 to 4 mV to every window. Only if the latch does not turn inside it, a
+# second run takes a coarse staircase of 150 nA steps over +-24 mV and then a fine one of 19 nA
+# steps across the coarse step where the decision turned.
+STEP_LOW_NA = -337.5
+STEP_REST = 3
 STEP_NA = 37.5
 STEP_COUNT = 13
 COARSE_LOW_NA = -900.0
@@ -79,15 +81,15 @@ def window_body(codes):
     return "\n".join(lines + ["alterparam thr_code=8"])
 
 
-def staircase(label, low, step, steps):
-    """One transient of stepped INT currents after a frame of rest; each frame's INT - HOLD at the strobe and its decision go to offset.txt."""
-    strobe = f"{OFFSET_SETTLE_NS + 20}n + (frame + 2)*180n - 20n"
+def staircase(label, low, step, steps, rest=1):
+    """One transient of stepped INT currents after frames of rest; each later frame's INT - HOLD at the strobe and its decision go to offset.txt."""
+    strobe = f"{OFFSET_SETTLE_NS + 20}n + (frame + {rest + 1})*180n - 20n"
     return [
-        f"let stair_start = {low} - {step}",
+        f"let stair_start = {low} - {rest}*{step}",
         "alterparam stair_low=$&stair_start",
         f"alterparam stair_step=$&{step}",
         "reset",
-        f"tran {STEP} {OFFSET_SETTLE_NS + 20 + (steps + 1) * 180}n",
+        f"tran {STEP} {OFFSET_SETTLE_NS + 20 + (steps + rest) * 180}n",
         "set stairplot = $curplot",
         "setplot const",
         "let frame = 0",
@@ -118,7 +120,7 @@ def offset_body(wide=False):
     ]
     if not wide:
         lines += [f"let step_low = {STEP_LOW_NA * 1e-9}", f"let step_size = {STEP_NA * 1e-9}"]
-        return "\n".join(lines + staircase("step", "step_low", "step_size", STEP_COUNT))
+        return "\n".join(lines + staircase("step", "step_low", "step_size", STEP_COUNT, rest=STEP_REST))
     lines += [
         f"let coarse_low = {COARSE_LOW_NA * 1e-9}",
         f"let coarse_step = {COARSE_STEP_NA * 1e-9}",

@@ -30,6 +30,8 @@ Fix
   ns after the change.
 - The squarer takes VGN and VGP through 20 kohm and 2.4 pF outside the loops (alkid_top and
   the chain fixture). The DAC stays on the loop node, because its level current returns
-  through VGN and would drop 24 mV across the resistor.
+  through VGN and would drop 24 mV across the resistor. The filter has since moved into
+  alkid_vtbias as 5 kohm and 9.6 pF, with outputs VGNF and VGPF, so that the loops and the
+  filter start together (doc/notes/settle-after-release.rst).
 
 `signoff sim signoff/alkid.toml wake --corner slow` then gave FLAG 790 ns after release.

@@ -20,7 +20,7 @@ The fixture's frame follows rtl/alkid_seq.sv: eight cycles of window, a 10 ns st
 amount every frame, changing halfway through the dump, so each window integrates one known
 current on Cint and INT floats as it does in operation. The trip bench reads INT less HOLD just
 before each strobe, and the decision 6 ns after it, on one staircase of 37.5 nA steps (1 mV a
-window) over +-6 mV. Only if the decision does not turn there, a second run takes a coarse
+window) from -9 to +3 mV after three frames of rest. Only if the decision does not turn there, a second run takes a coarse
 staircase of 150 nA steps and then a fine one of 19 nA steps across the step where it turned.
 The window voltages are read in windows 6 and 7, once the couplings and VG's mean have settled,
 and the bench prints window_agree_pct, the largest difference between the two.

@@ -71,3 +71,6 @@ spread. A 0.7u x 11.2u mirror would halve its share but leaves 51 deg at slow.
 In the pdrel deck the level settles 537 ns after release at typical and 381 ns at fast, and 1420
 ns at slow, where it follows VGN. In a deck of the bias, VT and DAC blocks alone the level settles
 within 0.8 mV 446, 531 and 384 ns after release (typical, slow, fast).
+
+The level loop was later reworked for a faster start (twice the level current on 63 kohm strings,
+a 1.8 pF pole), with its margins in doc/notes/settle-after-release.rst.

@@ -53,3 +53,14 @@ turns between -17.9 and -10.5 mV of INT less HOLD in the nominal run, where it t
 +3.6 mV before, and the first window of the fine staircase reads 4 mV off its drawn step, so
 the fine stage cannot resolve the turn. The cause of the shift is not found yet. The row stays
 in signoff/pending, with attempt 3's figure as its best.
+
+The shift's cause and the figure
+--------------------------------
+
+The shift came from the drawn latch. Its two halves saw unequal coupling between X1, X2, OUTA,
+OUTB and TAIL, and the extracted latch decided high with INT 10 to 19 mV below HOLD. The latch is
+now drawn as one half and its mirror image (doc/notes/latch-layout-symmetry.rst), and its
+extracted offset lies within 0.4 mV of the schematic's. The trip bench now takes the latch offset
+from one staircase of 1 mV steps and reads windows 6 and 7. CI on a clean clone of commit
+4b9854c gave 20 of 20 samples from -0.85 to +0.60 dB (RMS 0.38 dB), so trip_mismatch is met, with every
+window pair within 0.21%.

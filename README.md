@@ -28,44 +28,47 @@ fires on the edge that closes the eighth, and INT is dumped half a cycle later.
 
 ## Results
 
-Figures from `signoff run signoff/alkid.toml` in `.ci/run` on a clean clone of commit e7308d4
+Figures from `signoff run signoff/alkid.toml` in `.ci/run` on a clean clone of commit 4b9854c
 (2026-12-24). Every whole-macro deck simulates alkid_core from its extracted layout and the
 other blocks from their schematics. Typical is tt, 1.2 V, 27 C; slow is ss, 1.14 V, -40 C with
-wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. That run ended SIGNOFF FAIL, because
-quiet_30mv at fast and bias_startup_release at typical failed and were not yet on
-signoff/pending; both have been added since, and no whole CI run has been made after that.
+wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. That run took 4,142 s, over the 45
+minutes of the goal, and ended SIGNOFF FAIL: every failing row was on signoff/pending, but the
+planted fault vt_pole_cap_shrunk was no longer caught. The fault is now listed in signoff/pending.
+Two changes came after that run and were not run through CI whole: the trip bench reads its
+latch-offset staircase after three frames of rest, and loops wraps each phase margin into
+-180 to 180 deg (the run above printed 429.9 deg for the NMOS loop at typical, which is 69.9).
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
 | wake_80mv (FLAG on 80 mV rms, 25 MHz) | 1 | 1 | 1 | 1 | met |
-| quiet_30mv (hits in 20 frames, 30 mV rms) | at most 0 | 0 | 0 | 19 | missed at fast |
-| ready_after_release | at most 300 ns | 190.4 ns | 230.4 ns | 190.3 ns | met |
-| burst_to_flag (worst of four start phases) | at most 600 ns | 395 ns | 435 ns | 395 ns | met |
-| bias_startup_release | at most 150 ns | 152.3 ns | 142.2 ns | 148.3 ns | missed at typical |
-| bias_startup_ramp | at most 300 ns | | 27.2 ns | | met (16.1 to 27.2 ns) |
-| vt_loop_n_stability, vt_loop_p_stability | at least 60 deg | 81.5, 71.6 | 82.6, 70.7 | 86.1, 71.6 | met |
-| dac_level_loop_stability | at least 60 deg | 71.4 | 66.1 | 75.7 | met |
+| quiet_30mv (hits in 20 frames, 30 mV rms) | at most 0 | 0 | 0 | 0 | met |
+| ready_after_release | at most 300 ns | 210.4 ns | 250.4 ns | 190.3 ns | met |
+| burst_to_flag (worst of four start phases) | at most 600 ns | 415 ns | 410 ns | 440 ns | met |
+| bias_startup_release | at most 150 ns | 135.8 ns | 148.0 ns | 139.0 ns | met |
+| bias_startup_ramp | at most 300 ns | 23.4 ns | 26.5 ns | 15.9 ns | met |
+| vt_loop_n_stability, vt_loop_p_stability | at least 60 deg | 69.9, 73.9 | 77.2, 75.1 | 62.3, 73.3 | met |
+| dac_level_loop_stability | at least 60 deg | 72.2 | 64.2 | 89.2 | met |
 | function_typical (failed steps) | at most 0 | 0 | | | met |
-| crest_triangle, crest_square | within 20% | +0.41%, +0.22% | | | met |
-| trip_mismatch (20 samples) | within 1.5 dB | not measured | | | open |
-| active_current (sequencer not counted) | at most 400 uA | 306.9 uA | | | met |
-| powerdown_current (sequencer not counted) | at most 1 uA | | | 0.676 uA | met |
+| crest_triangle, crest_square | within 20% | +0.58%, +0.20% | | | met |
+| trip_mismatch (20 samples) | within 1.5 dB | -0.85 to +0.60 dB | | | met |
+| active_current (sequencer not counted) | at most 400 uA | 308.9 uA | | | met |
+| powerdown_current (sequencer not counted) | at most 1 uA | | | 0.711 uA | met |
 | model_window, seq_bench, seq_reset, flow rows | | | | | not built yet |
-| false_wake_30mv (stretch, an estimate from .noise) | at most 1 per hour | 1.3e-74 | | | met (up to 2.2e-41) |
-| burst_to_flag_20mhz and _30mhz (stretch) | at most 600 ns | 350 ns | 390 ns | 350 ns | met |
-| trip_after_trim (stretch, 20 samples) | within 0.5 dB | not measured | | | open |
+| false_wake_30mv (stretch, an estimate from .noise) | at most 1 per hour | 2.6e-76 | | | met (up to 2.2e-40) |
+| burst_to_flag_20mhz and _30mhz (stretch) | at most 600 ns | 370 ns | 410 ns | 350 ns | met |
+| trip_after_trim (stretch, 20 samples) | within 0.5 dB | -0.35 to +0.25 dB | | | met |
 
-The per-corner phase margins are from `signoff sim signoff/alkid.toml loops --corner C` on the
-same cells (branch bias, schematic); the CI run gives only their least and greatest, which agree.
+The loop margins are those of `signoff sim signoff/alkid.toml loops --corner C` on the final
+commit, with the wrapped figure; the CI run printed the same values at slow and fast.
 
 The project's own rows hold the blocks' budgets. The conveyor's gain (2.519 to 2.569),
 flatness (at most 0.23 dB), linearity (0.84% at slow), headroom (+40 mV at slow) and high-pass
-corners, VGN and VGP within 1.5 mV of the thresholds, the squarer's halves, the DAC's square law
-and the co-simulated frame are met at every corner. settle_margin (-545 ns at slow) is missed,
-because VGN, VGP and the DAC level settle late after release. The trip and trim benches give no
-value on these cells: the latch turns near -15 mV of INT less HOLD, which the offset staircase
-cannot resolve, and the same shift is the likely cause of the false hits of quiet_30mv at fast
-(doc/notes/trip-mismatch.rst).
+corners, VGP within 0.7 mV of its threshold, the squarer's halves, the DAC's square law, the
+co-simulated frame, crest_repeat (0.03%), trip_window_agree (at most 0.21%) and settle_margin
+(+20.0, +114.8 and +6.9 ns) are met at every corner. vgn_threshold misses at typical (-3.9 mV)
+and fast (-3.1 mV), once the VT benches load VGN with the DAC's level current of the right sign
+(doc/design_review.rst, M3). No deck of the run needed ngspice's transient fallback for its
+operating point.
 
 ![INT, HOLD, READY, HIT and FLAG in the wake deck at typical](doc/wake_typical.png)
 
@@ -77,8 +80,13 @@ The plot is the wake deck at typical on the schematic, from `make demo` on the c
   device sits about 19 mV lower in threshold and gave 25% more current than its square law.
 - The conveyor is a folded class-AB stage with a transimpedance output and a servo on VG's
   mean (doc/notes/conveyor-plan.rst). It draws 169 uA at typical against the plan's 150 uA.
-- The squarer takes VGN and VGP through a 20 kohm and 2.4 pF filter outside the VT loops,
-  because its bias resistors carry the gate couplings' tone current.
+- The squarer takes VGN and VGP through a 5 kohm and 9.6 pF filter at the outputs of
+  alkid_vtbias, outside its loops, because the squarer's bias resistors carry the gate
+  couplings' tone current. The DAC takes the loop node itself. While SETTLE is high, copies of
+  the loops' followers charge the filters, and each loop has a start boost that switches itself
+  off near its final value (doc/notes/settle-after-release.rst).
+- The macro closes the integrator's dump and HOLD's sampler in power-down on its own, so INT,
+  HOLD and VR have a DC path before the sequencer runs (doc/notes/defined-start.rst).
 - BIASOK also needs VDD above about 1.05 V and VREF above about 0.4 V, so no frame runs before
   the host's reference is valid.
 - The sequencer discards the first window after READY and never shows it on HIT.
@@ -134,7 +142,9 @@ ranges, outside CI (doc/notes/crossings.rst).
 
 ![alkid_core as drawn](doc/core_layout.png)
 
-CI's wall time was 3,078 s on 8 cores for `.ci/run` on a clean clone of commit e7308d4, of
-which the models configuration's rows took 2,984 s. That is over the 45 minutes that CI may
-take, and it stays listed in signoff/pending (ci_time). The whole-macro decks with the
-extracted core, the per-segment runs and the trip and trim benches take most of it.
+CI's wall time was 4,142 s on 8 cores for `.ci/run` on a clean clone of commit 4b9854c, of
+which the models configuration's rows took 4,039 s. That is over the 45 minutes that CI may
+take, and it stays listed in signoff/pending (ci_time). The trim and trip benches took 12,600 and
+9,500 s of CPU over their 20 samples, and the whole-macro decks about 7,900 s, of 30,900 s. The decks
+now run with ngspice's KLU solver and the macro decks with a 0.5 ns largest step, which took a
+wake run at typical from 225 to 170 s in a scratch comparison with the same FLAG time.
