@@ -37,6 +37,8 @@ planted fault vt_pole_cap_shrunk was no longer caught. The fault is now listed i
 Two changes came after that run and were not run through CI whole: the trip bench reads its
 latch-offset staircase after three frames of rest, and loops wraps each phase margin into
 -180 to 180 deg (the run above printed 429.9 deg for the NMOS loop at typical, which is 69.9).
+`signoff sim signoff/alkid.toml trip --corner typical -j 8` on the final cells gave 20 of 20
+samples from -0.84 to +0.59 dB, none needing the wide offset search.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
