@@ -50,7 +50,7 @@ XMPU DA PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XRMD VDD SMD VSS rhigh w=4u l=62u b=0 ; 50 mV of degeneration for the mirror's matching
 XRMX VDD SMX VSS rhigh w=4u l=62u b=0
 XRMG VDD SMG VSS rhigh w=4u l=62u b=0
-XRX1 X RX1 VSS rhigh w=4u l=62u b=0
+XRX1 X RX1 VSS rhigh w=4u l=62u b=0 ; 4u wide, 21 kohm a segment, so the 2.4 uA level current drops 0.3 VREF over three
 XRX2 RX1 RX2 VSS rhigh w=4u l=62u b=0
 XRX3 RX2 VSS VSS rhigh w=4u l=62u b=0
 XRG1 VGA RG1 VSS rhigh w=4u l=62u b=0

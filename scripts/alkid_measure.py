@@ -241,15 +241,21 @@ def turning_step(windows, decisions):
     return windows[turn - 1], windows[turn]
 
 
-def step_offset(records, half_supply, resolution=1.5e-3):
-    """Latch offset from one staircase of small steps: the middle of the step where it turns."""
-    windows, decisions = [], []
+def staircase_stages(records, half_supply, names):
+    """Each named stage's window voltages and decisions, in the order the deck wrote them."""
+    stages = {name: ([], []) for name in names}
     for record in records:
-        if record.get("stage") != "step" or "window_v" not in record or "decision" not in record:
+        if record.get("stage") not in stages or "window_v" not in record or "decision" not in record:
             raise MeasureError(f"a staircase record is incomplete: {record}")
+        windows, decisions = stages[record["stage"]]
         windows.append(spice_number(record["window_v"]))
         decisions.append(spice_number(record["decision"]) > half_supply)
-    low, high = turning_step(windows, decisions)
+    return stages
+
+
+def step_offset(records, half_supply, resolution=1.5e-3):
+    """Latch offset from one staircase of small steps: the middle of the step where it turns."""
+    low, high = turning_step(*staircase_stages(records, half_supply, ("step",))["step"])
     if high - low > resolution:
         raise MeasureError(f"the staircase turned across {1e3 * (high - low):.2f} mV, more than {1e3 * resolution:.2f} mV")
     return (low + high) / 2
@@ -261,13 +267,7 @@ def staircase_offset(records, half_supply, resolution=1e-3):
     Each record holds INT - HOLD as the latch saw it at the strobe, so the offset is in the same
     terms as a window voltage.
     """
-    stages = {"coarse": ([], []), "fine": ([], [])}
-    for record in records:
-        if record.get("stage") not in stages or "window_v" not in record or "decision" not in record:
-            raise MeasureError(f"a staircase record is incomplete: {record}")
-        windows, decisions = stages[record["stage"]]
-        windows.append(spice_number(record["window_v"]))
-        decisions.append(spice_number(record["decision"]) > half_supply)
+    stages = staircase_stages(records, half_supply, ("coarse", "fine"))
     coarse_low, coarse_high = turning_step(*stages["coarse"])
     fine_low, fine_high = turning_step(*stages["fine"])
     if fine_high - fine_low > resolution or not coarse_low - resolution < fine_low < fine_high < coarse_high + resolution:
