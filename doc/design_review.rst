@@ -317,9 +317,9 @@ unless it says otherwise.
      - serious
      - The latch is drawn as one half and its mirror image, routed by hand
        (doc/notes/latch-layout-symmetry.rst).
-     - An ideal-source latch bench on the extracted core: within 0.4 mV of the schematic at
-       every corner. quiet_30mv: 0 hits at every corner. trip's nominal offset_mv at typical:
-       -1.2 mV.
+     - A scratch latch bench with INT from an ideal source, on the extracted core (branch
+       layout): within 0.4 mV of the schematic at every corner. quiet_30mv in CI: 0 hits at
+       every corner. trip's offset_mv in CI: -2.7 to +2.2 mV over 20 samples at typical.
    * - M2
      - At slow, the whole-macro decks reached their operating point only through ngspice's
        transient fallback, because INT and HOLD floated before the sequencer ran (R6).
