@@ -2,7 +2,7 @@ ALKID frame: the co-simulated sequencer's settle count and frame period against 
 .include ../cells/alkid_top.sp
 .include macro_fixture.sp
 .param vdd=1.2 t_release=100n t_stop=1.25u
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 
 * DEFINED START
 * PD is high from the start, so the run begins at the power-down operating point.

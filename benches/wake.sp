@@ -3,7 +3,7 @@ ALKID wake: 80 mV rms at 25 MHz raises FLAG
 .include macro_fixture.sp
 .param vdd=1.2 amp_mv=80 freq=25meg t_release=100n
 .csparam t_release={t_release}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 
 * DEFINED START
 * PD is high from the start, so the run begins at the power-down operating point.

@@ -36,9 +36,10 @@ COARSE_STEP_NA = 150.0
 COARSE_STEPS = 13
 FINE_STEPS = 9
 OFFSET_SETTLE_NS = 300
-# Largest time step. 0.5 ns (80 points a cycle of the 25 MHz tone) moved a window voltage by 0.1%
-# against 0.2 ns at typical, the same in the sample and the nominal run.
-STEP = "0.5n"
+# Largest time step and relative tolerance. At typical on the nominal models, window 6 at 40 mV
+# (-13.5 mV) moved by 5 uV with a 1 ns step against 0.5 ns, and by 14 uV more with reltol 1e-3
+# against 1e-4, a hundredth of a dB in the trip; each halves the run time.
+MAX_STEP = "1n"
 
 
 def deck(header, netlist, body):
@@ -48,7 +49,7 @@ def deck(header, netlist, body):
         f".include {netlist}",
         f".include {ROOT}/benches/chain_fixture.sp",
         f".param vdd={os.environ['SIGNOFF_VDD']} thr_code=8",
-        ".options method=gear reltol=1e-4",
+        ".options method=gear reltol=1e-3",
         ".control",
         "save v(int) v(xcore.hold) v(dec)",
         body,
@@ -66,7 +67,7 @@ def window_body(codes):
                 f"alterparam thr_code={code}",
                 f"alterparam amp_mv={amplitude}",
                 "reset",
-                f"tran {STEP} {stop}",
+                f"tran 0.5n {stop} 0 {MAX_STEP}",
             ]
             record = f"code = {code} amplitude_mv = {amplitude}"
             for window in READ_WINDOWS:
@@ -89,7 +90,7 @@ def staircase(label, low, step, steps, rest=1):
         "alterparam stair_low=$&stair_start",
         f"alterparam stair_step=$&{step}",
         "reset",
-        f"tran {STEP} {OFFSET_SETTLE_NS + 20 + (steps + rest) * 180}n",
+        f"tran 0.5n {OFFSET_SETTLE_NS + 20 + (steps + rest) * 180}n 0 {MAX_STEP}",
         "set stairplot = $curplot",
         "setplot const",
         "let frame = 0",
