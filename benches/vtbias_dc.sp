@@ -2,6 +2,7 @@ alkid_vtbias threshold error
 .param vdd=1.2
 .include ../cells/alkid_bias.sp
 .include ../cells/alkid_vtbias.sp
+.include ../cells/alkid_dac.sp
 
 * SUPPLIES
 VDD vdd 0 {vdd}
@@ -17,7 +18,11 @@ XLP dlp vbp vdd vdd sg13_lv_pmos w=304u l=2u ng=38
 VLN dln 0 0.6
 VLP dlp 0 0.6
 XDUT vdd 0 vbn vbp pd pdb vgn vgp vgn vgp vgnf vgpf 0 alkid_vtbias
-IDAC 0 vgn 2.4u                                          $ the DAC level string returns its current into VGN
+
+* DAC AT CODE 8
+* Its level string returns its current into VGN, and that current follows rhigh over the corners.
+XDAC vdd 0 vbn vbp pd pdb vref vgn vdd 0 0 0 int alkid_dac
+VINT int 0 0.5
 
 * T1 AND T2 FOR THE EXTRACTION
 VDN dn 0 0.6

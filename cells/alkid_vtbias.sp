@@ -10,8 +10,11 @@ XNB1 VGN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1          $ unit NMOS
 XNB2 VGN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1          $ unit NMOS
 
 * VGN OVER A RESISTOR
-XYF yd rdn yn VSS sg13_lv_nmos w=2.3u l=2u ng=1           $ follows XNF at its current density
-XYR yn VSS VSS rppd w=0.5u l=54.6u b=0                    $ 28 kohm, 7.6 uA at typical
+* The DAC's level current (0.3 VREF over its rhigh string, 1.6 to 3.5 uA from slow to fast)
+* returns into VGN and comes out of XNF's two units. XYF is sized for XNF's density with that
+* current taken out, because at the full two units yn sat 45 mV below VGN at typical.
+XYF yd rdn yn VSS sg13_lv_nmos w=4.6u l=2u ng=1
+XYR yn VSS VSS rppd w=0.5u l=60u b=0                      $ 31 kohm, 7.2 uA at typical
 XYD yd yd VDD VDD sg13_lv_pmos w=4u l=4u ng=1
 XYM rdn yd VDD VDD sg13_lv_pmos w=4u l=4u ng=1
 XYU yd PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
