@@ -28,8 +28,11 @@ CBP rgp acp 1
 VACP acp 0 dc 0 ac 1
 
 * SQUARER AND DAC LOADS
-CDAC vgn 0 50f
-IDAC 0 vgn 2.4u                                          $ the DAC level string returns its current into VGN
+* The DAC on VGN returns its level current there, and that current follows rhigh over the
+* corners (1.6 to 3.5 uA). Its own level loop is opened with the other one below, which leaves
+* its load on VGN as it is, because that loop does not sense VGN.
+XDACN vdd 0 vbn vbp pd pdb vref vgn vdd 0 0 0 intn alkid_dac
+VINTN intn 0 0.5
 CSQ vgp 0 30f
 
 * DAC LEVEL LOOP OPENED AT XMA'S GATE

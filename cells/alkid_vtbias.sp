@@ -34,7 +34,10 @@ XND2 VGN PD VSS VSS sg13_lv_nmos w=1u l=0.2u ng=1
 Cw1 VGN VSS 10f
 Cw2 rdn VSS 5f
 Cw5 yd VSS 2f
-XNC rdn VSS cap_cmim w=26u l=26u                          $ dominant pole, 1 pF
+* rdn also carries about 0.35 pF of gates and drains. A small XNC puts the crossover above the
+* pole-zero pair that XNF's output resistance makes with the VGN filter, whose lag took the
+* margin below 60 deg at fast with 1 pF.
+XNC rdn VSS cap_cmim w=13u l=13u                          $ 0.25 pF
 Cw6 yn VSS 2f
 Cw7 zd VSS 2f
 Cw8 zp VSS 2f
