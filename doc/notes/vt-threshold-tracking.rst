@@ -36,20 +36,53 @@ threshold rises: the loop's own gate level over an rppd resistor.
   share of the VGN mismatch.
 - PMOS loop: 0.37 of a unit (XPS) plus VSG / 94 kohm, copied by the own-well follower XZF and
   the mirror XZD, XZM, over the 24 copies of T2.
-- The positive path through the resistor has a loop gain near 0.1 against the replicas, so it
-  neither latches nor moves the phase margin much.
+- The positive path through the resistor has a loop gain near 0.1 against the replicas, so the
+  closed loop does not latch. Against rdn's own output conductance it is larger, which sets how
+  the loops bench reads the NMOS margin (doc/notes/vt-loop-margin.rst).
 
-`signoff sim signoff/alkid.toml vtbias_dc --corner ...` now gives:
+The first figures with this fix came from a bench whose stand-in for the DAC sank 2 uA from
+VGN. They were -0.56, -1.43 and +0.02 mV for VGN (slow, typical, fast).
+
+The DAC's level current
+-----------------------
+
+The DAC's level string returns its current into VGN, so the NMOS loop's pulldowns XNB1 and
+XNB2 take it out of XNF. The current is 0.3 VREF over the rhigh string, so it follows rhigh and
+the temperature rather than the bias unit. An operating point of the DAC on VGN gave 1.59, 2.32
+and 3.53 uA (slow, typical, fast). With the stand-in turned into a 2.4 uA source, as the string
+really returns it, VGN read -0.93, -3.90 and -3.10 mV, and the typical and fast corners missed
+the 2 mV row.
+
+We checked the reading by sweeping the stand-in at typical. VGN fell by 0.6 mV per uA, and yn,
+the top of the reference resistor, sat 45 mV below VGN with 2.4 uA (31 mV with none). XYF was
+sized for XNF at the full two units, so with the DAC's current taken out of XNF the reference
+current fell and the loop's target with it. With no current at all VGN still read -2.45 mV at
+typical, so the old calibration had relied on the sinking stand-in as well.
+
+Fix
+---
+
+- XYF is 4.6u wide (it was 2.3u), near XNF's density with the DAC's current taken out, and XYR
+  is 60u long (31 kohm) to set the reference current back at the three corners.
+- vtbias_dc and loops now load VGN with alkid_dac itself at code 8 in place of the stand-in,
+  so the level current takes its own value at each corner.
+
+The widths and lengths were chosen from hand runs of vtbias_dc at the three corners. With 3.6u
+and the old 28 kohm the error still spread from -0.7 mV at fast to +0.7 mV at slow, and the
+longer resistor took out most of that spread.
+
+Results
+-------
+
+Schematic, `signoff sim signoff/alkid.toml vtbias_dc --corner C -j 1`:
 
 ========  ==========  ==========
 corner    VGN (mV)    VGP (mV)
 ========  ==========  ==========
-slow      -0.56       +0.64
-typical   -1.43       -0.62
-fast      +0.02       +0.31
+slow      +0.13       +0.64
+typical   -0.20       -0.62
+fast      +0.27       +0.32
 ========  ==========  ==========
 
-The NMOS loop keeps its 1 pF pole capacitor, and the fault patch that shrinks it still takes the
-phase margin to 41 deg at typical. The PMOS pole capacitor is 0.3 pF so that rdp charges in
-about 150 ns at slow with the smaller XPS. The loops draw about 52 uA at typical, against the 50 uA
-of the plan.
+The loops draw 47.4 uA at typical, from an operating point of vtbias_dc with the cell on its own
+supply. The NMOS loop's margin and its fault are in doc/notes/vt-loop-margin.rst.
