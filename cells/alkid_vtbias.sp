@@ -12,7 +12,7 @@ XNB2 VGN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1          $ unit NMOS
 * VGN OVER A RESISTOR
 * The DAC's level current (0.3 VREF over its rhigh string, 1.6 to 3.5 uA from slow to fast)
 * returns into VGN and comes out of XNF's two units. XYF is sized for XNF's density with that
-* current taken out, because at the full two units yn sat 45 mV below VGN at typical.
+* current taken out, so yn sits near VGN at typical.
 XYF yd rdn yn VSS sg13_lv_nmos w=4.6u l=2u ng=1
 XYR yn VSS VSS rppd w=0.5u l=60u b=0                      $ 31 kohm, 7.2 uA at typical
 XYD yd yd VDD VDD sg13_lv_pmos w=4u l=4u ng=1

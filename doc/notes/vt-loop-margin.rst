@@ -65,7 +65,7 @@ clone with the fault patch applied by `patch -p1`:
 ========  ==========  ==========  ============  ===========  =============
 corner    PM n (deg)  UGF n       PM p (deg)    PM DAC (deg)  PM n, fault
 ========  ==========  ==========  ============  ===========  =============
-slow      87.0        25.6 MHz    75.1          64.2
+slow      87.0        25.6 MHz    75.1          64.2          17.5
 typical   78.5        23.1 MHz    73.9          72.2          -0.5
-fast      68.9        11.2 MHz    73.3          89.0
+fast      68.9        11.2 MHz    73.3          89.0          8.9
 ========  ==========  ==========  ============  ===========  =============
