@@ -3,7 +3,7 @@
 * NMOS LOOP
 * The replicas carry one bias unit plus VGN over a resistor. The unit falls with the cold
 * and slow corner, where T1's threshold current does not, and VGN rises there, so the sum
-* follows the threshold current of T1 at every corner. 55 copies of T1 share it.
+* follows the threshold current of T1 at every corner. 50 copies of T1 share it.
 XNS rdn VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1           $ unit PMOS
 XNF VDD rdn VGN VSS sg13_lv_nmos w=4u l=2u ng=2           $ VGS near 0.38 V puts rdn at 0.6 V
 XNB1 VGN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1          $ unit NMOS
@@ -11,10 +11,11 @@ XNB2 VGN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1          $ unit NMOS
 
 * VGN OVER A RESISTOR
 * The DAC's level current (0.3 VREF over its rhigh string, 1.6 to 3.5 uA from slow to fast)
-* returns into VGN and comes out of XNF's two units. XYF is sized for XNF's density with that
-* current taken out, so yn sits near VGN at typical.
-XYF yd rdn yn VSS sg13_lv_nmos w=4.6u l=2u ng=1
-XYR yn VSS VSS rppd w=0.5u l=60u b=0                      $ 31 kohm, 7.2 uA at typical
+* returns into VGN and comes out of XNF's two units, so at typical and slow XNF runs below XYF's
+* density and yn sits under VGN. XYR and the replica count are set with that current in place.
+* A wider XYF matched the densities better but leaked 28 nA more in power-down at fast.
+XYF yd rdn yn VSS sg13_lv_nmos w=2.3u l=2u ng=1
+XYR yn VSS VSS rppd w=0.5u l=59.4u b=0                    $ 31 kohm
 XYD yd yd VDD VDD sg13_lv_pmos w=4u l=4u ng=1
 XYM rdn yd VDD VDD sg13_lv_pmos w=4u l=4u ng=1
 XYU yd PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -93,11 +94,6 @@ XRN47 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
 XRN48 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
 XRN49 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
 XRN50 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN51 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN52 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN53 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN54 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN55 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
 
 * PMOS LOOP
 XRP1 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
