@@ -62,14 +62,18 @@ typical, so the old calibration had relied on the sinking stand-in as well.
 Fix
 ---
 
-- XYF is 4.6u wide (it was 2.3u), near XNF's density with the DAC's current taken out, and XYR
-  is 60u long (31 kohm) to set the reference current back at the three corners.
+- XYR is 59.4u long (31 kohm, it was 28 kohm) and the replicas are 50 copies of T1 (they were
+  55), so the loop's target is set back with the DAC's current in place.
 - vtbias_dc and loops now load VGN with alkid_dac itself at code 8 in place of the stand-in,
   so the level current takes its own value at each corner.
 
-The widths and lengths were chosen from hand runs of vtbias_dc at the three corners. With 3.6u
-and the old 28 kohm the error still spread from -0.7 mV at fast to +0.7 mV at slow, and the
-longer resistor took out most of that spread.
+The values were chosen from hand runs of vtbias_dc at the three corners. With XNF's current cut
+by the DAC, XYF's density no longer matches XNF's, and the resistor and the copy count alone
+leave about 2.2 mV between typical and slow. Widening XYF to 4.6u, near XNF's density with the
+DAC's current taken out, closed that gap (with a 31 kohm resistor the error was -0.20, +0.13
+and +0.27 mV at typical, slow and fast). We dropped it because XYF sits at VGS = 0 in power-down,
+where T1's threshold is only 85 mV at fast, and an operating point of the cell in power-down at
+fast drew 163 nA against 135 nA with the 2.3u device.
 
 Results
 -------
@@ -79,10 +83,17 @@ Schematic, `signoff sim signoff/alkid.toml vtbias_dc --corner C -j 1`:
 ========  ==========  ==========
 corner    VGN (mV)    VGP (mV)
 ========  ==========  ==========
-slow      +0.13       +0.64
-typical   -0.20       -0.62
-fast      +0.27       +0.32
+slow      +1.12       +0.64
+typical   -1.08       -0.62
+fast      +0.31       +0.32
 ========  ==========  ==========
 
-The loops draw 47.4 uA at typical, from an operating point of vtbias_dc with the cell on its own
-supply. The NMOS loop's margin and its fault are in doc/notes/vt-loop-margin.rst.
+The loops draw 44.6 uA at typical (45.1 uA before the change), from an operating point of
+vtbias_dc with the cell on its own supply. The NMOS loop's margin and its fault are in
+doc/notes/vt-loop-margin.rst.
+
+At the crossings of scripts/crossings.py the error leaves the row: VGN reads +6.36, -2.99, -5.25
+and +3.59 mV (ss_cold_bcs, ff_hot_low, tt_wcs, tt_bcs), and VGP +7.46, -1.73, -4.84 and +4.18
+mV. Both the bias unit and the resistor term scale with the rppd sheet, which T1's threshold
+current does not, so the tracking holds only where the passives move with the transistors, as
+they do at the locked corners.
