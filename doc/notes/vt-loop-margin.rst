@@ -2,7 +2,7 @@ NMOS VT loop: what sets its phase margin
 ========================================
 
 The NMOS loop has two signal nodes. rdn is the high-impedance node where XNS and the mirror XYM
-source current and the 55 replicas sink it. XNF follows rdn onto VGN, and VGN drives the replica
+source current and the 50 replicas sink it. XNF follows rdn onto VGN, and VGN drives the replica
 gates, the DAC and the 5 kohm, 9.6 pF filter towards VGNF. The loops bench opens the loop at the
 replica gates (RGN) and reads the return ratio as -v(vgn)/v(rgn).
 
@@ -14,8 +14,7 @@ Poles and zeros
   and 44.8 MHz at typical as XNC went from 1 pF to 0.25 pF and to almost nothing (hand runs with
   the earlier 55 replicas).
 - XNF's output resistance, 1 / (gm + gmb) from the operating point, is 10.5 kohm at typical and
-  15 kohm at fast, where XNF carries least. Against
-  the filter it makes a pole-zero pair: a pole near 1 MHz, where the 9.6 pF is driven through
+  15 kohm at fast, where XNF carries least. Against the filter it makes a pole-zero pair: a pole near 1 MHz, where the 9.6 pF is driven through
   both resistances, and a zero at 3.3 MHz, where it is driven through the 5 kohm alone. Above
   the zero the loop gain is cut to a third (a quarter at fast), and by our estimate the pair
   lags by up to 31 deg at typical and 37 deg at fast near 2 MHz.
@@ -38,10 +37,11 @@ Phase at low frequency
 
 The reference path (XYF, XYR, XYD, XYM) feeds rdn positively. Its loop gain is near 0.1 against
 the replicas, so the closed loop is safe, but with the replica gates opened it is larger than
-rdn's own output conductance at typical and fast. rdn then has a net negative conductance, and
-the opened loop has a right-half-plane pole. The return ratio at low frequency is negative
-(-63, -16 and -8.8 at slow, typical and fast), so the bench's phase, 180 deg plus the phase of the return ratio, starts
-near 0 or 360 deg and rises towards the crossover, where a stable loop's would fall. The closed
+rdn's own output conductance. rdn then has a net negative conductance, and the opened loop has
+a right-half-plane pole. The return ratio at low frequency is negative (-63, -16 and -8.8 at
+slow, typical and fast), so its phase at 1 kHz is near +-180 deg. The bench's phase, 180 deg
+plus that of the return ratio, then starts near 0 or 360 deg and rises towards the crossover,
+where a stable loop's would fall. The closed
 loop is stable because the plot of the return ratio circles -1 once anticlockwise, which
 cancels the right-half-plane pole. The margin is still the distance from -180 deg at the single
 crossover, which the bench reads after wrapping it into -180 to 180 deg.
