@@ -41,10 +41,10 @@ rdn's own output conductance. rdn then has a net negative conductance, and the o
 a right-half-plane pole. The return ratio at low frequency is negative (-63, -16 and -8.8 at
 slow, typical and fast), so its phase at 1 kHz is near +-180 deg. The bench's phase, 180 deg
 plus that of the return ratio, then starts near 0 or 360 deg and rises towards the crossover,
-where a stable loop's would fall. The closed
-loop is stable because the plot of the return ratio circles -1 once anticlockwise, which
-cancels the right-half-plane pole. The margin is still the distance from -180 deg at the single
-crossover, which the bench reads after wrapping it into -180 to 180 deg.
+where a stable loop's would fall. The closed loop is stable because the plot of the return
+ratio circles -1 once anticlockwise, which cancels the right-half-plane pole. The margin is
+still the distance from -180 deg at the single crossover, which the bench reads after wrapping
+it into -180 to 180 deg.
 
 With XYM's output moved off rdn in a hand run, the typical return ratio became positive (37
 dB) and the phase started near 180 deg, which confirms the reading. The balance is close. With
