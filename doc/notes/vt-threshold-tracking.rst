@@ -73,7 +73,9 @@ leave about 2.2 mV between typical and slow. Widening XYF to 4.6u, near XNF's de
 DAC's current taken out, closed that gap (with a 31 kohm resistor the error was -0.20, +0.13
 and +0.27 mV at typical, slow and fast). We dropped it because XYF sits at VGS = 0 in power-down,
 where T1's threshold is only 85 mV at fast, and an operating point of the cell in power-down at
-fast drew 163 nA against 135 nA with the 2.3u device.
+fast drew 163 nA against 135 nA with the 2.3u device. With the 4.6u device the supply bench
+read 0.739 uA in power-down at fast, and with the final cell it reads 0.711 uA, as before the
+change (`signoff sim signoff/alkid.toml supply --corner fast -j 1`).
 
 Results
 -------
