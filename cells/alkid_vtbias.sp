@@ -44,82 +44,10 @@ Cw7 zd VSS 2f
 Cw8 zp VSS 2f
 
 * NMOS REPLICAS
-XRN1 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN2 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN3 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN4 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN5 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN6 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN7 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN8 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN9 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN10 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN11 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN12 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN13 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN14 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN15 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN16 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN17 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN18 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN19 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN20 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN21 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN22 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN23 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN24 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN25 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN26 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN27 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN28 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN29 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN30 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN31 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN32 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN33 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN34 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN35 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN36 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN37 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN38 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN39 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN40 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN41 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN42 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN43 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN44 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN45 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN46 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN47 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN48 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN49 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
-XRN50 rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6
+XRN rdn RGN VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6 m=50    $ 50 copies of T1
 
 * PMOS LOOP
-XRP1 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
-XRP2 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
-XRP3 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
-XRP4 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
-XRP5 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
-XRP6 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
-XRP7 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
-XRP8 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
-XRP9 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
-XRP10 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
-XRP11 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
-XRP12 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
-XRP13 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
-XRP14 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
-XRP15 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
-XRP16 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
-XRP17 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
-XRP18 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
-XRP19 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
-XRP20 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
-XRP21 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
-XRP22 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
-XRP23 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
-XRP24 rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6
+XRP rdp RGP VDD VDD sg13_lv_pmos w=3.12u l=1u ng=6 m=24   $ 24 copies of T2
 XPF VSS rdp VGP VGP sg13_lv_pmos w=80u l=0.3u ng=16       $ own well and wide, so that rdp stays near 0.6 V
 XPB1 VGP VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1          $ unit PMOS
 XPB2 VGP VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1          $ unit PMOS
