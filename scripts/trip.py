@@ -38,7 +38,7 @@ FINE_STEPS = 9
 OFFSET_SETTLE_NS = 300
 # Largest time step and relative tolerance. At typical on the nominal models, window 6 at 40 mV
 # (-13.5 mV) moved by 5 uV with a 1 ns step against 0.5 ns, and by 14 uV more with reltol 1e-3
-# against 1e-4, a hundredth of a dB in the trip; each halves the run time.
+# against 1e-4, under 0.002 dB in the trip, and the two together halve the run time.
 MAX_STEP = "1n"
 
 

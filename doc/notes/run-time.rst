@@ -1,0 +1,46 @@
+Run time of the chain and macro decks
+=====================================
+
+CI on a clean clone of commit 4b9854c took 4,142 s, over its 45 minutes. Of its 30,900 s of
+CPU the trim and trip benches took 12,600 and 9,500 s over their 20 samples and the
+whole-macro decks about 7,900 s. We profiled single runs with `rusage all` to see where the
+time goes. The figures below are from scratch runs at typical on the nominal models, with the
+extracted alkid_core of that commit.
+
+Where the time goes
+-------------------
+
+- Nine tenths of a transient is the loading of the device models. The chain holds about 600
+  PSP transistors, and one Newton iteration took about 4 ms. The extracted core's 578
+  parasitic capacitors cost nothing measurable.
+- In the chain (trip and trim), 0.9 us took 1,028 time points and 37 s, with the 0.5 ns step
+  limit setting most of them.
+- In the macro decks, the 50 MHz clock sets the step. The wake deck took 13,387 time points
+  for 1.5 us, and six tenths of them lie within 0.5 ns after a clock edge, where the kit's
+  logic cells and the bridges switch. A smoother clock source or slower clock edges did not
+  change that (5,108 to 5,624 points for 600 ns).
+
+What we changed
+---------------
+
+- The whole-macro decks run at reltol 1e-3 (ngspice's default) in place of 1e-4. The wake
+  deck's first 600 ns took 3,024 time points and 45 s against 5,108 and 68 s. At typical FLAG
+  rose at the same time (770.35 ns), quiet_30mv still gave no hit, crest_triangle,
+  crest_square and crest_repeat read +0.57%, +0.26% and 0.022% (against +0.58%, +0.20% and
+  0.027%), and active_current 308.84 uA (against 308.9 uA). pdrel keeps 1e-4, because its
+  settling bands are fractions of a millivolt on nodes near 0.4 V.
+- The trip and trim chains run at reltol 1e-3 with a 1 ns largest step. Window 6 at 40 mV
+  (-13.5 mV) moved by 5 uV with the step and by 14 uV with the tolerance, under 0.002 dB in
+  the trip. Two mismatch samples of the trip bench gave +0.447 and -0.961 dB. The
+  first agrees with the CI run on commit 4b9854c (+0.450 dB) within 0.003 dB. The second
+  read -0.855 dB there, but that run drew its offset staircase from -6 mV after one rest
+  frame, turned across 1.67 mV and fell back on the wide search, whose resolution is 1.5 mV.
+  With three rest frames the staircase steps by 1 mV from the start and turns between -3.1
+  and -2.1 mV.
+- The VT loops' replicas are one instance with m = 50 and one with m = 24 in place of 74
+  lines. The kit scales each device's threshold mismatch with m, so the sample statistics
+  stay those of separate devices. The chain ran a tenth faster, and vtbias_dc and loops gave
+  the same figures (-1.083 mV and 77.84 deg at typical).
+
+The DAC's unit stacks stay separate instances, because the kit does not scale its width
+mismatch with m and bit 3 carries the trip at code 8.
