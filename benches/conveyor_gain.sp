@@ -1,6 +1,7 @@
 alkid_conveyor gain, flatness and linearity
 .param vdd=1.2
 .param amp=0.005
+.include ../cells/alkid_bias.sp
 .include ../cells/alkid_conveyor.sp
 
 * SUPPLIES AND CONTROLS
@@ -10,11 +11,11 @@ Vpd pd 0 0
 Vpdb pdb 0 {vdd}
 Vset settle 0 pwl(0 0 1n {vdd} 200n {vdd} 201n 0)
 
-* BIAS STAND-IN
-Ibn vdd vbn 5u
-XMRN vbn vbn 0 0 sg13_lv_nmos w=2u l=2u ng=1
-Ibp vbp 0 5u
-XMRP vbp vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=1
+* BIAS
+* The bias cell on the bench supply, so VBN carries its own spread over the corners and the
+* conveyor's supply current stays apart. VREF only sets BIASOK.
+Vbref vref 0 0.5
+XBIAS vdd 0 pd pdb vref vbn vbp biasok alkid_bias
 
 * TONE
 Vcm cm 0 0.6

@@ -1,6 +1,7 @@
 alkid_conveyor operating point, saturation margins and settling after power-down release
 .param vdd=1.2 amp_mv=80 freq=25meg t_release=100n t_settle=230n t_stop=3.1u pd_start=1
 .csparam t_release={t_release} freq={freq}
+.include ../cells/alkid_bias.sp
 .include ../cells/alkid_conveyor.sp
 
 * SUPPLIES AND CONTROLS
@@ -12,11 +13,11 @@ Vpd pd 0 pwl(0 {pd_start*vdd} {t_release} {pd_start*vdd} {t_release+0.5n} 0)
 Vpdb pdb 0 pwl(0 {vdd-pd_start*vdd} {t_release} {vdd-pd_start*vdd} {t_release+0.5n} {vdd})
 Vset settle 0 pwl(0 {pd_start*vdd} {t_release+t_settle} {pd_start*vdd} {t_release+t_settle+0.5n} 0)
 
-* BIAS STAND-IN
-Ibn vdd vbn 5u
-XMRN vbn vbn 0 0 sg13_lv_nmos w=2u l=2u ng=1
-Ibp vbp 0 5u
-XMRP vbp vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=1
+* BIAS
+* The bias cell on the bench supply, so VBN carries its own spread over the corners and the
+* conveyor's supply current stays apart. VREF only sets BIASOK.
+Vbref vref 0 0.5
+XBIAS vdd 0 pd pdb vref vbn vbp biasok alkid_bias
 
 * TONE
 * Present from the start, so the couplings carry it through power-down and release.
