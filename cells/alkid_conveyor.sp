@@ -1,13 +1,13 @@
 .subckt alkid_conveyor VDD VSS VBN VBP PD PDB SETTLE INP INN VG
 
 * LOCAL REFERENCE
-* Half the reference comes from the bias unit on VBN, which holds over the supply, and half from
-* (VDD - VSG) / R, which rises with temperature. Together they keep the follower resistance near
-* a fixed share of Rin at every supply. VBN is low in power-down, so XMREFV needs no switch.
+* Two thirds of the current come from one bias unit on VBN, which holds over the supply. The
+* rest comes from (VDD - VSG) / R, which falls less than the unit at the cold corners.
 XMREF PREF PREF VDD VDD sg13_lv_pmos w=20u l=1u ng=4
-XRREF PREF RREFB VSS rppd w=0.5u l=700u b=0        ; 3.6 uA at slow
+XRREF PREF RREFB VSS rppd w=0.5u l=700u b=0        ; 1.7 uA at slow
 XMREFS RREFB PDB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; narrow, it leaks across the supply in power-down
-XMREFV PREF VBN VSS VSS sg13_lv_nmos w=1.9u l=2u ng=1 ; three quarters of a bias unit
+XMREFX PREF PDB REFV VSS sg13_lv_nmos w=0.5u l=0.25u ng=1 ; on the drain side, where its drop barely moves the current
+XMREFV REFV VBN VSS VSS sg13_lv_nmos w=1.9u l=2u ng=1 ; about one bias unit
 XMREFU PREF PDB VDD VDD sg13_lv_pmos w=0.5u l=0.25u ng=1
 
 * NMOS LINE
@@ -56,7 +56,8 @@ XMBN BN PDB VSS VSS sg13_lv_nmos w=1u l=0.25u ng=1
 * INPUT RESISTOR
 * The centre tap stays open (see conveyor-centre-tap). XCIN cancels the pole that Cf and the
 * output Cgd make across Rz.
-* A fifth of Rin is rsil, whose positive temperature coefficient lifts G at the cold corners.
+* A third of Rin is rsil. Its temperature coefficient lowers Rin at the cold corners and its wider
+* process spread raises Rin with wcs passives, so G holds where the followers alone would move it.
 XRIP XP RSP VSS rppd w=1u l=4.18u b=0
 XRSP RSP RTAP VSS rsil w=0.5u l=34u b=0
 XRSN RTAP RSN VSS rsil w=0.5u l=34u b=0
@@ -64,7 +65,7 @@ XRIN RSN XN VSS rppd w=1u l=4.18u b=0
 XCIN XP XN cap_cmim w=13u l=13u
 
 * FOLD
-XMA AP PREF VDD VDD sg13_lv_pmos w=100u l=1u ng=20   ; with XMSM, 1.7 times the 22 uA signal peak at slow
+XMA AP PREF VDD VDD sg13_lv_pmos w=100u l=1u ng=20   ; with XMSM, 1.4 times the 22 uA signal peak at slow
 XMB BP NREF VSS VSS sg13_lv_nmos w=96u l=1u ng=16
 XMCP ZP VCP AP VDD sg13_lv_pmos w=10u l=0.25u ng=2
 XMCN ZN VCN BP VSS sg13_lv_nmos w=15u l=0.25u ng=3 ; wide, for a small VDSAT at ff and 1.14 V
@@ -94,12 +95,12 @@ XMSM AP SP VDDO VDD sg13_lv_pmos w=20u l=0.25u ng=4
 
 * CASCODE GATES
 XMCPH CPH PD VDD VDD sg13_lv_pmos w=2u l=0.25u ng=1
-XRCP CPH CPA VSS rppd w=0.5u l=90u b=0             ; 0.16 V across XMA at slow
+XRCP CPH CPA VSS rppd w=0.5u l=90u b=0             ; 0.14 V across XMA at slow
 XMCPR VCP VCP CPA VDD sg13_lv_pmos w=1.5u l=0.25u ng=1
 XMCPS VCP NREF VSS VSS sg13_lv_nmos w=6u l=1u ng=1
 XMCNS VCN PREF VDD VDD sg13_lv_pmos w=10u l=1u ng=2
 XMCNR VCN VCN CNA VSS sg13_lv_nmos w=1.5u l=0.25u ng=1
-XRCN CNA VSS VSS rppd w=0.5u l=66u b=0             ; 0.15 V across XMB at slow
+XRCN CNA VSS VSS rppd w=0.5u l=66u b=0             ; 0.12 V across XMB at slow
 XMCND VCN PD VSS VSS sg13_lv_nmos w=0.5u l=0.25u ng=1
 
 * CLASS-AB CONTROL
@@ -120,8 +121,8 @@ XMOH VDDO PD VDD VDD sg13_lv_pmos w=20u l=0.25u ng=4
 XMOP VG ZP VDDO VDD sg13_lv_pmos w=16u l=0.25u ng=4
 XMON VG ZN VSS VSS sg13_lv_nmos w=8u l=0.25u ng=2
 XMZD ZN PD VSS VSS sg13_lv_nmos w=0.5u l=0.25u ng=1
-XRZA ZP VG VSS rppd w=0.5u l=73.4u b=0             ; Rz = Rza || Rzb, 20 kohm at slow
-XRZB VG ZN VSS rppd w=0.5u l=73.4u b=0
+XRZA ZP VG VSS rppd w=0.5u l=73.9u b=0             ; Rz = Rza || Rzb, 20 kohm at slow
+XRZB VG ZN VSS rppd w=0.5u l=73.9u b=0
 XCFA ZP VG cap_cmim w=2u l=2u                       ; damps the output loop
 XCFB VG ZN cap_cmim w=2u l=2u
 
