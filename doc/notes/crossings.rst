@@ -4,7 +4,7 @@ Block benches at the crossings of the ranges
 The locked corners move process, supply, temperature and passives together. We ran the short
 block benches at four crossings as well, with `make crossings` (scripts/crossings.py, which
 writes build/crossings/crossings.toml and calls `signoff sim` for each bench and crossing).
-These runs are outside CI. All figures are schematic, with the cells of commit 1f1c7c4 for the
+These runs are outside CI. All figures are schematic, with the cells of commit 01017a6 for the
 conveyor and of commit 8bee93c for the squarer.
 
 ============  ======================================================
@@ -19,24 +19,25 @@ tt_bcs        tt, 1.2 V, 27 C, bcs
 Results
 -------
 
-==========================  ===========  ==========  ======  ======  ============
-figure                      ss_cold_bcs  ff_hot_low  tt_wcs  tt_bcs  row
-==========================  ===========  ==========  ======  ======  ============
-conveyor_gain.g             2.393        2.281       2.601   2.430   2.375-2.625
-conveyor_gain.flat_db       0.17         0.48        0.16    0.18    0.5
-conveyor_gain.lin_pct       0.88         1.69        0.77    0.83    3
-conveyor high-pass (MHz)    1.77-1.79    1.72-1.75   1.18    1.75    1-2
-squarer_step.i_pos_ua       4.72         2.99        4.10    3.80    1
-squarer_step.i_neg_ua       5.13         2.81        3.96    3.69    1
-squarer high-pass (MHz)     1.64-1.65    1.70-1.84   1.16    1.71    1-2
-==========================  ===========  ==========  ======  ======  ============
+==========================  ===========  ==========  =========  =========  ============
+figure                      ss_cold_bcs  ff_hot_low  tt_wcs     tt_bcs     row
+==========================  ===========  ==========  =========  =========  ============
+conveyor_gain.g             2.420        2.404       2.590      2.486      2.375-2.625
+conveyor_gain.flat_db       0.22         0.24        0.13       0.21       0.5
+conveyor_gain.lin_pct       1.11         1.75        0.74       0.77       3
+conveyor high-pass (MHz)    1.76-1.79    1.73-1.76   1.18-1.20  1.75-1.78  1-2
+conveyor least margin (mV)  23           8           20         20         0
+squarer_step.i_pos_ua       4.72         2.99        4.10       3.80       1
+squarer_step.i_neg_ua       5.13         2.81        3.96       3.69       1
+squarer high-pass (MHz)     1.64-1.65    1.70-1.84   1.16       1.71       1-2
+==========================  ===========  ==========  =========  =========  ============
 
-The conveyor misses its gain row at ff, 1.14 V and 85 C (2.281 against 2.375). Its followers
-run from a local reference whose current is (VDD - VSG) / Rref, so at the lowest supply with
-the fast devices the current falls, the followers' output resistance rises against Rin, and G
-drops. At the same crossing the fold cascodes sit 10 mV inside triode (conveyor_op margin_cn),
-where the saturation row is held at slow only. Both stay listed in signoff/pending under
-crossings. A reference that does not follow the supply is the fix we would try first.
+The conveyor meets its rows at all four crossings, and every branch stays in saturation there
+(the least margin is XMB's in each). Before, G was 2.281 at ff, 1.14 V and 85 C. The followers'
+reference, (VDD - VSG) / Rref, fell with the supply, and at 1.14 V XMB reached the edge of
+saturation and the output devices ran at less current. Two thirds of the reference now come from
+a bias unit on VBN, a third of Rin is rsil, and the NMOS cascode is wider. The analysis and
+the sizes are in conveyor-crossings.rst.
 
 The squarer meets every row at all four crossings. The bias, VT, DAC and whole-macro benches
 have not been run at the crossings yet, because their cells changed while this was written.
