@@ -4,10 +4,9 @@
 * Two thirds of the current come from one bias unit on VBN, which holds over the supply. The
 * rest comes from (VDD - VSG) / R, which falls less than the unit at the cold corners.
 XMREF PREF PREF VDD VDD sg13_lv_pmos w=20u l=1u ng=4
-XRREF PREF RREFB VSS rppd w=0.5u l=700u b=0        ; 1.7 uA at slow
-XMREFS RREFB PDB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; narrow, it leaks across the supply in power-down
-XMREFX PREF PDB REFV VSS sg13_lv_nmos w=0.5u l=0.25u ng=1 ; on the drain side, where its drop barely moves the current
-XMREFV REFV VBN VSS VSS sg13_lv_nmos w=1.9u l=2u ng=1 ; about one bias unit
+XMREFS PREF PDB REFT VSS sg13_lv_nmos w=0.5u l=0.25u ng=1 ; one switch for both branches, so one device leaks in power-down
+XRREF REFT VSS VSS rppd w=0.5u l=520u b=0          ; 1.7 uA at slow
+XMREFV REFT VBN VSS VSS sg13_lv_nmos w=1.9u l=2u ng=1 ; about one bias unit
 XMREFU PREF PDB VDD VDD sg13_lv_pmos w=0.5u l=0.25u ng=1
 
 * NMOS LINE
