@@ -44,8 +44,9 @@ the seven corners. We kept a third of the old resistor branch, which falls less 
 the reference is now:
 
 - XMREFV, a 1.9 um by 2 um NMOS on VBN (about one bias unit, 3.2 uA at slow and 5.2 uA at
-  typical), with the switch XMREFX on its drain side;
-- XRREF at 700 um, 1.7 uA at slow and 2.2 uA at typical.
+  typical);
+- XRREF at 520 um, 1.7 uA at slow and 2.2 uA at typical;
+- one switch, XMREFS, between PREF and both branches.
 
 The reference is 4.9 uA at slow, 7.3 uA at typical and 10.9 uA at fast, so the supply current
 at typical is unchanged (171 uA) and that at slow drops from 114 to 100 uA.
@@ -73,6 +74,27 @@ The wider cascode and the lower currents at slow pulled the response at 150 MHz 
 retrimmed for G. In hand AC sweeps from 10 to 300 MHz the response peaks 0.51 dB above its 25 MHz
 value at tt_wcs and at most 0.39 dB at the other corners.
 
+Results
+-------
+
+Figures from `signoff sim signoff/alkid.toml BENCH --corner C -j 1` at the locked corners and
+from scripts/crossings.py at the crossings, schematic.
+
+==============================  ======  ========  ======  ===========  ==========  ======  ======
+figure                          slow    typical   fast    ss_cold_bcs  ff_hot_low  tt_wcs  tt_bcs
+==============================  ======  ========  ======  ===========  ==========  ======  ======
+conveyor_gain.g                 2.537   2.545     2.576   2.414        2.406       2.597   2.490
+conveyor_gain.flat_db           0.36    0.16      0.26    0.23         0.24        0.13    0.21
+conveyor_gain.lin_pct           1.41    0.74      0.95    1.14         1.75        0.74    0.77
+least margin (mV)               23      -         -11     23           9           21      21
+conveyor_op.settle_ns           280     -         280     -            -           -       275
+==============================  ======  ========  ======  ===========  ==========  ======  ======
+
+The least margin is XMB's everywhere except at fast, where XMCP sits 11 mV inside triode (no row
+holds it there, and it was 27 mV before). The swing settles 280 ns after release at slow and at
+fast, against 320 and 315 ns before. The conveyor draws 100 uA at slow, 172 uA at typical (hand
+run) and 282 uA at fast, and 87 nA at fast in power-down.
+
 Failures met
 ------------
 
@@ -85,9 +107,11 @@ Wide PMOS cascode rolled off the response
 Bias branch leaked in power-down
   Cause: with XMREFV's drain on PREF, which XMREFU holds at VDD in power-down, the conveyor drew
   105 nA at fast in power-down against 88 nA.
-  Fix: a 0.5 um switch on the drain side (XMREFX), which leaves 91 nA. A switch under the
-  source, or a longer or narrower one on the drain, did no better. The drain switch lowers G by
-  about 1%, which the Rz trim took back.
+  A switch of its own in series with it still left 91 to 93 nA, whatever its size or side, and a
+  PMOS switch leaked more.
+  Fix: XMREFS moved above both branches, so one 0.5 um device stands across the supply in
+  power-down, and the old switch under XRREF is gone. The conveyor draws 87 nA at fast. The
+  switch drops 0.17 V at slow, so XRREF was shortened from 700 to 520 um.
 
 Ideal bias stand-in
   Cause: conveyor_gain and conveyor_op fed VBN and VBP from ideal 5 uA sources, so a reference

@@ -4,7 +4,7 @@ Block benches at the crossings of the ranges
 The locked corners move process, supply, temperature and passives together. We ran the short
 block benches at four crossings as well, with `make crossings` (scripts/crossings.py, which
 writes build/crossings/crossings.toml and calls `signoff sim` for each bench and crossing).
-These runs are outside CI. All figures are schematic, with the cells of commit 01017a6 for the
+These runs are outside CI. All figures are schematic, with the cells of commit 6a6fb09 for the
 conveyor and of commit 8bee93c for the squarer.
 
 ============  ======================================================
@@ -22,11 +22,11 @@ Results
 ==========================  ===========  ==========  =========  =========  ============
 figure                      ss_cold_bcs  ff_hot_low  tt_wcs     tt_bcs     row
 ==========================  ===========  ==========  =========  =========  ============
-conveyor_gain.g             2.420        2.404       2.590      2.486      2.375-2.625
-conveyor_gain.flat_db       0.22         0.24        0.13       0.21       0.5
-conveyor_gain.lin_pct       1.11         1.75        0.74       0.77       3
+conveyor_gain.g             2.414        2.406       2.597      2.490      2.375-2.625
+conveyor_gain.flat_db       0.23         0.24        0.13       0.21       0.5
+conveyor_gain.lin_pct       1.14         1.75        0.74       0.77       3
 conveyor high-pass (MHz)    1.76-1.79    1.73-1.76   1.18-1.20  1.75-1.78  1-2
-conveyor least margin (mV)  23           8           20         20         0
+conveyor least margin (mV)  23           9           21         21         0
 squarer_step.i_pos_ua       4.72         2.99        4.10       3.80       1
 squarer_step.i_neg_ua       5.13         2.81        3.96       3.69       1
 squarer high-pass (MHz)     1.64-1.65    1.70-1.84   1.16       1.71       1-2
