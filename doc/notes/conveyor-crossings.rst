@@ -40,16 +40,16 @@ Reference from the bias unit
 The bias unit on VBN holds over the supply, but alone it does not fit. Its current falls
 steeply at the cold corners (3.26 uA at slow against 5.14 uA at typical, alkid_bias by hand)
 because it goes as 1 / (mu R^2). A reference made 90% from it spread G over 2.43 to 2.69 across
-the seven corners. We kept a third of the old resistor branch, which falls less at the cold, so
+the seven corners, with the wider cascode below. We kept a third of the old resistor branch, which falls less at the cold, so
 the reference is now:
 
-- XMREFV, a 1.9 um by 2 um NMOS on VBN (about one bias unit, 3.2 uA at slow and 5.2 uA at
+- XMREFV, a 1.9 um by 2 um NMOS on VBN (about one bias unit, 3.1 uA at slow and 5.1 uA at
   typical);
 - XRREF at 520 um, 1.7 uA at slow and 2.2 uA at typical;
 - one switch, XMREFS, between PREF and both branches.
 
-The reference is 4.9 uA at slow, 7.3 uA at typical and 10.9 uA at fast, so the supply current
-at typical is unchanged (171 uA) and that at slow drops from 114 to 100 uA.
+The reference is 4.9 uA at slow, 7.4 uA at typical and 11.0 uA at fast. The supply current at
+typical is 172 uA against 169 uA before, and that at slow drops from 114 to 100 uA.
 
 Rin with rsil
 -------------
@@ -69,9 +69,9 @@ below). XRCP is at 90 um, moving 10 mV from XMA to XMCP.
 Flatness
 --------
 
-The wider cascode and the lower currents at slow pulled the response at 150 MHz down to
--0.36 dB at slow. XCIN is now 13 um square (254 fF), and Rz (XRZA and XRZB at 73.9 um) was
-retrimmed for G. In hand AC sweeps from 10 to 300 MHz the response peaks 0.51 dB above its 25 MHz
+The wider NMOS cascode and the lower currents at slow pulled the response at 150 MHz down to
+-0.53 dB against 25 MHz at slow. XCIN is now 13 um square (254 fF), which brings it back to
+-0.36 dB, and Rz (XRZA and XRZB at 73.9 um) was retrimmed for G. In hand AC sweeps from 10 to 300 MHz the response peaks 0.51 dB above its 25 MHz
 value at tt_wcs and at most 0.39 dB at the other corners.
 
 Results
