@@ -28,9 +28,10 @@ at slow. The output loop gain T is gm of XMOP and XMON times Rz, not times their
 resistance, because the output must supply the whole signal current through Rz. With 21 uA
 in each output device at slow and 66 uA at fast, gm is 0.84 to 1.39 mS and T is 17 to 25. Rz is
 21 kohm and Rin 3.6 kohm at slow, both rppd. The followers run in weak inversion, so Rs follows
-n UT / Iq. Their current comes from a local reference, a PMOS diode and rppd resistor, and
-tracks (VDD - VSG) / R, so Rs and T move G by 2.4% over the corners. VBN and VBP stay as ports
-and are not used.
+n UT / Iq. Their current comes from a local reference, a PMOS diode fed by one bias unit on
+VBN and by an rppd resistor, which holds better over the supply than the resistor alone, and a
+third of Rin is rsil against the followers' drift with the passives
+(doc/notes/conveyor-crossings.rst). VBP stays a port and is not used.
 
 Bias
 ----
@@ -82,7 +83,7 @@ cascode, class-AB and servo bias   22         32           47
 total                              114        170          255
 =================================  =========  ===========  ========
 
-Typical is 20 uA above the 150 uA budget. The output stage carries most of it, because its
+These are the figures before the reference took its share from VBN (conveyor-crossings.rst gives 100, 172 and 282 uA now). Typical is 20 uA above the 150 uA budget. The output stage carries most of it, because its
 current sets both T and the bandwidth. A reference cut by a fifth (XRREF at 250 um, with Rin
 and XCIN retuned) draws 144 uA at typical and meets the gain, flatness and saturation rows, but
 the swing then settles 75 ns later (395 ns in conveyor_op at slow), so we kept the settling.
