@@ -331,9 +331,11 @@ unless it says otherwise.
        sources its current into VGN. With the right sign, VGN sits 3.9 mV below T1's threshold
        at typical and 3.1 mV at fast.
      - moderate
-     - The stand-in now sources the DAC's 2.4 uA. The loop itself is not yet mended.
-     - vgn_threshold: -3.9 mV at typical and -3.1 mV at fast, missed and listed in
-       signoff/pending; -0.9 mV at slow.
+     - The VT benches load VGN with alkid_dac itself at code 8, whose level current runs
+       from 1.6 uA at slow to 3.5 uA at fast. The NMOS loop's reference resistor and replica
+       count are set with that current in place (doc/notes/vt-threshold-tracking.rst).
+     - vgn_threshold: -1.08, +1.12 and +0.31 mV at typical, slow and fast
+       (`signoff sim signoff/alkid.toml vtbias_dc --corner C`, commit 99c5108).
    * - M4
      - The trip bench read windows 4 and 5, which differed by 1.7% at typical while VG's mean
        still crept after SETTLE.
@@ -355,7 +357,10 @@ unless it says otherwise.
        NMOS loop at typical, a pass that reads nothing, and the planted fault
        vt_pole_cap_shrunk was no longer caught (86.9 deg once wrapped).
      - serious
-     - Each margin is wrapped into -180 to 180 deg. The fault stays in signoff/pending until
-       it is aimed at the part that now sets the NMOS loop's margin.
-     - loops on the final commit: 69.9, 77.2 and 62.3 deg for the NMOS loop at typical, slow
-       and fast.
+     - Each margin is wrapped into -180 to 180 deg. The margin is set by the pole and zero
+       that XNF's output resistance makes with the 5 kohm and 9.6 pF filter on VGN, so XNC
+       is now 0.25 pF, and the planted fault ties the filter capacitor to VGN in place of
+       VGNF (doc/notes/vt-loop-margin.rst, which also explains the phase near 180 deg at
+       1 kHz).
+     - loops: 77.8, 83.3 and 71.0 deg for the NMOS loop at typical, slow and fast; with the
+       fault 0, 10.2 and 12.7 deg (`signoff sim signoff/alkid.toml loops --corner C`).

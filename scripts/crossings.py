@@ -71,7 +71,9 @@ def main(argv=None):
     for bench in args.bench or BENCHES:
         for corner in args.corner or [crossing["name"] for crossing in CROSSINGS]:
             log = OUT / f"{bench}.{corner}.log"
-            command = ["signoff", "sim", str(path.relative_to(ROOT)), bench, "--corner", corner, "-j", args.jobs]
+            runs = OUT / "runs" / f"{bench}_{corner}"
+            command = ["signoff", "sim", str(path.relative_to(ROOT)), bench, "--corner", corner, "-j", args.jobs,
+                       "--out", str(runs.relative_to(ROOT))]
             result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
             log.write_text(result.stdout + result.stderr)
             figures = [line for line in result.stdout.splitlines() if line.startswith(f"{bench} {corner}:")]
