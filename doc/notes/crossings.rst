@@ -39,5 +39,12 @@ saturation and the output devices ran at less current. Two thirds of the referen
 a bias unit on VBN, a third of Rin is rsil, and the NMOS cascode is wider. The analysis and
 the sizes are in conveyor-crossings.rst.
 
-The squarer meets every row at all four crossings. The bias, VT, DAC and whole-macro benches
-have not been run at the crossings yet, because their cells changed while this was written.
+The squarer meets every row at all four crossings. The bias, VT and DAC benches are in
+crossings-bias-vt-dac.rst, where VGN and VGP leave their band with the passives, the DAC's
+level loop fails at ff_hot_low and the bias releases late there. Those misses are listed in
+signoff/pending.
+
+The whole macro wakes at every crossing. `python3 scripts/crossings.py --bench wake -j 1` on
+commit 8e8e637 (extracted core, other blocks schematic) raised FLAG 790.4, 750.3, 770.4 and
+770.4 ns after release at ss_cold_bcs, ff_hot_low, tt_wcs and tt_bcs. quiet_30mv was not run
+at the crossings.
