@@ -21,7 +21,7 @@ CROSSINGS = [
     {"name": "tt_wcs", "process": "tt", "vdd": 1.2, "temp": 27, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
     {"name": "tt_bcs", "process": "tt", "vdd": 1.2, "temp": 27, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
 ]
-BENCHES = ["startup", "loops", "vtbias_dc", "conveyor_op", "conveyor_gain", "squarer_step", "dac", "wake"]
+BENCHES = ["startup", "loops", "vtbias_dc", "conveyor_op", "conveyor_gain", "squarer_step", "dac", "wake", "quiet"]
 
 
 def value(item):

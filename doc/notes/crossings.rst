@@ -46,5 +46,6 @@ signoff/pending.
 
 The whole macro wakes at every crossing. `python3 scripts/crossings.py --bench wake -j 1` on
 commit 8e8e637 (extracted core, other blocks schematic) raised FLAG 790.4, 750.3, 770.4 and
-770.4 ns after release at ss_cold_bcs, ff_hot_low, tt_wcs and tt_bcs. quiet_30mv was not run
-at the crossings.
+770.4 ns after release at ss_cold_bcs, ff_hot_low, tt_wcs and tt_bcs. The quiet deck, run the
+same way with `--bench quiet`, gave no hit at ss_cold_bcs and tt_bcs, the two crossings where
+VGN sits furthest above T1's threshold (+6.4 and +3.6 mV). It was not run at the other two.
