@@ -43,9 +43,9 @@ XMQU KS PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * XMA runs at the current density of a load device, so the amplifier output rests where its
 * own load does and the systematic offset stays small.
 XMA DA AG VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XMPD DA DA SMD VDD sg13_lv_pmos w=1.4u l=2.8u ng=1 ; wide enough that DA keeps XMA saturated at 1.14 V
-XMPX X DA SMX VDD sg13_lv_pmos w=1.4u l=2.8u ng=1
-XMPG VGA DA SMG VDD sg13_lv_pmos w=1.4u l=2.8u ng=1
+XMPD DA DA SMD VDD sg13_lv_pmos w=1.5u l=2.8u ng=1 ; wide enough that DA keeps XMA saturated at 1.14 V
+XMPX X DA SMX VDD sg13_lv_pmos w=1.5u l=2.8u ng=1
+XMPG VGA DA SMG VDD sg13_lv_pmos w=1.5u l=2.8u ng=1
 XMPU DA PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XRMD VDD SMD VSS rhigh w=4u l=62u b=0 ; 50 mV of degeneration for the mirror's matching
 XRMX VDD SMX VSS rhigh w=4u l=62u b=0
