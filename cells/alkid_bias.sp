@@ -13,7 +13,7 @@ Cw2 pbias VSS 5f
 
 * START-UP
 XMSU pbias kick nbias VSS sg13_lv_nmos w=2u l=0.5u ng=1   $ injects into both diodes
-XMSP kick PD VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1       $ weak pull-up, under 1 uA
+XMSP kick PD VDD VDD sg13_lv_pmos w=0.5u l=6.5u ng=1      $ holds the kick at 1.14 V and 85 C
 * XMSN is weaker than a unit, so the kick lets go only once the core is close to its current.
 * With a full unit the core crept up its last 5% with a 45 ns time constant at typical.
 XMSN kick nbias VSS VSS sg13_lv_nmos w=1.75u l=2u ng=1
@@ -28,12 +28,13 @@ Cw3 VBN VSS 20f
 Cw4 VBP VSS 20f
 
 * VBP SLEW BOOST
-* The pair is skewed 6:5 so that the boost is off at balance and engages
-* only when VBP sits more than about 6 mV above pbias.
+* The pair is skewed 2:1 so that the boost is off at balance and engages
+* only when VBP sits more than about 25 mV above pbias. It then lets go early
+* enough at slow that the VBP line does not undershoot far below pbias.
 XMBT1 pbt1 nbias VSS VSS sg13_lv_nmos w=2u l=2u ng=1      $ stacked units, about 2.5 uA
 XMBT2 pbtail nbias pbt1 VSS sg13_lv_nmos w=2u l=2u ng=1
 XMBA pba pbias pbtail VSS sg13_lv_nmos w=6u l=0.5u ng=6
-XMBB pbb VBP pbtail VSS sg13_lv_nmos w=5u l=0.5u ng=5
+XMBB pbb VBP pbtail VSS sg13_lv_nmos w=3u l=0.5u ng=3
 XMBLA pba pba VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 XMBLB pbb pbb VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 XMBOA pbm pba VDD VDD sg13_lv_pmos w=2u l=1u ng=1        $ full copies, so pbo turns in a few ns
