@@ -32,10 +32,28 @@ Misses
   threshold current does not, so the wcs and bcs sheets move the replicas' target by several
   mV of gate voltage. A target that does not follow rppd would be needed, which is a new
   architecture for the loops rather than a resize.
-- At ff_hot_low the DAC's level loop does not hold its level. The level sits at 0.127 V in
-  place of 0.15 V, the opened loop has no crossover, and the unit current falls to 0.69 of the
-  law. The dac bench at that crossing gives a level shift error of -15.5%.
-- dac.iu_law_ratio is just under 0.9 at ss_cold_bcs and tt_bcs (0.892 and 0.891).
-- The bias settles 166.7 ns after release at ff_hot_low, against 150 ns.
+- At ff_hot_low the DAC's level loop did not hold its level. The level sat at 0.127 V in
+  place of 0.15 V, the opened loop had no crossover, and the unit current fell to 0.69 of the
+  law. dac.iu_law_ratio was also just under 0.9 at ss_cold_bcs and tt_bcs (0.892 and 0.891).
+- The bias settled 166.7 ns after release at ff_hot_low, against 150 ns.
 
-None of these was mended here.
+Later changes
+-------------
+
+The DAC and bias misses were mended (doc/notes/dac-mirror-headroom.rst and
+doc/notes/bias-release-low-supply.rst). With those cells, from `signoff sim
+build/crossings/crossings.toml BENCH --corner C -j 1`:
+
+=====================  ===========  ===========  ======  ======  ===========
+figure                 ss_cold_bcs  ff_hot_low   tt_wcs  tt_bcs  row
+=====================  ===========  ===========  ======  ======  ===========
+startup.release_ns     101.1        145.9        98.7    118.9   at most 150
+startup.ramp_ns        27.2         22.6         21.2    24.4    at most 300
+loops.pm_dac_deg       70.9         78.5         71.5    74.7    at least 60
+dac.iu_law_ratio       0.906        0.928        0.935   0.918   0.9 to 1.1
+vtbias_dc.vgn_err_mv   +6.36        -3.52        -5.25   +3.56   -2 to 2
+vtbias_dc.vgp_err_mv   +7.46        -1.73        -4.84   +4.18   -2 to 2
+=====================  ===========  ===========  ======  ======  ===========
+
+VGN at ff_hot_low moved from -2.99 to -3.52 mV, because the DAC now returns its full level
+current into VGN there. The VGN and VGP misses above remain.
