@@ -81,7 +81,13 @@ The plot is the wake deck at typical on the schematic, from `make demo` on the c
 - The DAC unit is two 0.15u x 1u devices in series, T1's own finger, because a single 0.15u x 2u
   device sits about 19 mV lower in threshold and gave 25% more current than its square law.
 - The conveyor is a folded class-AB stage with a transimpedance output and a servo on VG's
-  mean (doc/notes/conveyor-plan.rst). It draws 169 uA at typical against the plan's 150 uA.
+  mean (doc/notes/conveyor-plan.rst). Two thirds of its followers' reference come from a bias
+  unit and a third of Rin is rsil, so that G holds at the crossings of supply, temperature and
+  passives (doc/notes/conveyor-crossings.rst). It draws 172 uA at typical against the plan's
+  150 uA.
+- alkid_bias draws 62.5 uA at typical against the plan's 40 uA. The release within 150 ns at
+  slow and at 1.14 V with fast devices took the extra current
+  (doc/notes/bias-release.rst, bias-release-low-supply.rst).
 - The squarer takes VGN and VGP through a 5 kohm and 9.6 pF filter at the outputs of
   alkid_vtbias, outside its loops, because the squarer's bias resistors carry the gate
   couplings' tone current. The DAC takes the loop node itself. While SETTLE is high, copies of
