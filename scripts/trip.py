@@ -38,8 +38,11 @@ FINE_STEPS = 9
 OFFSET_SETTLE_NS = 300
 # Largest time step and relative tolerance. At typical on the nominal models, window 6 at 40 mV
 # (-13.5 mV) moved by 5 uV with a 1 ns step against 0.5 ns, and by 14 uV more with reltol 1e-3
-# against 1e-4, under 0.002 dB in the trip, and the two together halve the run time.
+# against 1e-4, under 0.002 dB in the trip, and the two together halve the run time. The
+# staircase keeps 0.5 ns, because with 1 ns one sample stopped on a too small time step 2.5 ns
+# after the strobe of the frame where the latch turned.
 MAX_STEP = "1n"
+STAIR_MAX_STEP = "0.5n"
 
 
 def deck(header, netlist, body):
@@ -90,7 +93,7 @@ def staircase(label, low, step, steps, rest=1):
         "alterparam stair_low=$&stair_start",
         f"alterparam stair_step=$&{step}",
         "reset",
-        f"tran 0.5n {OFFSET_SETTLE_NS + 20 + (steps + rest) * 180}n 0 {MAX_STEP}",
+        f"tran 0.5n {OFFSET_SETTLE_NS + 20 + (steps + rest) * 180}n 0 {STAIR_MAX_STEP}",
         "set stairplot = $curplot",
         "setplot const",
         "let frame = 0",

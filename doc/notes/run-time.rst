@@ -37,6 +37,11 @@ What we changed
   frame, turned across 1.67 mV and fell back on the wide search, whose resolution is 1.5 mV.
   With three rest frames the staircase steps by 1 mV from the start and turns between -3.1
   and -2.1 mV.
+- The latch-offset staircase keeps the 0.5 ns step. In the CI run on commit 047390a mismatch
+  sample 2 stopped with a too small time step 2.5 ns after the strobe of the frame where its
+  latch turned (window 2.35 mV), in the trip and the trim bench alike. The same staircase ran
+  through with 0.5 ns and reltol 1e-3, and failed the same way with 1 ns and reltol 1e-4, so
+  the step, not the tolerance, was the cause.
 - The VT loops' replicas are one instance with m = 50 and one with m = 24 in place of 74
   lines. The kit scales each device's threshold mismatch with m, so the sample statistics
   stay those of separate devices. The chain ran a tenth faster, and vtbias_dc and loops gave
