@@ -364,3 +364,25 @@ unless it says otherwise.
        1 kHz).
      - loops: 77.8, 83.3 and 71.0 deg for the NMOS loop at typical, slow and fast; with the
        fault 0, 10.2 and 12.7 deg (`signoff sim signoff/alkid.toml loops --corner C`).
+   * - M7
+     - At the crossings of supply, temperature and passives, the conveyor's gain was 2.281 at
+       ff, 1.14 V and 85 C, the DAC's level loop lost its level there (unit current 0.69 of
+       its law, no loop crossover) and the bias released in 166.7 ns. VGN and VGP left their
+       2 mV band with tt devices and wcs or bcs passives (-5.25 and +3.59 mV).
+     - serious
+     - The conveyor's reference takes two thirds from a bias unit and a third of Rin is rsil
+       (doc/notes/conveyor-crossings.rst); the DAC's mirror is wider for headroom
+       (dac-mirror-headroom.rst); the bias start-up holds its kick longer
+       (bias-release-low-supply.rst). The VT loops' targets follow the rppd sheet, which
+       needs a new loop target, and stay listed in signoff/pending.
+     - crossings.rst and crossings-bias-vt-dac.rst: G 2.406 to 2.597, dac rows and every loop
+       margin met, release at most 147.7 ns, at all seven corners; wake raises FLAG at all
+       four crossings. vgn_err_mv still +6.36 at ss_cold_bcs and -5.25 at tt_wcs.
+   * - M8
+     - With a 1 ns largest step, the latch-offset staircase of mismatch sample 2 stopped with
+       a too small time step 2.5 ns after the strobe of the frame where its latch turned, so
+       trip_mismatch had no value for it (CI on commit 047390a).
+     - moderate
+     - The staircase keeps a 0.5 ns step; the window runs keep 1 ns
+       (doc/notes/run-time.rst).
+     - CI on commit 8d638ee: 20 of 20 samples from -0.82 to +0.83 dB, sample 2 at -0.13 dB.

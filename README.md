@@ -28,49 +28,45 @@ fires on the edge that closes the eighth, and INT is dumped half a cycle later.
 
 ## Results
 
-Figures from `signoff run signoff/alkid.toml` in `.ci/run` on a clean clone of commit 4b9854c
-(2026-12-24). Every whole-macro deck simulates alkid_core from its extracted layout and the
-other blocks from their schematics. Typical is tt, 1.2 V, 27 C; slow is ss, 1.14 V, -40 C with
-wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. That run took 4,142 s, over the 45
-minutes of the goal, and ended SIGNOFF FAIL: every failing row was on signoff/pending, but the
-planted fault vt_pole_cap_shrunk was no longer caught. The fault is now listed in signoff/pending.
-Two changes came after that run and were not run through CI whole: the trip bench reads its
-latch-offset staircase after three frames of rest, and loops wraps each phase margin into
--180 to 180 deg (the run above printed 429.9 deg for the NMOS loop at typical, which is 69.9).
-`signoff sim signoff/alkid.toml trip --corner typical -j 8` on the final cells gave 20 of 20
-samples from -0.84 to +0.59 dB, none needing the wide offset search.
+Figures from `signoff run signoff/alkid.toml` in `.ci/run` on a clean clone of commit 8d638ee
+(2026-12-24, empty HOME). Every whole-macro deck simulates alkid_core from its extracted layout
+and the other blocks from their schematics. Typical is tt, 1.2 V, 27 C; slow is ss, 1.14 V,
+-40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. The run took 2,162 s and
+exited 0 with SIGNOFF OPEN for alkid, where every failing row is a row of the model, the
+sequencer's bench and reset test and its flow, all on signoff/pending, and SIGNOFF PASS for
+core. The planted fault vt_filter_cap_on_loop_node was caught.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
 | wake_80mv (FLAG on 80 mV rms, 25 MHz) | 1 | 1 | 1 | 1 | met |
 | quiet_30mv (hits in 20 frames, 30 mV rms) | at most 0 | 0 | 0 | 0 | met |
-| ready_after_release | at most 300 ns | 210.4 ns | 250.4 ns | 190.3 ns | met |
-| burst_to_flag (worst of four start phases) | at most 600 ns | 415 ns | 410 ns | 440 ns | met |
-| bias_startup_release | at most 150 ns | 135.8 ns | 148.0 ns | 139.0 ns | met |
-| bias_startup_ramp | at most 300 ns | 23.4 ns | 26.5 ns | 15.9 ns | met |
-| vt_loop_n_stability, vt_loop_p_stability | at least 60 deg | 69.9, 73.9 | 77.2, 75.1 | 62.3, 73.3 | met |
-| dac_level_loop_stability | at least 60 deg | 72.2 | 64.2 | 89.2 | met |
+| ready_after_release | at most 300 ns | 190.4 ns | 230.4 ns | 190.3 ns | met |
+| burst_to_flag (worst of four start phases) | at most 600 ns | 440 ns | 435 ns | 440 ns | met |
+| bias_startup_release | at most 150 ns | 88.3 ns | 147.7 ns | 107.6 ns | met |
+| bias_startup_ramp | at most 300 ns | 22.9 ns | 25.0 ns | 15.6 ns | met |
+| vt_loop_n_stability, vt_loop_p_stability | at least 60 deg | 77.8, 73.9 | 83.3, 75.1 | 70.9, 73.3 | met |
+| dac_level_loop_stability | at least 60 deg | 72.7 | 67.2 | 77.3 | met |
 | function_typical (failed steps) | at most 0 | 0 | | | met |
-| crest_triangle, crest_square | within 20% | +0.58%, +0.20% | | | met |
-| trip_mismatch (20 samples) | within 1.5 dB | -0.85 to +0.60 dB | | | met |
-| active_current (sequencer not counted) | at most 400 uA | 308.9 uA | | | met |
-| powerdown_current (sequencer not counted) | at most 1 uA | | | 0.711 uA | met |
+| crest_triangle, crest_square | within 20% | +0.55%, +0.96% | | | met |
+| trip_mismatch (20 samples) | within 1.5 dB | -0.82 to +0.83 dB | | | met |
+| active_current (sequencer not counted) | at most 400 uA | 312.8 uA | | | met |
+| powerdown_current (sequencer not counted) | at most 1 uA | | | 0.712 uA | met |
 | model_window, seq_bench, seq_reset, flow rows | | | | | not built yet |
-| false_wake_30mv (stretch, an estimate from .noise) | at most 1 per hour | 2.6e-76 | | | met (up to 2.2e-40) |
-| burst_to_flag_20mhz and _30mhz (stretch) | at most 600 ns | 370 ns | 410 ns | 350 ns | met |
-| trip_after_trim (stretch, 20 samples) | within 0.5 dB | -0.35 to +0.25 dB | | | met |
+| false_wake_30mv (stretch, an estimate from .noise) | at most 1 per hour | 1.4e-82 | | | met (up to 2.3e-46) |
+| burst_to_flag_20mhz and _30mhz (stretch) | at most 600 ns | 350 ns | 390 ns | 350 ns | met |
+| trip_after_trim (stretch, 20 samples) | within 0.5 dB | -0.30 to +0.24 dB | | | met |
 
-The loop margins are those of `signoff sim signoff/alkid.toml loops --corner C` on the final
-commit, with the wrapped figure; the CI run printed the same values at slow and fast.
+The trip's 20 samples have an RMS of 0.47 dB, a little above the 0.45 dB aimed at, with 0.67 dB
+of room to the row at the worst sample.
 
-The project's own rows hold the blocks' budgets. The conveyor's gain (2.519 to 2.569),
-flatness (at most 0.23 dB), linearity (0.84% at slow), headroom (+40 mV at slow) and high-pass
-corners, VGP within 0.7 mV of its threshold, the squarer's halves, the DAC's square law, the
-co-simulated frame, crest_repeat (0.03%), trip_window_agree (at most 0.21%) and settle_margin
-(+20.0, +114.8 and +6.9 ns) are met at every corner. vgn_threshold misses at typical (-3.9 mV)
-and fast (-3.1 mV), once the VT benches load VGN with the DAC's level current of the right sign
-(doc/design_review.rst, M3). No deck of the run needed ngspice's transient fallback for its
-operating point.
+The project's own rows hold the blocks' budgets, and each is met at every corner it is set at:
+the conveyor's gain (2.537 to 2.576), flatness (at most 0.36 dB), linearity (1.41% at slow),
+headroom (+22.6 mV at slow) and high-pass corners, VGN within 1.13 mV and VGP within 0.64 mV of
+their thresholds, the squarer's halves, the DAC's square law (0.919 to 0.928), the
+co-simulated frame, crest_repeat (0.17%), trip_window_agree (at most 0.14%) and settle_margin
+(+20.2, +122.6 and +64.5 ns). No deck of the run needed ngspice's transient fallback for its
+operating point. At the crossings of supply, temperature and passives, outside CI, VGN and VGP
+leave their band (doc/notes/crossings-bias-vt-dac.rst), which stays on signoff/pending.
 
 ![INT, HOLD, READY, HIT and FLAG in the wake deck at typical](doc/wake_typical.png)
 
@@ -150,9 +146,9 @@ ranges, outside CI (doc/notes/crossings.rst).
 
 ![alkid_core as drawn](doc/core_layout.png)
 
-CI's wall time was 4,142 s on 8 cores for `.ci/run` on a clean clone of commit 4b9854c, of
-which the models configuration's rows took 4,039 s. That is over the 45 minutes that CI may
-take, and it stays listed in signoff/pending (ci_time). The trim and trip benches took 12,600 and
-9,500 s of CPU over their 20 samples, and the whole-macro decks about 7,900 s, of 30,900 s. The decks
-now run with ngspice's KLU solver and the macro decks with a 0.5 ns largest step, which took a
-wake run at typical from 225 to 170 s in a scratch comparison with the same FLAG time.
+CI's wall time was 2,162 s on 8 cores for `.ci/run` on a clean clone of commit 8d638ee, of
+which the models configuration's rows took 2,084 s. The trim and trip benches took about 5,900
+and 4,900 s of CPU over their 20 samples and the whole-macro decks about 4,700 s, against
+12,600, 9,500 and 7,900 s on commit 4b9854c. The macro decks and the trip's window runs use
+reltol 1e-3, the window runs a 1 ns largest step, and the VT loops' replicas are two instances
+with a multiplier (doc/notes/run-time.rst).
