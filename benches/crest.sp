@@ -6,8 +6,6 @@ ALKID crest: window voltage of one 60 mV rms wave at DAC code 0, wave set by the
 .param vdd=1.2 freq=25meg thr_code=0 shape=0 tone_delay=0 t_release=100n t_stop=1.05u
 .param sine_peak={60e-3*sqrt(2)} triangle_peak={60e-3*sqrt(3)} square_peak=62.11e-3
 .csparam t_stop={t_stop}
-* The clock's edges set most time points, and reltol 1e-3 takes two fifths of them away.
-.options method=gear reltol=1e-3
 
 * DEFINED START
 * PD is high from the start, so the run begins at the power-down operating point.

@@ -2,8 +2,6 @@ ALKID frame: the co-simulated sequencer's settle count and frame period against 
 .include ../cells/alkid_top.sp
 .include macro_fixture.sp
 .param vdd=1.2 t_release=100n t_stop=1.25u
-* The clock's edges set most time points, and reltol 1e-3 takes two fifths of them away.
-.options method=gear reltol=1e-3
 
 * DEFINED START
 * PD is high from the start, so the run begins at the power-down operating point.

@@ -5,8 +5,6 @@ ALKID function: supply ramp, late reference, quiet, power-down, release, wake, q
 .param vref_start=0 vref_on=1.6u vref_rise=100n
 .param t_down1=3.0u t_up1=3.3u t_wake=4.2u t_quiet=4.9u t_down2=5.5u t_end=5.8u
 .csparam t_down1={t_down1} t_up1={t_up1} t_wake={t_wake} t_quiet={t_quiet} t_end={t_end}
-* The clock's edges set most time points, and reltol 1e-3 takes two fifths of them away.
-.options method=gear reltol=1e-3
 
 * SUPPLY AND POWER-DOWN
 * VDD ramps in 1 us with PD low, and the host's reference only comes up after it.

@@ -1,6 +1,10 @@
 * Whole-macro fixture. The deck defines the supply node vdd, the PD source node pdsrc and the
 * tone legs srcp and srcn; this file adds the macro, its sequencer and the bench's other sources.
 
+* SIMULATOR
+* The clock's edges set most time points, and reltol 1e-3 takes two fifths of them away.
+.options method=gear reltol=1e-3
+
 .param vref_volts=0.5 vref_start=0.5 vref_on=1n vref_rise=1n
 .param fclk=50meg clk_delay=10n thr_code=8
 .param thr3={floor(thr_code/8)} thr2={floor(thr_code/4)-2*floor(thr_code/8)}

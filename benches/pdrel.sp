@@ -3,6 +3,7 @@ ALKID pdrel: power-down release to ready, and the chain's settling against READY
 .include macro_fixture.sp
 .param vdd=1.2 amp_mv=80 freq=25meg t_release=100n t_stop=2.7u
 .csparam t_release={t_release} t_stop={t_stop} freq={freq}
+* Tighter than the fixture's, because the settling bands are fractions of a millivolt.
 .options method=gear reltol=1e-4
 
 * DEFINED START

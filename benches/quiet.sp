@@ -2,8 +2,6 @@ ALKID quiet: 30 mV rms at 25 MHz gives no hit in 20 frames
 .include ../cells/alkid_top.sp
 .include macro_fixture.sp
 .param vdd=1.2 amp_mv=30 freq=25meg t_release=100n
-* The clock's edges set most time points, and reltol 1e-3 takes two fifths of them away.
-.options method=gear reltol=1e-3
 
 * DEFINED START
 * PD is high from the start, so the run begins at the power-down operating point.

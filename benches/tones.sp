@@ -4,8 +4,6 @@ ALKID tones: burst to FLAG at 80 mV rms, tone frequency set by the segments runn
 .param vdd=1.2 amp_mv=80 freq=20meg t_release=100n burst_after=400n t_stop=1.35u
 .param t_burst={t_release+burst_after}
 .csparam t_burst={t_burst} t_stop={t_stop}
-* The clock's edges set most time points, and reltol 1e-3 takes two fifths of them away.
-.options method=gear reltol=1e-3
 
 * DEFINED START
 * PD is high from the start, so the run begins at the power-down operating point.

@@ -3,8 +3,6 @@ ALKID wake: 80 mV rms at 25 MHz raises FLAG
 .include macro_fixture.sp
 .param vdd=1.2 amp_mv=80 freq=25meg t_release=100n
 .csparam t_release={t_release}
-* The clock's edges set most time points, and reltol 1e-3 takes two fifths of them away.
-.options method=gear reltol=1e-3
 
 * DEFINED START
 * PD is high from the start, so the run begins at the power-down operating point.

@@ -375,9 +375,9 @@ unless it says otherwise.
        (dac-mirror-headroom.rst); the bias start-up holds its kick longer
        (bias-release-low-supply.rst). The VT loops' targets follow the rppd sheet, which
        needs a new loop target, and stay listed in signoff/pending.
-     - crossings.rst and crossings-bias-vt-dac.rst: G 2.406 to 2.597, dac rows and every loop
+     - Schematic runs of crossings.rst and crossings-bias-vt-dac.rst: G 2.406 to 2.597, dac rows and every loop
        margin met, release at most 147.7 ns, at all seven corners; wake raises FLAG at all
-       four crossings. vgn_err_mv still +6.36 at ss_cold_bcs and -5.25 at tt_wcs.
+       four crossings (extracted core). vgn_err_mv still +6.36 at ss_cold_bcs and -5.25 at tt_wcs.
    * - M8
      - With a 1 ns largest step, the latch-offset staircase of mismatch sample 2 stopped with
        a too small time step 2.5 ns after the strobe of the frame where its latch turned, so
@@ -385,4 +385,4 @@ unless it says otherwise.
      - moderate
      - The staircase keeps a 0.5 ns step; the window runs keep 1 ns
        (doc/notes/run-time.rst).
-     - CI on commit 8d638ee: 20 of 20 samples from -0.82 to +0.83 dB, sample 2 at -0.13 dB.
+     - CI on commit 8d638ee (extracted core, other blocks schematic): 20 of 20 samples from -0.82 to +0.83 dB, sample 2 at -0.13 dB.

@@ -41,7 +41,7 @@ OFFSET_SETTLE_NS = 300
 # against 1e-4, under 0.002 dB in the trip, and the two together halve the run time. The
 # staircase keeps 0.5 ns, because with 1 ns one sample stopped on a too small time step 2.5 ns
 # after the strobe of the frame where the latch turned.
-MAX_STEP = "1n"
+WINDOW_MAX_STEP = "1n"
 STAIR_MAX_STEP = "0.5n"
 
 
@@ -70,7 +70,7 @@ def window_body(codes):
                 f"alterparam thr_code={code}",
                 f"alterparam amp_mv={amplitude}",
                 "reset",
-                f"tran 0.5n {stop} 0 {MAX_STEP}",
+                f"tran 0.5n {stop} 0 {WINDOW_MAX_STEP}",
             ]
             record = f"code = {code} amplitude_mv = {amplitude}"
             for window in READ_WINDOWS:
