@@ -28,10 +28,10 @@ fires on the edge that closes the eighth, and INT is dumped half a cycle later.
 
 ## Results
 
-Figures from `signoff run signoff/alkid.toml` in `.ci/run` on a clean clone of commit 8d638ee
-(2026-12-24, empty HOME). Every whole-macro deck simulates alkid_core from its extracted layout
+Figures from `signoff run signoff/alkid.toml` in `.ci/run` on a clean clone of commit 5cd982f
+(2026-12-25, empty HOME). Every figure was the same in the run on commit 8d638ee. Every whole-macro deck simulates alkid_core from its extracted layout
 and the other blocks from their schematics. Typical is tt, 1.2 V, 27 C; slow is ss, 1.14 V,
--40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. The run took 2,162 s and
+-40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. The run took 2,254 s and
 exited 0 with SIGNOFF OPEN for alkid, where every failing row is a row of the model, the
 sequencer's bench and reset test and its flow, all on signoff/pending, and SIGNOFF PASS for
 core. The planted fault vt_filter_cap_on_loop_node was caught.
@@ -146,8 +146,9 @@ ranges, outside CI (doc/notes/crossings.rst).
 
 ![alkid_core as drawn](doc/core_layout.png)
 
-CI's wall time was 2,162 s on 8 cores for `.ci/run` on a clean clone of commit 8d638ee, of
-which the models configuration's rows took 2,084 s. The trim and trip benches took about 5,900
+CI's wall time was 2,254 s on 8 cores for `.ci/run` on a clean clone of commit 5cd982f, of
+which the models configuration's rows took 2,165 s (2,162 s in all on commit 8d638ee), against
+the 30 minutes aimed at. The trim and trip benches took about 5,900
 and 4,900 s of CPU over their 20 samples and the whole-macro decks about 4,700 s, against
 12,600, 9,500 and 7,900 s on commit 4b9854c. The macro decks and the trip's window runs use
 reltol 1e-3, the window runs a 1 ns largest step, and the VT loops' replicas are two instances
