@@ -39,7 +39,7 @@ $(PYTHON): requirements.txt
 venv: $(PYTHON)
 
 # MAIN JOB
-demo: rtl $(PYTHON)
+demo: rtl layout $(PYTHON)
 	$(PYTHON) scripts/demo.py
 
 # TESTS

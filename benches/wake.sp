@@ -15,8 +15,11 @@ BTONEP srcp 0 V = 0.6 + {amp_mv*1e-3/sqrt(2)}*sin({2*pi*freq}*time + {pi/4})
 BTONEN srcn 0 V = 0.6 - {amp_mv*1e-3/sqrt(2)}*sin({2*pi*freq}*time + {pi/4})
 
 .control
-save v(flag) v(ready)
+save v(flag) v(ready) v(hit) v(xdut.int) v(xdut.xcore.hold)
 tran 0.5n 1.5u
+* The waveforms for the demo's plot (scripts/demo.py).
+set wr_singlescale
+wrdata wake_waves.txt v(xdut.int) v(xdut.xcore.hold) v(hit) v(flag) v(ready)
 meas tran flag_end find v(flag) at=1.49u
 meas tran flag_at when v(flag)=$&half_supply rise=1
 let flag_high = flag_end gt half_supply

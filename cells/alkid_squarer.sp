@@ -8,14 +8,14 @@ XMSI2 SETTLEB SETTLE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XC1 G1 VG cap_cmim w=18.5u l=18.5u ; 515f, about 20x the G1 load with the rppd end of XR1; 0.952 at 25 MHz, as G2
 XMP1N VGN PDB B1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XR1 B1 G1 VSS rppd w=0.5u l=390u b=0 ; about 200 kohm, corner 1.4 MHz; rppd alone keeps it in 1 to 2 MHz over the corners
-XMS1 VGN SETTLE G1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small, for little charge injection
+XMS1 VGN SETTLE G1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ; four times the first cut: at slow 0.3 um left G1 off VGN when SETTLE fell (window-settling)
 XMD1 G1 PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * T2 GATE COUPLING AND BIAS
 XC2 G2 VG cap_cmim w=21.2u l=21.2u ; 675f, about 20x the G2 load with the rppd end of XR2; 0.952 at 25 MHz, as G1
 XMP2P VGP PD B2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XR2 B2 G2 VSS rppd w=0.5u l=270u b=0 ; about 140 kohm, corner 1.4 MHz, rppd alone as for XR1
-XMS2 VGP SETTLEB G2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMS2 VGP SETTLEB G2 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; with XMS1, the two gates store offsets within 8% of each other at slow
 XMD2 G2 PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * SQUARE-LAW PAIR

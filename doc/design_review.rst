@@ -386,3 +386,71 @@ unless it says otherwise.
      - The staircase keeps a 0.5 ns step; the window runs keep 1 ns
        (doc/notes/run-time.rst).
      - CI on commit 8d638ee (extracted core, other blocks schematic): 20 of 20 samples from -0.82 to +0.83 dB, sample 2 at -0.13 dB.
+
+Review of the corners closed and the core drawn
+-----------------------------------------------
+
+The review of commit 452b960 reran CI on a clean clone and read each window of the chain and of
+the whole macro with the extracted core (R7 to R12 of the design review's findings). The last
+column gives the run named in it; CI on a clean clone is the one recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - R7
+     - Whole macro, extracted core, slow, 60 mV rms from release at code 8: the judged windows
+       read 33.2 down to 25.7 mV against 24.4 mV settled and came within 2% only at the ninth
+       window; HOLD rose from 0.382 to 0.442 V meanwhile. pdrel did not read the integrator.
+     - serious
+     - The dump and HOLD sampler switches are 32 um, VR takes its fast-start current into six
+       diode copies, and the squarer's settle switches are 1.2 and 3 um
+       (doc/notes/window-settling.rst, with six recorded attempts). The window left open
+       comes from the tone stored on the squarer's and the conveyor's gate couplings as SETTLE
+       falls.
+     - pdrel now reads INT less HOLD before each of twelve strobes, with a tone above the trip
+       and with none, and ready_after_release and settle_margin count the window's settling.
+       First judged window +3.5%, +7.2% and +1.1% at typical, slow and fast with the tone
+       (`signoff sim signoff/alkid.toml pdrel --corner C`): ready_after_release and
+       settle_margin stay on signoff/pending at typical and slow. window_headroom (new, slow):
+       17.28 mV.
+   * - R8
+     - The chain fixture's windows 6 and 7 at slow read 17.3 and 20.1 mV against 23.6 mV
+       settled, so the trip bench at slow gave 16.4% window agreement and a trip from unsettled
+       windows.
+     - moderate
+     - With R7's cells the chain at slow is within 0.3% from window 6 on. Trip, trim,
+       threshold and noise read windows 6 to 9, each consecutive pair as its mean because the
+       windows alternate by about 1% with the tone's phase, and print window_agree_pct.
+     - threshold_window_agree and noise_window_agree (new) at every corner, trip_window_agree
+       over 20 samples at typical.
+   * - R9
+     - No figure gave the macro's threshold at each corner.
+     - moderate
+     - The threshold bench (scripts/trip.py --nominal) prints the settled nominal trip at
+       code 8 with its margins to 80 and 30 mV rms.
+     - threshold_wake_margin and threshold_quiet_margin (new, at least 1 dB) at every corner.
+   * - R10
+     - The plan gave the latch's hold stage as a NOR SR; the cell has two inverters into a
+       NAND SR.
+     - minor
+     - The plan now gives the cell as drawn, so plan_latch_sr left signoff/pending.
+     - signoff/pending.
+   * - R11
+     - The core's layout script has its own channel router.
+     - minor
+     - The script stays as it is; a block drawn later routes its nets by short explicit track
+       lists.
+     - Nothing to run.
+   * - R12
+     - On a fresh clone with an empty HOME, `make demo` stopped after 19 s: it built the
+       sequencer and the venv, not the core's layout that every macro deck needs.
+     - serious
+     - `make demo` builds the layout, and .ci/run runs it first, on the clean checkout, and
+       fails when it fails. The wake deck writes its own waveforms, so the demo runs one deck.
+     - .ci/run's first step.

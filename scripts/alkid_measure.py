@@ -1,11 +1,8 @@
 """Figures that the ALKID benches compute from what their decks write."""
 
-import argparse
 import math
-import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -147,7 +144,55 @@ def latest_settling(settle_times):
     return max(settle_times.items(), key=lambda item: item[1])
 
 
-def pdrel(folder):
+# WINDOW SETTLING
+# Every judged window must lie within 2% of the settled one, or within 0.5 mV where the window is
+# small. The settled window is the mean of the last two, because a 25 MHz tone starts every
+# other window on the opposite phase, and the two before them must agree with it.
+WINDOW_SHARE = 0.02
+WINDOW_FLOOR = 0.5e-3
+WINDOW_LENGTH = 160e-9
+FRAME = 180e-9
+
+
+def window_records(path):
+    """Strobe times and INT - HOLD before each strobe after READY, as the pdrel deck writes them."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    found = records(path.read_text(), "strobe_at")
+    strobes = [spice_number(record["strobe_at"]) for record in found]
+    windows = [spice_number(record["window_v"]) for record in found]
+    if any(abs(later - earlier - FRAME) > 1e-9 for earlier, later in zip(strobes, strobes[1:])):
+        raise MeasureError(f"{path.name}: the strobes are not one frame apart")
+    return strobes, windows
+
+
+def window_settling(strobes, windows):
+    """Settled window, worst error of the judged windows, band, and the opening of the first judged
+    window from which every later one lies within the band.
+
+    The first window after READY is discarded by the sequencer, so the judged windows start with
+    the second one.
+    """
+    if len(strobes) != len(windows) or len(windows) < 6:
+        raise MeasureError("the window settling needs six or more windows, each with its strobe")
+    settled = (windows[-1] + windows[-2]) / 2
+    band = max(WINDOW_SHARE * abs(settled), WINDOW_FLOOR)
+    earlier = (windows[-3] + windows[-4]) / 2
+    if abs(earlier - settled) > DRIFT_SHARE * band:
+        raise MeasureError(f"the windows still drift by {1e3 * (earlier - settled):.3f} mV over the last two frames")
+    judged = windows[1:]
+    outside = [index for index, value in enumerate(judged) if abs(value - settled) > band]
+    if outside and outside[-1] >= len(judged) - 2:
+        raise MeasureError("the last two windows differ from each other by more than twice the band")
+    first = outside[-1] + 2 if outside else 1
+    worst = max(abs(value - settled) for value in judged)
+    return settled, worst, band, strobes[first] - WINDOW_LENGTH
+
+
+def pdrel(folder, quiet_folder=None):
+    """Settling after release: the bias nodes and VG's swing from the tone run, and the judged
+    windows of the tone run and of the quiet run, if there is one."""
     folder = Path(folder)
     for name in ("pdrel_times.txt", "pdrel.txt"):
         if not (folder / name).exists():
@@ -173,15 +218,38 @@ def pdrel(folder):
     settle_times["vg_swing"] = settled_at(scale, relative, SWING_BAND, "VG's swing", STEADY_PERIOD)
     if ready <= release:
         raise MeasureError("READY did not rise after release")
+    window_lines = []
+    runs = [("tone", folder)] + ([("quiet", Path(quiet_folder))] if quiet_folder is not None else [])
+    for label, run_folder in runs:
+        strobes, windows = window_records(run_folder / "pdrel_windows.txt")
+        settled, worst, band, settled_from = window_settling(strobes, windows)
+        # Settled by the first judged window, the windows bound nothing earlier, so they only
+        # count once a later window is the first within the band.
+        if settled_from > strobes[1] - WINDOW_LENGTH + 1e-9:
+            settle_times[f"window_{label}"] = settled_from
+        window_lines += [
+            f"window_{label}_mv = {settled * 1e3:.3f}",
+            f"window_{label}_err_mv = {worst * 1e3:.3f}",
+            f"window_{label}_err_pct = {100 * worst / abs(settled):.2f}",
+            f"window_{label}_band_mv = {band * 1e3:.3f}",
+            f"window_{label}_settled_ns = {(settled_from - release) * 1e9:.2f}",
+        ]
     last_name, last_time = latest_settling(settle_times)
     for name, time in settle_times.items():
+        if name.startswith("window_"):
+            continue
         label = re.sub(r"\W+", "_", name.replace("v(xdut.", "")).strip("_")
         print(f"settle_{label}_ns = {(time - release) * 1e9:.2f}")
+    for line in window_lines:
+        print(line)
+    margin = ready + 200e-9 - last_time
     print(f"slowest node: {last_name}")
     print(f"vg_swing_mv = {final_amplitude * 1e3:.3f}")
-    print(f"ready_ns = {(ready - release) * 1e9:.2f}")
+    print(f"ready_at_ns = {(ready - release) * 1e9:.2f}")
+    # Ready counts only once the chain has settled by the first judged window, 200 ns after READY.
+    print(f"ready_ns = {(ready - release + max(0.0, -margin)) * 1e9:.2f}")
     print(f"settle_ns = {(last_time - release) * 1e9:.2f}")
-    print(f"settle_margin_ns = {(ready + 200e-9 - last_time) * 1e9:.2f}")
+    print(f"settle_margin_ns = {margin * 1e9:.2f}")
 
 
 def square_law_fit(amplitudes, window_volts):
@@ -297,22 +365,3 @@ def run_ngspice(folder, name, text):
     errors = [line for line in output.splitlines() if re.match(r"\s*(Error|ERROR)\b", line) and "measure" not in line]
     if done.returncode != 0 or errors:
         raise MeasureError(f"ngspice failed in {name}: {errors[:1] or done.returncode}")
-
-
-# COMMANDS
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("command", choices=["pdrel"])
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
-    try:
-        {"pdrel": pdrel}[args.command](args.dir)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -62,13 +62,18 @@ def main():
         "RNOISEIN noisein 0 1k",
         ".control",
         "save v(int) v(xcore.hold)",
-        "tran 0.2n 1240n",
-        "* the fifth window, in the settled chain, just before its strobe",
-        "let read_at = 320n + 5*180n - 20n - 0.2n",
-        "meas tran int_at find v(int) at=$&read_at",
-        "meas tran hold_at find v(xcore.hold) at=$&read_at",
-        "let window = int_at - hold_at",
-        'echo "window_v = $&window" > window.txt',
+        "tran 0.2n 1960n",
+        "* windows 6 to 9 in the settled chain, just before their strobes; consecutive windows",
+        "* start at opposite tone phases, so each pair is read as its mean, and the later pair counts",
+        "let w = 6",
+        "while w le 9",
+        "  let read_at = 300n + w*180n - 0.2n",
+        "  meas tran int_at find v(int) at=$&read_at",
+        "  meas tran hold_at find v(xcore.hold) at=$&read_at",
+        "  let window = int_at - hold_at",
+        '  echo "window = $&w window_v = $&window int_v = $&int_at" >> window.txt',
+        "  let w = w + 1",
+        "end",
         f"alterparam rforce={RFORCE}",
         "alterparam force_level=$&int_at",
         "alterparam amp_mv=0",
@@ -81,8 +86,14 @@ def main():
         ".endc",
         ".end", ""])
     try:
+        (folder / "window.txt").unlink(missing_ok=True)
         measure.run_ngspice(folder, "noise", deck)
-        mean = measure.spice_number(measure.records((folder / "window.txt").read_text(), "window_v")[0]["window_v"])
+        records = measure.records((folder / "window.txt").read_text(), "window")
+        if [round(measure.spice_number(record["window"])) for record in records] != [6, 7, 8, 9]:
+            raise measure.MeasureError("window.txt does not hold windows 6 to 9")
+        volts = [measure.spice_number(record["window_v"]) for record in records]
+        mean = (volts[2] + volts[3]) / 2
+        agreement = abs(measure.percent_against(mean, (volts[0] + volts[1]) / 2))
         rows = [line.split() for line in (folder / "spectrum.txt").read_text().splitlines() if line.strip()]
         frequencies = [float(row[0]) for row in rows]
         densities = [float(row[1]) for row in rows]
@@ -92,6 +103,7 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"window_mv = {mean * 1e3:.4f}")
+    print(f"window_agree_pct = {agreement:.4f}")
     print(f"sigma_mv = {sigma * 1e3:.5f}")
     print(f"false_wakes_per_hour = {rate:.4g}")
     print("note: an estimate from .noise at a window's operating point, not a periodic noise analysis")

@@ -19,16 +19,35 @@ ROOT = Path(__file__).resolve().parents[1]
 # burst: four start phases spread over one 180 ns frame.
 # crest: the sine read first and again last with its tone 5 ns later, then the triangle and square.
 # tones: the latency row at 20 and 30 MHz.
+# pdrel: release with a 60 mV rms tone above the trip, and with none; each run in a folder of its own.
 SEGMENTS = {
+    "pdrel": ("benches/pdrel.sp", [{"amp_mv": "60"}, {"amp_mv": "0"}]),
     "burst": ("benches/burst.sp", [{"burst_after": f"{start}n"} for start in (400, 445, 490, 535)]),
     "crest": ("benches/crest.sp", [{"shape": "0"}, {"shape": "1"}, {"shape": "2"}, {"shape": "0", "tone_delay": "5n"}]),
     "tones": ("benches/tones.sp", [{"freq": "20meg"}, {"freq": "30meg"}]),
 }
 
 
+# ngspice lower-cases the strings of a .model card, so the sequencer's compiled RTL is reached
+# through a link in the run folder, as signoff does for its own decks, and a checkout whose path
+# holds capitals still runs.
+SEQUENCER = "build/rtl/alkid_seq.vvp"
+SEQUENCER_LINK = "alkid_seq.vvp"
+
+
 def inline(path):
-    """A cell or fixture file with the deck's own paths made absolute."""
-    return path.read_text().replace("$ROOT", str(ROOT))
+    """A cell or fixture file with the sequencer reached through the run folder's link."""
+    text = path.read_text().replace(f"$ROOT/{SEQUENCER}", f"./{SEQUENCER_LINK}")
+    if "$ROOT" in text:
+        raise measure.MeasureError(f"{path.name} names $ROOT other than for the sequencer")
+    return text
+
+
+def link_sequencer(folder):
+    link = Path(folder) / SEQUENCER_LINK
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(ROOT / SEQUENCER)
 
 
 def segment_deck(bench, header, netlist, vdd, settings):
@@ -65,9 +84,23 @@ def run_segments(bench_name, folder, header, netlist, vdd, names):
     results = []
     for index, settings in enumerate(segments):
         name = f"{bench_name}{index}"
+        link_sequencer(folder)
         measure.run_ngspice(folder, name, segment_deck(bench, header, netlist, vdd, settings))
         results.append(printed((folder / f"{name}.log").read_text(), names))
     return results
+
+
+def run_folders(bench_name, folder, header, netlist, vdd):
+    """Each segment in a folder of its own, for decks that write their waveforms to fixed names."""
+    bench, segments = SEGMENTS[bench_name]
+    folders = []
+    for index, settings in enumerate(segments):
+        name = f"{bench_name}{index}"
+        (folder / name).mkdir(exist_ok=True)
+        link_sequencer(folder / name)
+        measure.run_ngspice(folder / name, name, segment_deck(bench, header, netlist, vdd, settings))
+        folders.append(folder / name)
+    return folders
 
 
 # FIGURES
@@ -106,11 +139,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(SEGMENTS))
     args = parser.parse_args(argv)
-    figures, names = FIGURES[args.bench]
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        results = run_segments(args.bench, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_VDD"], names)
-        figures(results)
+        common = (args.bench, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_VDD"])
+        if args.bench == "pdrel":
+            measure.pdrel(*run_folders(*common))
+        else:
+            figures, names = FIGURES[args.bench]
+            figures(run_segments(*common, names))
     except (measure.MeasureError, OSError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

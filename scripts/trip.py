@@ -1,5 +1,8 @@
 """Wake-trip RMS of one sample from settled window voltages and the latch offset, against the nominal models.
 
+With --nominal, only the nominal trip at the corner is found, with its margins in dB to the
+wake and quiet levels of 80 and 30 mV rms.
+
 With --trim, the sample's trip is also found at the codes next to 8, from one window each at the
 higher amplitude and the square law's slope at code 8, and the code whose trip lies nearest the
 nominal trip at code 8 is kept.
@@ -15,11 +18,16 @@ import alkid_measure as measure
 
 ROOT = Path(__file__).resolve().parents[1]
 AMPLITUDES_MV = (40.0, 60.0)
-# Windows 6 and 7 after SETTLE opens, 1.4 and 1.6 us into the run. Windows 4 and 5 still
-# differed by 1.7% at typical while VG's mean crept after SETTLE; from window 6 on, consecutive
-# windows agree within 0.4%, the rest being the tone's phase at the window edges.
-READ_WINDOWS = (6, 7)
+# Windows 6 to 9 after SETTLE opens, 1.4 to 1.9 us into the run. A frame is 4.5 periods of the
+# 25 MHz tone, so consecutive windows start at opposite phases and alternate by about 1% at every
+# corner (chain at code 8 and 60 mV rms, schematic with the extracted core: 21.02 and 20.82 mV at
+# typical from window 6 on). A pair of windows is therefore read as its mean: the later pair
+# gives the trip, and the window agreement compares it with the pair before, which at slow still
+# crept by 0.3% from window 7 on (doc/notes/window-settling.rst).
+READ_WINDOWS = (6, 7, 8, 9)
 MAIN_CODE = 8
+WAKE_MV = 80.0
+QUIET_MV = 30.0
 # Latch offset: at code 0 and no tone, a bench current into INT sets each window voltage. One
 # staircase of 37.5 nA steps (1 mV a window) follows three frames of rest, which are not read,
 # because in the first two frames after SETTLE INT less HOLD reads up to 5 mV off its drawn step
@@ -169,6 +177,11 @@ def latch_offset(name, header, netlist, folder, half_supply):
     return measure.staircase_offset(steps, half_supply, resolution=1.5e-3)
 
 
+def pair_mean(record, windows):
+    """The mean of two consecutive windows of one record, which start at opposite tone phases."""
+    return sum(measure.spice_number(record[f"window{window}_v"]) for window in windows) / len(windows)
+
+
 def run(name, header, netlist, folder, codes=(MAIN_CODE,)):
     """Trip at each code, from window voltages and one latch offset, in one ngspice run so that one mismatch draw serves all."""
     for stale in ("windows.txt", "offset.txt"):
@@ -183,8 +196,8 @@ def run(name, header, netlist, folder, codes=(MAIN_CODE,)):
     for code in codes:
         chosen = [record for record in windows if int(record["code"]) == code]
         amplitudes = [float(record["amplitude_mv"]) * 1e-3 for record in chosen]
-        earlier = [measure.spice_number(record[f"window{READ_WINDOWS[0]}_v"]) for record in chosen]
-        volts = [measure.spice_number(record[f"window{READ_WINDOWS[1]}_v"]) for record in chosen]
+        earlier = [pair_mean(record, READ_WINDOWS[:2]) for record in chosen]
+        volts = [pair_mean(record, READ_WINDOWS[2:]) for record in chosen]
         agreement = max(agreement, *(abs(measure.percent_against(later, first)) for first, later in zip(earlier, volts)))
         if code == MAIN_CODE:
             slope, intercept = measure.square_law_fit(amplitudes, volts)
@@ -196,13 +209,35 @@ def run(name, header, netlist, folder, codes=(MAIN_CODE,)):
     return trips, offset_volts, agreement
 
 
+def threshold(header, netlist, folder):
+    """The nominal trip at code 8 and its margins to the wake and quiet rows."""
+    try:
+        trips, offset_volts, agreement = run("nominal", header, netlist, folder)
+        trip = trips[MAIN_CODE]
+        wake_db = measure.decibels(WAKE_MV * 1e-3, trip)
+        quiet_db = measure.decibels(trip, QUIET_MV * 1e-3)
+    except (measure.MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"trip_mv = {trip * 1e3:.4f}")
+    print(f"offset_mv = {offset_volts * 1e3:.4f}")
+    print(f"wake_margin_db = {wake_db:.3f}")
+    print(f"quiet_margin_db = {quiet_db:.3f}")
+    print(f"window_agree_pct = {agreement:.4f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--trim", action="store_true")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--trim", action="store_true")
+    mode.add_argument("--nominal", action="store_true")
     args = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    if args.nominal:
+        return threshold(header, netlist, folder)
     nominal_header = folder / "nominal_header.spice"
     nominal_header.write_text(re.sub(r"(\.lib\s+\S+\s+\w+?)_mismatch\b", r"\1", header.read_text()))
     try:

@@ -211,25 +211,147 @@ def test_latest_settling_in_both_orders():
     assert measure.latest_settling({"c": 1e-7, "b": 5e-7, "a": 3e-7}) == ("b", 5e-7)
 
 
+# WINDOWS AFTER RELEASE
+
+def window_sequence(settled, excess, ratio=0.6, count=12, ready=250e-9, alternation=0.0):
+    """Strobes one frame apart from READY + 180 ns, and windows whose excess shrinks by ratio a frame."""
+    strobes = [ready + (index + 1) * 180e-9 for index in range(count)]
+    windows = [settled + excess * ratio ** index + alternation * (-1) ** index for index in range(count)]
+    return strobes, windows
+
+
+def window_file(path, strobes, windows):
+    path.write_text("".join(f"strobe_at = {strobe:.6e} window_v = {window:.6e}\n" for strobe, window in zip(strobes, windows)))
+
+
+def test_window_settling_of_a_geometric_approach():
+    # A 24 mV window with 8.7 mV of excess in the first judged window: the band is 0.5 mV, and
+    # 8.7 0.6^k first falls inside it at k = 6, the seventh judged window.
+    strobes, windows = window_sequence(0.024, 0.0087 / 0.6, ratio=0.6, count=16)
+    settled, worst, band, settled_from = measure.window_settling(strobes, windows)
+    assert settled == pytest.approx(0.024, abs=2e-5)
+    assert band == pytest.approx(0.5e-3)
+    assert worst == pytest.approx(0.0087, abs=2e-5)
+    assert settled_from == pytest.approx(strobes[7] - 160e-9)
+
+
+def test_window_settling_from_the_first_judged_window():
+    # The discarded first window may be far off; the judged ones are all within 2% of -50 mV.
+    strobes, windows = window_sequence(-0.050, 0.0, count=12)
+    windows[0] = -0.080
+    windows[1] = -0.0509
+    settled, worst, band, settled_from = measure.window_settling(strobes, windows)
+    assert band == pytest.approx(1e-3)
+    assert worst == pytest.approx(0.9e-3, abs=1e-9)
+    assert settled_from == pytest.approx(strobes[1] - 160e-9)
+
+
+def test_window_settling_reads_the_mean_of_an_alternating_pair():
+    strobes, windows = window_sequence(0.024, 0.0, alternation=0.3e-3)
+    settled, worst, _, settled_from = measure.window_settling(strobes, windows)
+    assert settled == pytest.approx(0.024, abs=1e-9)
+    assert worst == pytest.approx(0.3e-3, abs=1e-9)
+    assert settled_from == pytest.approx(strobes[1] - 160e-9)
+
+
+def test_window_settling_picks_the_worst_in_both_orders():
+    strobes, windows = window_sequence(0.030, 0.0, count=10)
+    early = list(windows)
+    early[1], early[3] = 0.0304, 0.0302
+    late = list(windows)
+    late[1], late[3] = 0.0302, 0.0304
+    assert measure.window_settling(strobes, early)[1] == pytest.approx(0.4e-3, abs=1e-9)
+    assert measure.window_settling(strobes, late)[1] == pytest.approx(0.4e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("case", ["drift", "split", "short"])
+def test_window_settling_refuses_bad_input(case):
+    strobes, windows = window_sequence(0.024, 0.0, count=12)
+    if case == "drift":
+        windows = [0.024 + 0.2e-3 * index for index in range(12)]
+    elif case == "split":
+        windows = [0.024 + 0.6e-3 * (-1) ** index for index in range(12)]
+    else:
+        strobes, windows = strobes[:5], windows[:5]
+    with pytest.raises(measure.MeasureError):
+        measure.window_settling(strobes, windows)
+
+
+def test_window_records_read_back(tmp_path):
+    strobes, windows = window_sequence(0.024, 0.003)
+    window_file(tmp_path / "pdrel_windows.txt", strobes, windows)
+    read_strobes, read_windows = measure.window_records(tmp_path / "pdrel_windows.txt")
+    assert read_strobes == pytest.approx(strobes, rel=1e-6)
+    assert read_windows == pytest.approx(windows, rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["uneven", "garbled", "missing"])
+def test_window_records_refuse_bad_files(tmp_path, case):
+    strobes, windows = window_sequence(0.024, 0.0)
+    path = tmp_path / "pdrel_windows.txt"
+    if case == "uneven":
+        strobes[4] += 20e-9
+        window_file(path, strobes, windows)
+    elif case == "garbled":
+        window_file(path, strobes, windows)
+        path.write_text(path.read_text().replace("window_v = 2", "window_v = x2", 1))
+    with pytest.raises(measure.MeasureError):
+        measure.window_records(path)
+
+
+def pdrel_folders(root, tone_excess=0.0, quiet_excess=0.0, tau=50e-9):
+    tone, quiet = root / "tone", root / "quiet"
+    for folder, settled, excess in ((tone, 0.024, tone_excess), (quiet, -0.050, quiet_excess)):
+        folder.mkdir()
+        (folder / "pdrel_times.txt").write_text("t_release = 0 ready_at = 250n t_stop = 2u freq = 25meg\n")
+        window_file(folder / "pdrel_windows.txt", *window_sequence(settled, excess))
+    exponential_file(tone / "pdrel.txt", tau=tau)
+    return tone, quiet
+
+
+def printed_figures(capsys):
+    out = capsys.readouterr().out
+    return dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+
+
 def test_pdrel_reads_margin_from_the_deck_files(tmp_path, capsys):
     tau = 50e-9
-    exponential_file(tmp_path / "pdrel.txt", tau=tau)
-    (tmp_path / "pdrel_times.txt").write_text("t_release = 0 ready_at = 250n t_stop = 2u freq = 25meg\n")
-    measure.pdrel(tmp_path)
-    out = capsys.readouterr().out
-    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    measure.pdrel(*pdrel_folders(tmp_path, tau=tau))
+    figures = printed_figures(capsys)
     # VG's swing to 2% takes tau ln 50 plus up to one tone period of the sliding window; the
-    # tightest bias band, 0.8 mV of 0.5 V, takes tau ln 625.
+    # tightest bias band, 0.8 mV of 0.5 V, takes tau ln 625. Windows settled from the first
+    # judged one leave the margin to the nodes.
     assert float(figures["ready_ns"]) == pytest.approx(250.0)
     assert float(figures["settle_ns"]) == pytest.approx(tau * math.log(0.5 / 0.8e-3) * 1e9 + 20, abs=21)
     assert float(figures["settle_margin_ns"]) == pytest.approx(450 - float(figures["settle_ns"]), abs=0.01)
+    assert float(figures["window_tone_mv"]) == pytest.approx(24.0)
+    assert float(figures["window_quiet_mv"]) == pytest.approx(-50.0)
+    assert float(figures["window_tone_settled_ns"]) == pytest.approx(450.0)
+
+
+def test_pdrel_counts_late_windows_in_ready(tmp_path, capsys):
+    # The quiet run's judged windows start 6 mV off and come within 1 mV at the fourth one
+    # (6 0.6^3 = 1.3, 6 0.6^4 = 0.78), which opens three frames after the first judged window.
+    measure.pdrel(*pdrel_folders(tmp_path, quiet_excess=0.006 / 0.6))
+    figures = printed_figures(capsys)
+    assert float(figures["window_quiet_settled_ns"]) == pytest.approx(450.0 + 4 * 180.0)
+    assert float(figures["settle_margin_ns"]) == pytest.approx(-720.0, abs=0.01)
+    assert float(figures["ready_ns"]) == pytest.approx(250.0 + 720.0, abs=0.01)
+    assert float(figures["ready_at_ns"]) == pytest.approx(250.0)
+
+
+def test_pdrel_refuses_missing_windows(tmp_path):
+    tone, quiet = pdrel_folders(tmp_path)
+    (quiet / "pdrel_windows.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.pdrel(tone, quiet)
 
 
 def test_pdrel_refuses_a_missing_node(tmp_path):
-    exponential_file(tmp_path / "pdrel.txt", names=["v(xdut.vg)", "v(xdut.vgn)"])
-    (tmp_path / "pdrel_times.txt").write_text("t_release = 0 ready_at = 250n t_stop = 2u freq = 25meg\n")
+    tone, quiet = pdrel_folders(tmp_path)
+    exponential_file(tone / "pdrel.txt", names=["v(xdut.vg)", "v(xdut.vgn)"])
     with pytest.raises(measure.MeasureError):
-        measure.pdrel(tmp_path)
+        measure.pdrel(tone, quiet)
 
 
 def test_pdrel_refuses_a_garbled_file(tmp_path):

@@ -65,10 +65,24 @@ def test_segment_deck_sets_each_parameter_and_inlines_the_fixture():
     assert "vdd=1.14" in text
     assert ".subckt alkid_top" in text
     assert "$ROOT" not in text
-    assert str(segments.ROOT / "build/rtl/alkid_seq.vvp") in text
+    assert 'sim_args=["./alkid_seq.vvp"]' in text
     assert ".include /h.spice" in text.splitlines()[1]
 
 
 def test_segment_deck_refuses_an_unknown_parameter():
     with pytest.raises(measure.MeasureError):
         segments.segment_deck("benches/burst.sp", "/h.spice", "/n.spice", "1.2", {"no_such_parameter": "1"})
+
+
+def test_the_sequencer_is_linked_into_the_run_folder(tmp_path):
+    segments.link_sequencer(tmp_path)
+    segments.link_sequencer(tmp_path)
+    link = tmp_path / "alkid_seq.vvp"
+    assert link.is_symlink() and link.resolve() == (segments.ROOT / "build/rtl/alkid_seq.vvp").resolve()
+
+
+def test_inline_refuses_another_root_path(tmp_path):
+    fixture = tmp_path / "fixture.sp"
+    fixture.write_text(".include $ROOT/cells/other.sp\n")
+    with pytest.raises(measure.MeasureError):
+        segments.inline(fixture)

@@ -70,7 +70,9 @@ leave their band (doc/notes/crossings-bias-vt-dac.rst), which stays on signoff/p
 
 ![INT, HOLD, READY, HIT and FLAG in the wake deck at typical](doc/wake_typical.png)
 
-The plot is the wake deck at typical on the schematic, from `make demo` on the cells of commit e32ab4d.
+The plot is the wake deck at typical with alkid_core from its extracted layout and the other
+blocks schematic, drawn by scripts/demo.py in `make demo` in the CI run named under Results, and
+copied to doc/wake_typical.png.
 
 ## Departures from the plan
 
@@ -95,7 +97,9 @@ The plot is the wake deck at typical on the schematic, from `make demo` on the c
   the host's reference is valid.
 - The sequencer discards the first window after READY and never shows it on HIT.
 - VR has a 20 pF reservoir and twelve more bias units while SETTLE is high, so that a 10 ns dump
-  leaves under a quarter of the window on INT and VR is up within the settle time.
+  leaves under a quarter of the window on INT and VR is up within the settle time. Six diode
+  copies take the extra units' current while SETTLE is high, so VR comes up to its running level
+  and not above it (doc/notes/window-settling.rst).
 
 ## Running it
 
@@ -103,11 +107,12 @@ Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make demo` | the main job: the macro wakes on an 80 mV rms tone at typical; writes build/demo/wake_typical.png with INT, HOLD, HIT and FLAG |
+| `make demo` | the main job: builds the sequencer, the core's layout and the venv, runs the wake deck at typical (the macro wakes on an 80 mV rms tone; alkid_core from its extracted layout, the other blocks schematic) and writes build/demo/wake_typical.png with INT, HOLD, READY, HIT and FLAG |
 | `make test` | what CI runs before sign-off: builds the sequencer for d_cosim and runs the pytest tests of the measurement scripts |
 
-`.ci/run` builds everything, runs `make test`, then `signoff run` on every configuration in
-signoff/ (each signoff/*.toml that is not *.limits.toml), and prints signoff/pending.
+`.ci/run` first runs `make demo` on the clean checkout and fails when it fails, then builds
+everything, runs `make test`, then `signoff run` on every configuration in signoff/ (each
+signoff/*.toml that is not *.limits.toml), and prints signoff/pending.
 
 The project needs these tools of the machine image: `signoff` (the sign-off command; only its
 last line SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that failed is
@@ -134,8 +139,10 @@ that signoff runs use Python's standard library only.
 signoff/alkid.toml is a configuration of kind models. It lists the leaf cells, each of its
 benches and the project's own block rows, and includes the locked limits. The whole-macro decks
 include cells/alkid_top.sp and run the sequencer through d_cosim with Icarus, whose outputs pass
-through bridges with 100 ps edges into the macro's own kit-cell drivers. The trip, trim and noise
-benches drive the signal chain without the sequencer, from benches/chain_fixture.sp.
+through bridges with 100 ps edges into the macro's own kit-cell drivers. The trip, trim,
+threshold, headroom and noise benches drive the signal chain without the sequencer, from
+benches/chain_fixture.sp, and read windows from the sixth on, where the chain has settled at
+every corner.
 
 signoff/core.toml is a configuration of kind analog for the drawn core alone. `make layout`
 runs scripts/layout/alkid_core.py in KLayout and writes build/layout/alkid_core.gds, which signoff
