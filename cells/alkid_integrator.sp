@@ -8,7 +8,7 @@ XCINT INT VSS cap_cmim w=63.2u l=63.2u
 * The dump is coarse on purpose: HOLD takes the starting level. At slow, near VR the NMOS has
 * only 0.1 to 0.15 V of overdrive and the PMOS half is off, so its width sets the dump: 32 um
 * empties Cint into the reservoir within the 10 ns dump (8 um left 8% of the window there).
-XMRN INT RST VR VSS sg13_lv_nmos w=32u l=0.13u ng=16
+XMRN INT RST VR VSS sg13_lv_nmos w=32u l=0.13u ng=4
 XMRP INT RSTB VR VDD sg13_lv_pmos w=16u l=0.13u ng=8
 
 * VR SOURCE
@@ -35,7 +35,7 @@ XMVR13 VRFAST VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 XMVR14 VRFAST VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 XMVRS VRFAST SETTLE VR VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * Six diode copies take the six-fold current, so VR charges to its running level and not above it.
-XMVRDC VRDC VR VSS VSS sg13_lv_nmos w=24u l=1u ng=24
+XMVRDC VRDC VR VSS VSS sg13_lv_nmos w=24u l=1u ng=4
 XMVRDS VR SETTLE VRDC VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * HOLD SAMPLER
@@ -43,8 +43,8 @@ XMVRDS VR SETTLE VRDC VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * The dump lasts 10 ns, and HOLD must follow INT's fall to VR within it: with the first cut's
 * 1 um switch HOLD kept 30% of the fall.
 XCH HOLD VSS cap_cmim w=63.2u l=63.2u               ; equal to Cint, so the latch kickback lands alike on both inputs
-XMSN INT SAMPLE HOLD VSS sg13_lv_nmos w=32u l=0.13u ng=16  ; HOLD follows INT within the dump at slow, where 8 um lagged
+XMSN INT SAMPLE HOLD VSS sg13_lv_nmos w=32u l=0.13u ng=4  ; HOLD follows INT within the dump at slow, where 8 um lagged
 XMSP INT SAMPLEB HOLD VDD sg13_lv_pmos w=8u l=0.13u ng=4   ; takes over once INT rises toward VDD
-XMDN HOLD SAMPLEB HOLD VSS sg13_lv_nmos w=16u l=0.13u ng=8  ; half-size dummies take back the injected charge
+XMDN HOLD SAMPLEB HOLD VSS sg13_lv_nmos w=16u l=0.13u ng=2  ; half-size dummies take back the injected charge
 XMDP HOLD SAMPLE HOLD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 .ends alkid_integrator

@@ -18,25 +18,30 @@ import alkid_measure as measure
 
 ROOT = Path(__file__).resolve().parents[1]
 AMPLITUDES_MV = (40.0, 60.0)
-# Windows 6 to 9 after SETTLE opens, 1.4 to 1.9 us into the run. A frame is 4.5 periods of the
-# 25 MHz tone, so consecutive windows start at opposite phases and alternate by about 1% at every
-# corner (chain at code 8 and 60 mV rms, schematic with the extracted core: 21.02 and 20.82 mV at
-# typical from window 6 on). A pair of windows is therefore read as its mean: the later pair
-# gives the trip, and the window agreement compares it with the pair before, which at slow still
-# crept by 0.3% from window 7 on (doc/notes/window-settling.rst).
-READ_WINDOWS = (6, 7, 8, 9)
+# Windows read, counted from SETTLE's fall. A frame is 4.5 periods of the 25 MHz tone, so
+# consecutive windows start at opposite phases and alternate by about 1% at every corner, and
+# each pair is read as its mean: the later pair gives the trip, and the window agreement compares
+# it with the pair before. The trip and trim benches run at typical alone, where the pair of
+# windows 4 and 5 is within 0.2% of the settled pair at 40 and 60 mV rms; the threshold bench
+# runs at every corner, and at slow that pair is still 1.6% high at 60 mV, where the pair of
+# windows 6 and 7 is within 0.4% (chain with the extracted core, doc/notes/window-settling.rst).
+TRIP_WINDOWS = (4, 5, 6, 7)
+THRESHOLD_WINDOWS = (6, 7, 8, 9)
 MAIN_CODE = 8
 WAKE_MV = 80.0
 QUIET_MV = 30.0
 # Latch offset: at code 0 and no tone, a bench current into INT sets each window voltage. One
-# staircase of 37.5 nA steps (1 mV a window) follows three frames of rest, which are not read,
-# because in the first two frames after SETTLE INT less HOLD reads up to 5 mV off its drawn step
-# while VR and the bias lines settle. It is drawn from -9 mV, because the squarer's residual at
+# staircase of 37.5 nA steps (1 mV a window) follows one frame of rest, which is not read. With
+# the first integrator, the first two frames after SETTLE read up to 5 mV off their drawn step
+# while VR and the bias lines settled, and three frames of rest were taken; since VR's fast start
+# lands on its running level (doc/notes/window-settling.rst), a staircase read from its first
+# frame stepped by 0.79 to 1.06 mV from there on at typical and slow (nominal chain with the
+# extracted core). It is drawn from -9 mV, because the squarer's residual at
 # code 0 adds about 2 to 4 mV to every window. Only if the latch does not turn inside it, a
 # second run takes a coarse staircase of 150 nA steps over +-24 mV and then a fine one of 19 nA
 # steps across the coarse step where the decision turned.
 STEP_LOW_NA = -337.5
-STEP_REST = 3
+STEP_REST = 1
 STEP_NA = 37.5
 STEP_COUNT = 13
 COARSE_LOW_NA = -900.0
@@ -69,8 +74,8 @@ def deck(header, netlist, body):
         ""])
 
 
-def window_body(codes):
-    stop = f"{300 + 180 * READ_WINDOWS[-1]}n"
+def window_body(codes, read_windows):
+    stop = f"{300 + 180 * read_windows[-1]}n"
     lines = []
     for code in codes:
         for amplitude in AMPLITUDES_MV if code == MAIN_CODE else AMPLITUDES_MV[-1:]:
@@ -81,7 +86,7 @@ def window_body(codes):
                 f"tran 0.5n {stop} 0 {WINDOW_MAX_STEP}",
             ]
             record = f"code = {code} amplitude_mv = {amplitude}"
-            for window in READ_WINDOWS:
+            for window in read_windows:
                 lines += [
                     f"let read_at = 300n + {window}*180n - 0.2n",
                     "meas tran int_at find v(int) at=$&read_at",
@@ -182,11 +187,11 @@ def pair_mean(record, windows):
     return sum(measure.spice_number(record[f"window{window}_v"]) for window in windows) / len(windows)
 
 
-def run(name, header, netlist, folder, codes=(MAIN_CODE,)):
+def run(name, header, netlist, folder, codes=(MAIN_CODE,), read_windows=TRIP_WINDOWS):
     """Trip at each code, from window voltages and one latch offset, in one ngspice run so that one mismatch draw serves all."""
     for stale in ("windows.txt", "offset.txt"):
         (folder / stale).unlink(missing_ok=True)
-    measure.run_ngspice(folder, name, deck(header, netlist, window_body(codes) + "\n" + offset_body()))
+    measure.run_ngspice(folder, name, deck(header, netlist, window_body(codes, read_windows) + "\n" + offset_body()))
     windows = measure.records((folder / "windows.txt").read_text(), "code")
     half_supply = float(os.environ["SIGNOFF_VDD"]) / 2
     offset_volts = latch_offset(name, header, netlist, folder, half_supply)
@@ -196,8 +201,8 @@ def run(name, header, netlist, folder, codes=(MAIN_CODE,)):
     for code in codes:
         chosen = [record for record in windows if int(record["code"]) == code]
         amplitudes = [float(record["amplitude_mv"]) * 1e-3 for record in chosen]
-        earlier = [pair_mean(record, READ_WINDOWS[:2]) for record in chosen]
-        volts = [pair_mean(record, READ_WINDOWS[2:]) for record in chosen]
+        earlier = [pair_mean(record, read_windows[:2]) for record in chosen]
+        volts = [pair_mean(record, read_windows[2:]) for record in chosen]
         agreement = max(agreement, *(abs(measure.percent_against(later, first)) for first, later in zip(earlier, volts)))
         if code == MAIN_CODE:
             slope, intercept = measure.square_law_fit(amplitudes, volts)
@@ -212,7 +217,7 @@ def run(name, header, netlist, folder, codes=(MAIN_CODE,)):
 def threshold(header, netlist, folder):
     """The nominal trip at code 8 and its margins to the wake and quiet rows."""
     try:
-        trips, offset_volts, agreement = run("nominal", header, netlist, folder)
+        trips, offset_volts, agreement = run("nominal", header, netlist, folder, read_windows=THRESHOLD_WINDOWS)
         trip = trips[MAIN_CODE]
         wake_db = measure.decibels(WAKE_MV * 1e-3, trip)
         quiet_db = measure.decibels(trip, QUIET_MV * 1e-3)

@@ -17,7 +17,18 @@ def test_pair_mean_refuses_a_missing_or_bad_window():
         trip.pair_mean({"window6_v": "1m", "window7_v": "high"}, (6, 7))
 
 
-def test_the_trip_reads_the_later_pair():
-    assert trip.READ_WINDOWS[2:] == (8, 9)
-    assert trip.READ_WINDOWS[1] + 1 == trip.READ_WINDOWS[2]
+@pytest.mark.parametrize("windows", [trip.TRIP_WINDOWS, trip.THRESHOLD_WINDOWS])
+def test_each_bench_reads_two_consecutive_pairs(windows):
+    assert len(windows) == 4
+    assert list(windows) == list(range(windows[0], windows[0] + 4))
+
+
+def test_the_threshold_reads_later_than_the_trip():
+    assert trip.THRESHOLD_WINDOWS[0] > trip.TRIP_WINDOWS[0]
+
+
+def test_the_window_run_lasts_to_the_last_window_read():
+    body = trip.window_body((8,), trip.THRESHOLD_WINDOWS)
+    assert "tran 0.5n 1920n" in body
+    assert "window9_v" in body and "window5_v" not in body
 

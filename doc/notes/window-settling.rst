@@ -73,9 +73,12 @@ six diode copies while SETTLE is high, and the settle switches are XMS1 1.2 um a
 With these cells the pdrel deck read +3.5%, +7.2% and +1.1% at the first judged window at
 typical, slow and fast with the tone, and +0.4%, +1.1% and +0.8% with none.
 
-The chain benches read windows 6 to 9 and take each pair of consecutive windows as its mean, so
-the alternation drops out. Trip, trim, threshold and noise print window_agree_pct, the later
-pair against the earlier one, and threshold and noise hold it at every corner.
+The chain benches take each pair of consecutive windows as its mean, so the alternation drops
+out, and print window_agree_pct, the later pair against the earlier one. With these cells, the
+chain at 60 mV rms read pairs 1.6%, 0.34% and 0.14% above the settled pair from windows 4, 6
+and 8 at slow, and 0.17% and 0.04% from windows 4 and 6 at typical (40 mV: 0.27% and 0.03% at
+slow, 0.09% and 0.02% at typical). Threshold and noise, which run at every corner, read windows
+6 to 9; trip and trim, which run at typical alone, windows 4 to 7.
 
 What stays open
 ---------------

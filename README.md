@@ -141,8 +141,9 @@ benches and the project's own block rows, and includes the locked limits. The wh
 include cells/alkid_top.sp and run the sequencer through d_cosim with Icarus, whose outputs pass
 through bridges with 100 ps edges into the macro's own kit-cell drivers. The trip, trim,
 threshold, headroom and noise benches drive the signal chain without the sequencer, from
-benches/chain_fixture.sp, and read windows from the sixth on, where the chain has settled at
-every corner.
+benches/chain_fixture.sp. Trip and trim, which run at typical, read windows 4 to 7; threshold,
+headroom and noise, which run at slow too, read from the sixth window, where the chain has
+settled at every corner.
 
 signoff/core.toml is a configuration of kind analog for the drawn core alone. `make layout`
 runs scripts/layout/alkid_core.py in KLayout and writes build/layout/alkid_core.gds, which signoff
