@@ -4,6 +4,11 @@
 * SIMULATOR
 * The clock's edges set most time points, and reltol 1e-3 takes two fifths of them away.
 .options method=gear reltol=1e-3
+* With the 32 um dump and sampler switches, the power-down operating point at slow found no
+* solution by gmin or source stepping (a singular matrix inside the conveyor's XRLF), and 24 um
+* converged: a margin of the solver, not of the circuit. 1e12 ohm from every node to ground, 1 pA
+* at a volt, lets it converge (doc/notes/window-settling.rst).
+.options rshunt=1e12
 
 .param vref_volts=0.5 vref_start=0.5 vref_on=1n vref_rise=1n
 .param fclk=50meg clk_delay=10n thr_code=8

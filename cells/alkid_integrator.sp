@@ -35,7 +35,8 @@ XMVR13 VRFAST VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 XMVR14 VRFAST VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 XMVRS VRFAST SETTLE VR VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * Six diode copies take the six-fold current, so VR charges to its running level and not above it.
-XMVRDC VRDC VR VSS VSS sg13_lv_nmos w=24u l=1u ng=4
+* The copy is a diode of its own behind the switch, so VRDC has a DC path in power-down.
+XMVRDC VRDC VRDC VSS VSS sg13_lv_nmos w=24u l=1u ng=4
 XMVRDS VR SETTLE VRDC VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * HOLD SAMPLER

@@ -73,6 +73,14 @@ six diode copies while SETTLE is high, and the settle switches are XMS1 1.2 um a
 With these cells the pdrel deck read +3.5%, +7.2% and +1.1% at the first judged window at
 typical, slow and fast with the tone, and +0.4%, +1.1% and +0.8% with none.
 
+The wide switches cost the whole-macro decks their power-down operating point at slow: gmin and
+source stepping failed with a singular matrix inside the conveyor's XRLF, and CI's second run
+on commit 4775a24 lost wake, quiet, burst, frame and pdrel at slow. An operating-point run of
+the wake deck alone converged with the switches at 24 um and failed at 28 and 32 um, so the
+limit is the solver's and not the circuit's: the macro fixture now puts 1e12 ohm from every node
+to ground (rshunt), 1 pA at a volt, and the operating point converges by gmin stepping. The
+copies behind VR's switch are their own diode, so their drain has a DC path in power-down.
+
 The chain benches take each pair of consecutive windows as its mean, so the alternation drops
 out, and print window_agree_pct, the later pair against the earlier one. With these cells, the
 chain at 60 mV rms read pairs 1.6%, 0.34% and 0.14% above the settled pair from windows 4, 6

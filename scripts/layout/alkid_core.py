@@ -43,7 +43,7 @@ DEVICES = {
     "XMVRD": ("nmos", "VR VR VSS", 4.0, 1.0, 4),
     **{f"XMVR{n}": ("pmos", "VRFAST VBP VDD", 8.0, 2.0, 1) for n in range(3, 15)},
     "XMVRS": ("nmos", "VRFAST SETTLE VR", 4.0, 0.13, 2),
-    "XMVRDC": ("nmos", "VRDC VR VSS", 24.0, 1.0, 4),
+    "XMVRDC": ("nmos", "VRDC VRDC VSS", 24.0, 1.0, 4),
     "XMVRDS": ("nmos", "VR SETTLE VRDC", 4.0, 0.13, 2),
     "XMSN": ("nmos", "INT SAMPLE HOLD", 32.0, 0.13, 4),
     "XMSP": ("pmos", "INT SAMPLEB HOLD", 8.0, 0.13, 4),
