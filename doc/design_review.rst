@@ -392,7 +392,8 @@ Review of the corners closed and the core drawn
 
 The review of commit 452b960 reran CI on a clean clone and read each window of the chain and of
 the whole macro with the extracted core (R7 to R12 of the design review's findings). The last
-column gives the run named in it; CI on a clean clone is the one recorded in the README.
+column gives the run named in it; CI on a clean clone of commit 3a01ce9 is the one recorded in
+the README.
 
 .. list-table::
    :header-rows: 1
@@ -415,10 +416,12 @@ column gives the run named in it; CI on a clean clone is the one recorded in the
        falls.
      - pdrel now reads INT less HOLD before each of twelve strobes, with a tone above the trip
        and with none, and ready_after_release and settle_margin count the window's settling.
-       First judged window +3.5%, +7.2% and +1.1% at typical, slow and fast with the tone
-       (`signoff sim signoff/alkid.toml pdrel --corner C`): ready_after_release and
-       settle_margin stay on signoff/pending at typical and slow. window_headroom (new, slow):
-       17.28 mV.
+       CI on a clean clone of commit 3a01ce9: first judged window +3.37%, +6.85% and +0.49% at
+       typical, slow and fast with the tone, 0.36%, 1.09% and 0.97% with none;
+       ready_after_release 370.26, 390.28 and 190.31 ns, so it and settle_margin stay on
+       signoff/pending at typical and slow. window_headroom (new, slow): 60.28 mV (17.28 mV
+       on commit 408ab2e, whose 2 um fingers left HOLD 48 mV higher after the dump of a
+       230 mV window).
    * - R8
      - The chain fixture's windows 6 and 7 at slow read 17.3 and 20.1 mV against 23.6 mV
        settled, so the trip bench at slow gave 16.4% window agreement and a trip from unsettled
@@ -429,14 +432,17 @@ column gives the run named in it; CI on a clean clone is the one recorded in the
        which run at every corner, read windows 6 to 9, and trip and trim, which run at typical,
        windows 4 to 7, each consecutive pair as its mean because the windows alternate by
        about 1% with the tone's phase; each prints window_agree_pct.
-     - threshold_window_agree and noise_window_agree (new) at every corner, trip_window_agree
-       over 20 samples at typical.
+     - CI on 3a01ce9: threshold_window_agree at most 0.165% and noise_window_agree at most
+       0.072% (both new, every corner), trip_window_agree at most 0.31% over 20 samples at
+       typical.
    * - R9
      - No figure gave the macro's threshold at each corner.
      - moderate
      - The threshold bench (scripts/trip.py --nominal) prints the settled nominal trip at
        code 8 with its margins to 80 and 30 mV rms.
-     - threshold_wake_margin and threshold_quiet_margin (new, at least 1 dB) at every corner.
+     - threshold_wake_margin and threshold_quiet_margin (new, at least 1 dB), CI on 3a01ce9:
+       trip 49.13, 49.95 and 47.00 mV at typical, slow and fast; 4.24, 4.09 and 4.62 dB below
+       80 mV, 4.28, 4.43 and 3.90 dB above 30 mV.
    * - R10
      - The plan gave the latch's hold stage as a NOR SR; the cell has two inverters into a
        NAND SR.
@@ -455,4 +461,4 @@ column gives the run named in it; CI on a clean clone is the one recorded in the
      - serious
      - `make demo` builds the layout, and .ci/run runs it first, on the clean checkout, and
        fails when it fails. The wake deck writes its own waveforms, so the demo runs one deck.
-     - .ci/run's first step.
+     - .ci/run's first step; in CI on 3a01ce9 it raised FLAG at typical and drew the plot.

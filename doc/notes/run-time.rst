@@ -49,3 +49,23 @@ What we changed
 
 The DAC's unit stacks stay separate instances, because the kit does not scale its width
 mismatch with m and bit 3 carries the trip at code 8.
+
+After R7 to R12
+---------------
+
+The first clean-clone CI run of that work, on commit 408ab2e, took 2,908 s, over its 45
+minutes. From the run folders' file times, the trim and trip benches took about 7,600 and 5,700
+s of CPU, pdrel 2,200 s (it now runs a second segment with no tone) and all benches about 21,300
+s on 8 cores. Three changes brought the run on commit 3a01ce9 to 2,114 s:
+
+- Trip and trim, which run at typical alone, read windows 4 to 7 (1.56 us runs) in place of 6
+  to 9 (1.92 us); the threshold bench, which runs at slow too, keeps 6 to 9
+  (doc/notes/window-settling.rst gives the pairs' agreement at each).
+- The offset staircase rests one frame in place of three: with VR's new fast start it stepped by
+  0.79 to 1.06 mV from its first frame at typical and slow.
+- The 32 um dump and sampler switches and VR's diode copies are drawn as 8 um and 6 um fingers:
+  the extraction makes one device of each finger, and 2 um and 1 um fingers had put 50 more PSP
+  devices (a core of 239 against 189) into every chain and macro run.
+
+A 2 ns largest step in the window runs saved a quarter of their time but moved the windows by
+0.15 to 0.22 mV (1%), so the runs keep 1 ns.

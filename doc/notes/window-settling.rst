@@ -68,10 +68,12 @@ Fix
 ---
 
 Attempt 4 is kept, with the 16 um half-size NMOS dummy on HOLD: without it core_window_trip
-read 42.30 mV at fast against its 42.4 mV floor. The dump and sampler switches are 32 um, VR has
+read 42.30 mV at fast against its 42.4 mV floor. With the wide switches drawn as 8 um fingers
+(fewer devices, for run time) it reads 42.66 mV there, 0.6% above the floor. The dump and sampler switches are 32 um, VR has
 six diode copies while SETTLE is high, and the settle switches are XMS1 1.2 um and XMS2 3 um.
-With these cells the pdrel deck read +3.5%, +7.2% and +1.1% at the first judged window at
-typical, slow and fast with the tone, and +0.4%, +1.1% and +0.8% with none.
+In CI on a clean clone of commit 3a01ce9 the pdrel deck read +3.37%, +6.85% and +0.49% at the
+first judged window at typical, slow and fast with the tone, and 0.36%, 1.09% and 0.97% with
+none.
 
 The wide switches cost the whole-macro decks their power-down operating point at slow: gmin and
 source stepping failed with a singular matrix inside the conveyor's XRLF, and CI's second run

@@ -28,45 +28,53 @@ fires on the edge that closes the eighth, and INT is dumped half a cycle later.
 
 ## Results
 
-Figures from `signoff run signoff/alkid.toml` in `.ci/run` on a clean clone of commit 5cd982f
-(2026-12-25, empty HOME). Every figure was the same in the run on commit 8d638ee. Every whole-macro deck simulates alkid_core from its extracted layout
+Figures from `signoff run signoff/alkid.toml` in `.ci/run` on a clean clone of commit 3a01ce9
+(2026-12-25, empty HOME). Every whole-macro deck simulates alkid_core from its extracted layout
 and the other blocks from their schematics. Typical is tt, 1.2 V, 27 C; slow is ss, 1.14 V,
--40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. The run took 2,254 s and
-exited 0 with SIGNOFF OPEN for alkid, where every failing row is a row of the model, the
-sequencer's bench and reset test and its flow, all on signoff/pending, and SIGNOFF PASS for
-core. The planted fault vt_filter_cap_on_loop_node was caught.
+-40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. The run took 2,114 s and
+exited 0 with SIGNOFF OPEN for alkid and SIGNOFF PASS for core. Every failing row is on
+signoff/pending: ready_after_release and settle_margin at typical and slow, which now count the
+integrator's window settling (doc/notes/window-settling.rst), and the rows of the model, the
+sequencer's bench and reset test and its flow. The planted faults vt_filter_cap_on_loop_node
+and latch_hold_via_missing were caught. No deck needed ngspice's transient fallback for its
+operating point.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
 | wake_80mv (FLAG on 80 mV rms, 25 MHz) | 1 | 1 | 1 | 1 | met |
 | quiet_30mv (hits in 20 frames, 30 mV rms) | at most 0 | 0 | 0 | 0 | met |
-| ready_after_release | at most 300 ns | 190.4 ns | 230.4 ns | 190.3 ns | met |
-| burst_to_flag (worst of four start phases) | at most 600 ns | 440 ns | 435 ns | 440 ns | met |
+| ready_after_release (counting the first judged window's settling) | at most 300 ns | 370.26 ns | 390.28 ns | 190.31 ns | missed at typical and slow, pending |
+| first judged window against the settled one, 60 mV rms (within 2% or 0.5 mV) | | +3.37% | +6.85% | +0.49% | |
+| burst_to_flag (worst of four start phases) | at most 600 ns | 440 ns | 415 ns | 440 ns | met |
 | bias_startup_release | at most 150 ns | 88.3 ns | 147.7 ns | 107.6 ns | met |
 | bias_startup_ramp | at most 300 ns | 22.9 ns | 25.0 ns | 15.6 ns | met |
 | vt_loop_n_stability, vt_loop_p_stability | at least 60 deg | 77.8, 73.9 | 83.3, 75.1 | 70.9, 73.3 | met |
 | dac_level_loop_stability | at least 60 deg | 72.7 | 67.2 | 77.3 | met |
 | function_typical (failed steps) | at most 0 | 0 | | | met |
-| crest_triangle, crest_square | within 20% | +0.55%, +0.96% | | | met |
-| trip_mismatch (20 samples) | within 1.5 dB | -0.82 to +0.83 dB | | | met |
-| active_current (sequencer not counted) | at most 400 uA | 312.8 uA | | | met |
-| powerdown_current (sequencer not counted) | at most 1 uA | | | 0.712 uA | met |
+| crest_triangle, crest_square | within 20% | +0.62%, +0.92% | | | met |
+| trip_mismatch (20 samples) | within 1.5 dB | -0.80 to +0.92 dB | | | met |
+| active_current (sequencer not counted) | at most 400 uA | 313.3 uA | | | met |
+| powerdown_current (sequencer not counted) | at most 1 uA | | | 0.733 uA | met |
+| threshold: settled nominal trip at code 8 (project row, R9) | 1 dB from 80 and 30 mV | 49.13 mV | 49.95 mV | 47.00 mV | met |
+| margins of that trip below 80 mV and above 30 mV | at least 1 dB | 4.24, 4.28 dB | 4.09, 4.43 dB | 4.62, 3.90 dB | met |
 | model_window, seq_bench, seq_reset, flow rows | | | | | not built yet |
-| false_wake_30mv (stretch, an estimate from .noise) | at most 1 per hour | 1.4e-82 | | | met (up to 2.3e-46) |
-| burst_to_flag_20mhz and _30mhz (stretch) | at most 600 ns | 350 ns | 390 ns | 350 ns | met |
-| trip_after_trim (stretch, 20 samples) | within 0.5 dB | -0.30 to +0.24 dB | | | met |
+| false_wake_30mv (stretch, an estimate from .noise) | at most 1 per hour | 5.7e-93 | 2.1e-176 | 6.3e-53 | met |
+| burst_to_flag_20mhz and _30mhz (stretch) | at most 600 ns | 350 ns | 370 ns | 350 ns | met |
+| trip_after_trim (stretch, 20 samples) | within 0.5 dB | -0.35 to +0.26 dB | | | met |
 
-The trip's 20 samples have an RMS of 0.47 dB, a little above the 0.45 dB aimed at, with 0.67 dB
-of room to the row at the worst sample.
+The trip's 20 samples have an RMS of 0.51 dB, above the 0.45 dB aimed at, with 0.58 dB of room
+to the row at the worst sample.
 
 The project's own rows hold the blocks' budgets, and each is met at every corner it is set at:
 the conveyor's gain (2.537 to 2.576), flatness (at most 0.36 dB), linearity (1.41% at slow),
 headroom (+22.6 mV at slow) and high-pass corners, VGN within 1.13 mV and VGP within 0.64 mV of
-their thresholds, the squarer's halves, the DAC's square law (0.919 to 0.928), the
-co-simulated frame, crest_repeat (0.17%), trip_window_agree (at most 0.14%) and settle_margin
-(+20.2, +122.6 and +64.5 ns). No deck of the run needed ngspice's transient fallback for its
-operating point. At the crossings of supply, temperature and passives, outside CI, VGN and VGP
-leave their band (doc/notes/crossings-bias-vt-dac.rst), which stays on signoff/pending.
+their thresholds, the squarer's halves and high-pass corners (1.12 to 1.83 MHz), the DAC's
+square law (0.919 to 0.928), the co-simulated frame, crest_repeat (0.34%), the window
+agreement of the chain benches (trip at most 0.31%, threshold 0.165%, noise 0.072%),
+window_headroom (60.28 mV at slow) and, in core.toml, core_window_trip (46.05, 54.21 and
+42.66 mV against 42.4 to 63.6 mV). At the crossings of supply, temperature and passives, outside
+CI, VGN and VGP leave their band (doc/notes/crossings-bias-vt-dac.rst), which stays on
+signoff/pending.
 
 ![INT, HOLD, READY, HIT and FLAG in the wake deck at typical](doc/wake_typical.png)
 
@@ -154,10 +162,9 @@ ranges, outside CI (doc/notes/crossings.rst).
 
 ![alkid_core as drawn](doc/core_layout.png)
 
-CI's wall time was 2,254 s on 8 cores for `.ci/run` on a clean clone of commit 5cd982f, of
-which the models configuration's rows took 2,165 s (2,162 s in all on commit 8d638ee), against
-the 30 minutes aimed at. The trim and trip benches took about 5,900
-and 4,900 s of CPU over their 20 samples and the whole-macro decks about 4,700 s, against
-12,600, 9,500 and 7,900 s on commit 4b9854c. The macro decks and the trip's window runs use
-reltol 1e-3, the window runs a 1 ns largest step, and the VT loops' replicas are two instances
-with a multiplier (doc/notes/run-time.rst).
+CI's wall time was 2,114 s on 8 cores for `.ci/run` on a clean clone of commit 3a01ce9, of which
+`make demo` took about 100 s (96 s when run alone here) and the models configuration's rows 1,943 s, against the 30
+minutes aimed at. The first clean-clone run of this work, on commit 408ab2e, took 2,908 s: the
+trip and trim benches then read windows 6 to 9 and rested three frames before the offset
+staircase, and the wide integrator switches were drawn as 2 um fingers, 50 more devices in every
+chain and macro run (doc/notes/run-time.rst).
