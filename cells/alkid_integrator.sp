@@ -37,7 +37,7 @@ XMVRS VRFAST SETTLE VR VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * Six diode copies take the six-fold current, so VR charges to its running level and not above it.
 * The copy is a diode of its own behind the switch, so VRDC has a DC path in power-down.
 XMVRDC VRDC VRDC VSS VSS sg13_lv_nmos w=24u l=1u ng=4
-XMVRDS VR SETTLE VRDC VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMVRDS VR SETTLE VRDC VSS sg13_lv_nmos w=4u l=0.13u ng=2   ; as XMVRS, which brings the same current in
 
 * HOLD SAMPLER
 * SAMPLE opens just after RST, so HOLD also keeps the dump switch's charge injection on INT.

@@ -427,8 +427,9 @@ the README.
        settled, so the trip bench at slow gave 16.4% window agreement and a trip from unsettled
        windows.
      - moderate
-     - With R7's cells the chain's pair of windows 6 and 7 is within 0.4% of the settled pair
-       at slow, and the pair of windows 4 and 5 within 0.2% at typical. Threshold and noise,
+     - In scratch chain runs on the cells of commit 408ab2e (extracted core), the chain's pair
+       of windows 6 and 7 is within 0.4% of the settled pair at slow, and the pair of windows 4
+       and 5 within 0.2% at typical. Threshold and noise,
        which run at every corner, read windows 6 to 9, and trip and trim, which run at typical,
        windows 4 to 7, each consecutive pair as its mean because the windows alternate by
        about 1% with the tone's phase; each prints window_agree_pct.

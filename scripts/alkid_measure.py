@@ -343,6 +343,24 @@ def staircase_offset(records, half_supply, resolution=1e-3):
     return (fine_low + fine_high) / 2
 
 
+def pair_agreement(earlier, later):
+    """The later pair of windows' mean, and how far in % it lies from the earlier pair's mean.
+
+    A frame is 4.5 periods of the 25 MHz tone, so consecutive windows start at opposite phases
+    and each pair is read as its mean.
+    """
+    if len(earlier) != 2 or len(later) != 2:
+        raise MeasureError("a pair is two consecutive windows")
+    later_mean = sum(later) / 2
+    return later_mean, abs(percent_against(later_mean, sum(earlier) / 2))
+
+
+def print_figures(figures):
+    """Each figure as the 'name = value' line that signoff reads."""
+    for name, value in figures:
+        print(f"{name} = {value}")
+
+
 def percent_against(value, reference):
     if not math.isfinite(value) or not math.isfinite(reference) or reference == 0:
         raise MeasureError(f"{value} cannot be compared against {reference}")

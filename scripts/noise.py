@@ -92,8 +92,7 @@ def main():
         if [round(measure.spice_number(record["window"])) for record in records] != [6, 7, 8, 9]:
             raise measure.MeasureError("window.txt does not hold windows 6 to 9")
         volts = [measure.spice_number(record["window_v"]) for record in records]
-        mean = (volts[2] + volts[3]) / 2
-        agreement = abs(measure.percent_against(mean, (volts[0] + volts[1]) / 2))
+        mean, agreement = measure.pair_agreement(volts[:2], volts[2:])
         rows = [line.split() for line in (folder / "spectrum.txt").read_text().splitlines() if line.strip()]
         frequencies = [float(row[0]) for row in rows]
         densities = [float(row[1]) for row in rows]
@@ -102,10 +101,12 @@ def main():
     except (measure.MeasureError, OSError, ValueError, IndexError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"window_mv = {mean * 1e3:.4f}")
-    print(f"window_agree_pct = {agreement:.4f}")
-    print(f"sigma_mv = {sigma * 1e3:.5f}")
-    print(f"false_wakes_per_hour = {rate:.4g}")
+    measure.print_figures([
+        ("window_mv", f"{mean * 1e3:.4f}"),
+        ("window_agree_pct", f"{agreement:.4f}"),
+        ("sigma_mv", f"{sigma * 1e3:.5f}"),
+        ("false_wakes_per_hour", f"{rate:.4g}"),
+    ])
     print("note: an estimate from .noise at a window's operating point, not a periodic noise analysis")
     return 0
 

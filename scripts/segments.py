@@ -82,9 +82,9 @@ def printed(log, names):
 def run_segments(bench_name, folder, header, netlist, vdd, names):
     bench, segments = SEGMENTS[bench_name]
     results = []
+    link_sequencer(folder)
     for index, settings in enumerate(segments):
         name = f"{bench_name}{index}"
-        link_sequencer(folder)
         measure.run_ngspice(folder, name, segment_deck(bench, header, netlist, vdd, settings))
         results.append(printed((folder / f"{name}.log").read_text(), names))
     return results

@@ -182,9 +182,9 @@ def latch_offset(name, header, netlist, folder, half_supply):
     return measure.staircase_offset(steps, half_supply, resolution=1.5e-3)
 
 
-def pair_mean(record, windows):
-    """The mean of two consecutive windows of one record, which start at opposite tone phases."""
-    return sum(measure.spice_number(record[f"window{window}_v"]) for window in windows) / len(windows)
+def window_volts(record, windows):
+    """The window voltages of one record, in the order of windows."""
+    return [measure.spice_number(record[f"window{window}_v"]) for window in windows]
 
 
 def run(name, header, netlist, folder, codes=(MAIN_CODE,), read_windows=TRIP_WINDOWS):
@@ -201,9 +201,9 @@ def run(name, header, netlist, folder, codes=(MAIN_CODE,), read_windows=TRIP_WIN
     for code in codes:
         chosen = [record for record in windows if int(record["code"]) == code]
         amplitudes = [float(record["amplitude_mv"]) * 1e-3 for record in chosen]
-        earlier = [pair_mean(record, read_windows[:2]) for record in chosen]
-        volts = [pair_mean(record, read_windows[2:]) for record in chosen]
-        agreement = max(agreement, *(abs(measure.percent_against(later, first)) for first, later in zip(earlier, volts)))
+        pairs = [measure.pair_agreement(window_volts(record, read_windows[:2]), window_volts(record, read_windows[2:])) for record in chosen]
+        volts = [mean for mean, _ in pairs]
+        agreement = max(agreement, *(share for _, share in pairs))
         if code == MAIN_CODE:
             slope, intercept = measure.square_law_fit(amplitudes, volts)
             trips[code] = measure.square_law_zero(slope, intercept, offset_volts)
@@ -216,20 +216,40 @@ def run(name, header, netlist, folder, codes=(MAIN_CODE,), read_windows=TRIP_WIN
 
 def threshold(header, netlist, folder):
     """The nominal trip at code 8 and its margins to the wake and quiet rows."""
-    try:
-        trips, offset_volts, agreement = run("nominal", header, netlist, folder, read_windows=THRESHOLD_WINDOWS)
-        trip = trips[MAIN_CODE]
-        wake_db = measure.decibels(WAKE_MV * 1e-3, trip)
-        quiet_db = measure.decibels(trip, QUIET_MV * 1e-3)
-    except (measure.MeasureError, OSError, KeyError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print(f"trip_mv = {trip * 1e3:.4f}")
-    print(f"offset_mv = {offset_volts * 1e3:.4f}")
-    print(f"wake_margin_db = {wake_db:.3f}")
-    print(f"quiet_margin_db = {quiet_db:.3f}")
-    print(f"window_agree_pct = {agreement:.4f}")
-    return 0
+    trips, offset_volts, agreement = run("nominal", header, netlist, folder, read_windows=THRESHOLD_WINDOWS)
+    trip = trips[MAIN_CODE]
+    return [
+        ("trip_mv", f"{trip * 1e3:.4f}"),
+        ("offset_mv", f"{offset_volts * 1e3:.4f}"),
+        ("wake_margin_db", f"{measure.decibels(WAKE_MV * 1e-3, trip):.3f}"),
+        ("quiet_margin_db", f"{measure.decibels(trip, QUIET_MV * 1e-3):.3f}"),
+        ("window_agree_pct", f"{agreement:.4f}"),
+    ]
+
+
+def sample(header, netlist, folder, trim):
+    """One mismatch sample's trip against the nominal trip, and with trim the code nearest it."""
+    nominal_header = folder / "nominal_header.spice"
+    nominal_header.write_text(re.sub(r"(\.lib\s+\S+\s+\w+?)_mismatch\b", r"\1", header.read_text()))
+    sample_trips, sample_offset, sample_agreement = run("sample", header, netlist, folder, (MAIN_CODE, MAIN_CODE - 1, MAIN_CODE + 1) if trim else (MAIN_CODE,))
+    nominal_trips, _, nominal_agreement = run("nominal", nominal_header, netlist, folder)
+    nominal_trip = nominal_trips[MAIN_CODE]
+    sample_trip = sample_trips[MAIN_CODE]
+    figures = [
+        ("trip_mv", f"{sample_trip * 1e3:.4f}"),
+        ("nominal_trip_mv", f"{nominal_trip * 1e3:.4f}"),
+        ("offset_mv", f"{sample_offset * 1e3:.4f}"),
+        ("window_agree_pct", f"{max(sample_agreement, nominal_agreement):.4f}"),
+    ]
+    error_db = measure.decibels(sample_trip, nominal_trip)
+    if not trim:
+        return figures + [("err_db", f"{error_db:.4f}")]
+    trim_code = min(sample_trips, key=lambda code: abs(measure.decibels(sample_trips[code], nominal_trip)))
+    return figures + [
+        ("untrimmed_db", f"{error_db:.4f}"),
+        ("trim_code", f"{trim_code}"),
+        ("err_db", f"{measure.decibels(sample_trips[trim_code], nominal_trip):.4f}"),
+    ]
 
 
 def main(argv=None):
@@ -241,32 +261,12 @@ def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    if args.nominal:
-        return threshold(header, netlist, folder)
-    nominal_header = folder / "nominal_header.spice"
-    nominal_header.write_text(re.sub(r"(\.lib\s+\S+\s+\w+?)_mismatch\b", r"\1", header.read_text()))
     try:
-        sample_trips, sample_offset, sample_agreement = run("sample", header, netlist, folder, (MAIN_CODE, MAIN_CODE - 1, MAIN_CODE + 1) if args.trim else (MAIN_CODE,))
-        nominal_trip, _, nominal_agreement = run("nominal", nominal_header, netlist, folder)
-        nominal_trip = nominal_trip[MAIN_CODE]
-        sample_trip = sample_trips[MAIN_CODE]
-        error_db = measure.decibels(sample_trip, nominal_trip)
-        if args.trim:
-            trim_code = min(sample_trips, key=lambda code: abs(measure.decibels(sample_trips[code], nominal_trip)))
-            trim_db = measure.decibels(sample_trips[trim_code], nominal_trip)
+        figures = threshold(header, netlist, folder) if args.nominal else sample(header, netlist, folder, args.trim)
     except (measure.MeasureError, OSError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"trip_mv = {sample_trip * 1e3:.4f}")
-    print(f"nominal_trip_mv = {nominal_trip * 1e3:.4f}")
-    print(f"offset_mv = {sample_offset * 1e3:.4f}")
-    print(f"window_agree_pct = {max(sample_agreement, nominal_agreement):.4f}")
-    if args.trim:
-        print(f"untrimmed_db = {error_db:.4f}")
-        print(f"trim_code = {trim_code}")
-        print(f"err_db = {trim_db:.4f}")
-    else:
-        print(f"err_db = {error_db:.4f}")
+    measure.print_figures(figures)
     return 0
 
 

@@ -62,10 +62,12 @@ s on 8 cores. Three changes brought the run on commit 3a01ce9 to 2,114 s:
   to 9 (1.92 us); the threshold bench, which runs at slow too, keeps 6 to 9
   (doc/notes/window-settling.rst gives the pairs' agreement at each).
 - The offset staircase rests one frame in place of three: with VR's new fast start it stepped by
-  0.79 to 1.06 mV from its first frame at typical and slow.
+  0.79 to 1.06 mV from its first frame at typical and slow (scratch runs of the nominal chain on
+  the cells of commit 408ab2e, extracted core).
 - The 32 um dump and sampler switches and VR's diode copies are drawn as 8 um and 6 um fingers:
   the extraction makes one device of each finger, and 2 um and 1 um fingers had put 50 more PSP
   devices (a core of 239 against 189) into every chain and macro run.
 
-A 2 ns largest step in the window runs saved a quarter of their time but moved the windows by
+In a scratch run at typical on the same cells, a 2 ns largest step in the window runs saved a
+quarter of their time but moved the windows by
 0.15 to 0.22 mV (1%), so the runs keep 1 ns.

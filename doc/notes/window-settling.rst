@@ -12,9 +12,9 @@ the ready figure counts the first window from which every judged window is withi
 Cause
 -----
 
-Scratch runs of the whole macro and of the chain (extracted core, other blocks schematic),
-made from the decks that `signoff sim signoff/alkid.toml pdrel --corner C` writes with more
-nodes saved, showed five separate causes.
+Scratch runs of the whole macro and of the chain (extracted core, other blocks schematic), made
+from the decks that `signoff sim signoff/alkid.toml pdrel --corner C` writes with more nodes
+saved, on the working tree between commits 452b960 and 408ab2e, showed five separate causes.
 
 - The dump and HOLD sampler switches. Near VR, about 0.43 V at slow, the NMOS switches had only
   0.1 to 0.15 V of overdrive (the PMOS halves are off there), so in the 10 ns dump the 8 um
@@ -26,7 +26,7 @@ nodes saved, showed five separate causes.
 - The squarer's settle switches. When SETTLE falls, each gate coupling keeps the tone's value at
   that instant as an offset, which decays through the gate resistor with the high-pass time
   constant, about 140 ns at slow (squarer_step: 1.13 and 1.12 MHz). In run x1 (slow, with the
-  kept switches) the offsets were 146 mV on G1 and 158 mV on G2 as SETTLE fell at 310 ns, against
+  settle switches of attempt 4 below) the offsets were 146 mV on G1 and 158 mV on G2 as SETTLE fell at 310 ns, against
   a 213 mV peak tone at the gates, and 31 and 36 mV at 520 ns, in the first judged window.
   The class-B pair cancels equal offsets on both gates to first order. The first-cut switches
   (0.3 um NMOS, 0.6 um PMOS) had on-resistances of several kohm against the 515 and 675 fF
@@ -49,7 +49,8 @@ Attempts
 --------
 
 Figures are the first judged window against the settled one with the 60 mV rms tone at slow,
-from the pdrel deck (extracted core, other blocks schematic) unless the line says otherwise.
+from the pdrel deck (extracted core, other blocks schematic) on the working tree between
+commits 452b960 and 408ab2e, unless the line says otherwise.
 
 1. Dump and sampler switches 32 um (from 8 um), and six diode copies on VR that take the
    fast-start current while SETTLE is high, with the first-cut settle switches: +15% to +19%
@@ -78,14 +79,15 @@ none.
 The wide switches cost the whole-macro decks their power-down operating point at slow: gmin and
 source stepping failed with a singular matrix inside the conveyor's XRLF, and CI's second run
 on commit 4775a24 lost wake, quiet, burst, frame and pdrel at slow. An operating-point run of
-the wake deck alone converged with the switches at 24 um and failed at 28 and 32 um, so the
+the wake deck alone, on the cells of commit 3a01ce9 without the shunt, converged with the switches at 24 um and failed at 28 and 32 um, so the
 limit is the solver's and not the circuit's: the macro fixture now puts 1e12 ohm from every node
 to ground (rshunt), 1 pA at a volt, and the operating point converges by gmin stepping. The
 copies behind VR's switch are their own diode, so their drain has a DC path in power-down.
 
 The chain benches take each pair of consecutive windows as its mean, so the alternation drops
-out, and print window_agree_pct, the later pair against the earlier one. With these cells, the
-chain at 60 mV rms read pairs 1.6%, 0.34% and 0.14% above the settled pair from windows 4, 6
+out, and print window_agree_pct, the later pair against the earlier one. In scratch chain runs on the
+cells of commit 408ab2e (extracted core, other blocks schematic), the chain at 60 mV rms read
+pairs 1.6%, 0.34% and 0.14% above the settled pair from windows 4, 6
 and 8 at slow, and 0.17% and 0.04% from windows 4 and 6 at typical (40 mV: 0.27% and 0.03% at
 slow, 0.09% and 0.02% at typical). Threshold and noise, which run at every corner, read windows
 6 to 9; trip and trim, which run at typical alone, windows 4 to 7.
