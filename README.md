@@ -29,7 +29,8 @@ fires on the edge that closes the eighth, and INT is dumped half a cycle later.
 ## Results
 
 Figures from `signoff run signoff/alkid.toml` in `.ci/run` on a clean clone of commit 3a01ce9
-(2026-12-25, empty HOME). Every whole-macro deck simulates alkid_core from its extracted layout
+(2026-12-25, empty HOME). The run on commit 99ff1a1, after the review's mends, gave the same
+value for every row and took 2,145 s. Every whole-macro deck simulates alkid_core from its extracted layout
 and the other blocks from their schematics. Typical is tt, 1.2 V, 27 C; slow is ss, 1.14 V,
 -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. The run took 2,114 s and
 exited 0 with SIGNOFF OPEN for alkid and SIGNOFF PASS for core. Every failing row is on
