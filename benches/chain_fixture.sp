@@ -32,13 +32,13 @@ VSETTLE settlesrc 0 pwl(0 {settle_initial*vdd} {t_settle} {settle_initial*vdd} {
 VRST rstsrc 0 pulse({rst_initial*vdd} 0 {t_open} 100p 100p {t_frame-10n-100p} {t_frame})
 VSTROBE strobesrc 0 pulse(0 {vdd} {t_open+t_frame-20n} 100p 100p {10n-100p} {t_frame})
 XPDB pdb pd vdd 0 sg13g2_inv_2
-XSETTLE settle settlesrc vdd 0 sg13g2_buf_2
+XSETTLE settle settlesrc pd vdd 0 sg13g2_or2_2
 XRSTB rstb rstsrc pd vdd 0 sg13g2_nor2_2
 XRST rst rstb vdd 0 sg13g2_inv_2
 XSMPD smpd rstsrc pd vdd 0 sg13g2_or2_1
 XSMPB sampleb smpd vdd 0 sg13g2_inv_1
 XSMP sample sampleb vdd 0 sg13g2_inv_1
-XSTRB strobeb strobesrc vdd 0 sg13g2_inv_2
+XSTRB strobeb strobesrc pdb vdd 0 sg13g2_nand2_2
 
 * BLOCKS
 XBIAS vdd 0 pd pdb vref vbn vbp biasok alkid_bias

@@ -39,7 +39,7 @@ RTHR0 thr0src thr0 1k
 
 * MACRO
 XDUT vdd 0 inp inn vref clk pd thr3 thr2 thr1 thr0 ready flag hit
-+ sq_clk sq_pd sq_biasok sq_dec sq_settle sq_rst sq_sample sq_strobe sq_ready sq_flag sq_hit alkid_top
++ sq_clk sq_pd sq_biasok sq_dec sq_settle sq_rst sq_sample sq_strobe sq_ready sq_flag sq_hit sq_vdd alkid_top
 CREADY ready 0 20f
 CFLAG flag 0 20f
 CHIT hit 0 20f

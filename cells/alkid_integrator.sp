@@ -12,15 +12,24 @@ XMRN INT RST VR VSS sg13_lv_nmos w=32u l=0.13u ng=4
 XMRP INT RSTB VR VDD sg13_lv_pmos w=16u l=0.13u ng=8
 
 * VR SOURCE
-* Two bias units feed a diode that sits near 0.37 V at 10 uA, and the reservoir takes each dump's charge.
+* Eight bias units feed a diode that sits near 0.37 V at 40 uA, and the reservoir takes each
+* dump's charge. The diode must also sink the mean squared current, up to 13 uA at code 0 with
+* 120 mV rms at slow: with two units and W/L 4 VR rose by 0.15 V there, into the range where
+* neither sampler switch conducts at 1.14 V, and HOLD lost up to 70 mV of the dump.
 XMVR1 VR VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 XMVR2 VR VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
-XMVRD VR VR VSS VSS sg13_lv_nmos w=4u l=1u ng=4     ; W/L 4 puts VGS near 0.37 V at 10 uA
+XMVR15 VR VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XMVR16 VR VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XMVR17 VR VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XMVR18 VR VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XMVR19 VR VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XMVR20 VR VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XMVRD VR VR VSS VSS sg13_lv_nmos w=16u l=1u ng=4    ; W/L 16 at four times the current keeps VGS near 0.37 V
 XCVR VR VSS cap_cmim w=115.5u l=115.5u              ; 20 pF, so a 10 ns dump leaves under a quarter of the window on INT
 
 * VR FAST START
 * Twelve more units while SETTLE is high charge Cint and the reservoir within the settle time;
-* 10 uA alone needed over 900 ns.
+* two units alone needed over 900 ns.
 XMVR3 VRFAST VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 XMVR4 VRFAST VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 XMVR5 VRFAST VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
@@ -34,7 +43,8 @@ XMVR12 VRFAST VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 XMVR13 VRFAST VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 XMVR14 VRFAST VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 XMVRS VRFAST SETTLE VR VSS sg13_lv_nmos w=4u l=0.13u ng=2
-* Six diode copies take the six-fold current, so VR charges to its running level and not above it.
+* The copies take the fast units' current at the diode's current density, so VR charges to its
+* running level and not above it.
 * The copy is a diode of its own behind the switch, so VRDC has a DC path in power-down.
 XMVRDC VRDC VRDC VSS VSS sg13_lv_nmos w=24u l=1u ng=4
 XMVRDS VR SETTLE VRDC VSS sg13_lv_nmos w=4u l=0.13u ng=2   ; as XMVRS, which brings the same current in

@@ -74,11 +74,11 @@ def deck(header, netlist, body):
         ""])
 
 
-def window_body(codes, read_windows):
+def window_body(codes, read_windows, amplitudes=None):
     stop = f"{300 + 180 * read_windows[-1]}n"
     lines = []
     for code in codes:
-        for amplitude in AMPLITUDES_MV if code == MAIN_CODE else AMPLITUDES_MV[-1:]:
+        for amplitude in amplitudes or (AMPLITUDES_MV if code == MAIN_CODE else AMPLITUDES_MV[-1:]):
             lines += [
                 f"alterparam thr_code={code}",
                 f"alterparam amp_mv={amplitude}",

@@ -40,7 +40,8 @@ DEVICES = {
     "XMRP": ("pmos", "INT RSTB VR", 16.0, 0.13, 8),
     "XMVR1": ("pmos", "VR VBP VDD", 8.0, 2.0, 1),
     "XMVR2": ("pmos", "VR VBP VDD", 8.0, 2.0, 1),
-    "XMVRD": ("nmos", "VR VR VSS", 4.0, 1.0, 4),
+    **{f"XMVR{n}": ("pmos", "VR VBP VDD", 8.0, 2.0, 1) for n in range(15, 21)},
+    "XMVRD": ("nmos", "VR VR VSS", 16.0, 1.0, 4),
     **{f"XMVR{n}": ("pmos", "VRFAST VBP VDD", 8.0, 2.0, 1) for n in range(3, 15)},
     "XMVRS": ("nmos", "VRFAST SETTLE VR", 4.0, 0.13, 2),
     "XMVRDC": ("nmos", "VRDC VRDC VSS", 24.0, 1.0, 4),
@@ -153,7 +154,7 @@ PMOS_ROW = [
     ("D3R", ["dummy", "XMP1RO", "XMP1R", "XMP1R", "XMP1RO", "dummy"]),
     ("VR", ["XMRP"] * 8),
     ("HOLD", ["XMDP", "XMSP", "XMSP", "XMSP", "XMSP", "XMDP"]),
-    ("VDD", ["XMVR1", "XMVR2"] + [f"XMVR{n}" for n in range(3, 15)]),
+    ("VDD", ["XMVR1", "XMVR2"] + [f"XMVR{n}" for n in range(15, 21)] + [f"XMVR{n}" for n in range(3, 15)]),
 ]
 
 # LAYERS

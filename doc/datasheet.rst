@@ -1,0 +1,205 @@
+ALKID wake-up receiver
+======================
+
+ALKID watches the idle lane of an optical-link transceiver and raises FLAG when a differential
+wake tone of enough RMS power arrives. It squares the tone in current mode, integrates the
+squared current less a threshold current over a fixed window of eight clock cycles, and a
+StrongARM latch decides the sign of the window's charge. FLAG rises after two consecutive
+windows with a positive charge and is held until power-down. Because the squarer is a true
+square law, the trip level is an RMS level and does not move with the tone's crest factor.
+
+The macro is built on IHP SG13G2 with sg13_lv devices. Its squarer, integrator and latch form
+one drawn core (alkid_core); the other blocks are hand-written schematics, and the sequencer is
+synthesisable SystemVerilog taken through the kit's OpenROAD flow.
+
+Block diagram
+-------------
+
+::
+
+  INP =|MIM|=+ class-AB followers,        VG -|MIM|- T1 nmos (gate VGN + v) -+
+             +- quasi-floating gates,     -+                                  +- mirrors -> INT <- DAC, code x Iu
+  INN =|MIM|=+ X across Rin, Z into Rz    +-|MIM|- T2 pmos (gate VGP + v) -+              |  <- zero-signal replicas
+     alkid_conveyor (G = 2.5)                 alkid_squarer                               +- Cint 6 pF to VSS, dump to VR
+                                                                                          +- HOLD (INT as the window opens)
+  VREF -> 0.3 VREF above VGN -> DAC unit gates (alkid_dac)                                +- StrongARM (INT against HOLD)
+  beta multiplier -> VBN, VBP, BIASOK (alkid_bias)   replica-VT loops -> VGN, VGP (alkid_vtbias)    -> NAND SR -> DEC
+  CLK, PD, BIASOK -> alkid_seq -> SETTLE, RST, SAMPLE, STROBE, READY, FLAG, HIT
+
+A window trips when the mean squared current (k/2) (G v)^2 exceeds code x Iu. The DAC unit is a
+square-law replica of T1 with its gate 0.3 VREF above threshold, so the trip
+(0.3 VREF / G) sqrt(code Wu / W) does not depend on k.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.14 to 1.32 V
+   * - INP, INN
+     - input
+     - differential tone, AC-coupled inside the macro; drive each leg through 50 ohm at a 0.6 V common mode
+   * - VREF
+     - input
+     - 0.5 V from the host's reference, loaded only while PD is low (benches drive it through 1 kohm)
+   * - CLK
+     - input
+     - 50 MHz clock, gated off at the input while PD is high
+   * - PD
+     - input
+     - power-down when high, asynchronous; it also resets the sequencer
+   * - THR[3:0]
+     - input
+     - static threshold code; code 8 is the code before trim
+   * - READY
+     - output
+     - high once the analog has settled after PD falls
+   * - FLAG
+     - output
+     - wake flag, held until PD (a low BIASOK inside the macro also clears it)
+   * - HIT
+     - output
+     - decision of the latest judged window
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply VDD
+     - 1.14 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - Clock
+     - 50 MHz
+   * - Wake tone
+     - 25 MHz nominal; the latency is held at 20 and 30 MHz too
+   * - Tone level
+     - wakes at 80 mV rms, stays quiet at 30 mV rms, at code 8
+
+The three corners that every row is held at are typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V,
+-40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
+
+Operation
+---------
+
+While PD is high every bias line is pulled to its rail, VREF is disconnected, the clock is
+stopped at the input and the sequencer is held in reset. When PD falls the bias starts at once.
+The sequencer synchronises the release with two flip-flops and holds SETTLE high for six more
+cycles, which closes the fast-settle switches of the couplings and holds INT at VR. READY then
+rises and frames run.
+
+A frame is nine clock cycles (180 ns):
+
+::
+
+  cycle       1     2     3     4     5     6     7     8     9     1
+  CLK       /‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__
+  STROBE    ________________________________________________/‾‾\________
+  RST       ___________________________________________________/‾‾\_____
+  SAMPLE    ___________________________________________________/‾‾\_____
+
+INT integrates for 160 ns, four periods of a 25 MHz tone. HOLD samples INT as RST opens, and the
+latch compares INT with HOLD, so the dump need only be coarse. The sequencer registers HIT on
+the edge after the strobe and raises FLAG after two hits in a row. The first window after READY
+is nine cycles long and is discarded, so the earliest FLAG comes three frames after READY.
+
+Characteristics
+---------------
+
+Every row of the specification and every project row, with its limit and its least, typical and
+greatest figure over the corners at which it is held. The view column says what was simulated:
+"extracted" is the whole chain or macro with alkid_core from its extracted layout and the other
+blocks as schematics, "schematic" a block bench on schematics alone, "model" the real-number
+model, and "routed netlist" the sequencer after the flow. Rows that name no typical figure are
+held at one corner only.
+
+.. include:: datasheet_rows.rst
+
+Real-number model
+-----------------
+
+model/alkid_model.sv is a real-number SystemVerilog model of the macro around the sequencer
+rtl/alkid_seq.sv, which it instantiates. The tone v at the pins reaches the gates of T1 and T2 as
+G v, and each half squares it on its own side of the gate bias:
+
+::
+
+  i_sq = (kn/2) max(0, G v - dVn)^2 + (kp/2) max(0, -G v - dVp)^2
+
+INT starts each window VINJ from HOLD and integrates, and the latch decides the window at the
+strobe against its offset:
+
+::
+
+  C dV/dt = (1 - V/VSAT) i_sq + IRES - code Iu,   V(open) = VINJ
+  decision = V(strobe) + noise > VOS
+
+VSAT carries the squarer's loss of headroom as INT rises above VR. The model bench
+(scripts/model.py) takes every parameter from block runs at the corner it runs at: G, kn, kp,
+dVn and dVp from the squarer's halves driven through the conveyor with INT held at VR; IRES and
+Iu from operating points at codes 0 and 8; C from an AC run at INT; VINJ and VOS from the latch's
+step staircase in the chain; and VSAT from T1's mean current with INT held 0.25 V above VR. It
+then runs the chain at code 0 at 30, 45, 60, 90 and 120 mV rms, reads windows 8 and 9 once the
+chain has settled, and compares them with the model's. model.err_pct is the worst of those
+errors.
+
+.. include:: datasheet_model.rst
+
+Sequencer
+---------
+
+The sequencer is held in reset by PD or a low BIASOK. After release it counts two synchroniser
+and six settle cycles with SETTLE high, raises READY and runs frames. HIT is registered on the
+edge after each strobe from the latch's decision, except for the first window after READY, and
+FLAG rises after two hits in a row and holds until reset. Because the model gates the clock
+with PD, as the macro does, a PD release while CLK is high lets the first synchroniser count
+that edge, so READY can come one cycle early.
+
+Its checks are: a self-checking testbench around the model (benches/seqtb.sv), an Icarus reset
+test from unknown states (benches/seqreset.sv), and the kit's stock OpenROAD flow
+(scripts/flow.py), whose routed netlist also runs as standard-cell SPICE in the supply deck. The
+flow's `make lvs` fails as installed, so LVS of the routed sequencer is not claimed.
+
+Curves
+------
+
+The curves come from `make datasheet`, which runs the model's records (scripts/records.py) with
+parameters from the model bench at typical and reads the transistor figures from the last whole
+`signoff run signoff/alkid.toml`.
+
+.. image:: plots/window_vs_rms.png
+
+Window voltage INT - HOLD at code 0 against the tone's RMS level, model and transistors.
+
+.. image:: plots/trip_vs_code.png
+
+Wake trip against the threshold code at 25 MHz (model), with the transistors' trip at code 8.
+
+.. image:: plots/trip_vs_frequency.png
+
+Wake trip at code 8 against tone frequency (model). Below 25 MHz a window holds fewer whole
+periods, so the trip depends on the phase at which the window opens.
+
+.. image:: plots/latency.png
+
+Latency from the start of an 80 mV rms burst to FLAG, against the burst's start within a frame,
+at 20, 25 and 30 MHz (model), with the transistors' four start phases at 25 MHz.
+
+.. image:: plots/false_wake.png
+
+False-wake estimate at code 8 from the window's noise found by .noise. ngspice has no periodic
+noise analysis and its devices are silent in transient, so this is an estimate.
+
+.. image:: core_layout.png
+
+The drawn core: squarer, integrator and latch.
