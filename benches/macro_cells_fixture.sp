@@ -3,9 +3,10 @@
 * adds the macro, its sequencer and the bench's other sources.
 
 * SIMULATOR
-* reltol 1e-4: with 1e-3 the run at typical stopped on a too small time step 45 ns after PD fell,
-* once the sequencer's supply was switched.
-.options method=gear reltol=1e-4
+* The clock's edges set most time points, and reltol 1e-3 takes two fifths of them away. With
+* the drivers forced by PD alone, the run at typical stopped on a too small time step 45 ns after
+* PD fell; forced by PD or a low BIASOK, it runs through.
+.options method=gear reltol=1e-3
 * With the 32 um dump and sampler switches, the power-down operating point at slow found no
 * solution by gmin or source stepping (a singular matrix inside the conveyor's XRLF), and 24 um
 * converged: a margin of the solver, not of the circuit. 1e12 ohm from every node to ground, 1 pA

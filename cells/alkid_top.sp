@@ -4,7 +4,8 @@
 * SEQUENCER SUPPLY
 * The sequencer's state is reset in power-down anyway, so its supply is switched off there: its
 * 16 flip-flops alone leak 0.32 uA at fast, more than its share of the power-down row. Every
-* driver that its outputs reach is forced by PD, so no input floats into a conducting stack.
+* driver that its outputs reach is forced while the sequencer is held in reset, so no input
+* floats into a conducting stack.
 XMSQH SQ_VDD PD VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8   ; 300 ohm at slow, 10 nA off at fast
 XCSQ SQ_VDD VSS cap_cmim w=36.5u l=36.5u                 ; 2 pF carries the clock edges' charge
 
@@ -15,23 +16,29 @@ XCLKG SQ_CLK CLK PDB VDD VSS sg13g2_and2_1
 XBOK SQ_BIASOK BIASOK VDD VSS sg13g2_buf_1
 XDEC SQ_DEC DEC VDD VSS sg13g2_buf_1
 
+* SEQUENCER RESET STATE
+* HELD is high while PD or a low BIASOK holds the sequencer in reset. It forces every driver to
+* the sequencer's reset state, which also covers the 2 ns that the switched supply takes to come
+* up after PD falls, before BIASOK can rise.
+XRUN RUN PDB BIASOK VDD VSS sg13g2_and2_1
+XHELD HELD RUN VDD VSS sg13g2_inv_1
+
 * SWITCH DRIVERS
-* PD also closes the dump and HOLD's sampler, so INT, HOLD and VR have a DC path in power-down
-* whatever the sequencer's outputs are at power-up. SETTLE is high and STROBEB high in
-* power-down, as the sequencer's reset gives them.
-XSETTLE SETTLE SQ_SETTLE PD VDD VSS sg13g2_or2_2
-XRSTB RSTB SQ_RST PD VDD VSS sg13g2_nor2_2
+* The forcing also closes the dump and HOLD's sampler, so INT, HOLD and VR have a DC path in
+* power-down. SETTLE and STROBEB are high.
+XSETTLE SETTLE SQ_SETTLE HELD VDD VSS sg13g2_or2_2
+XRSTB RSTB SQ_RST HELD VDD VSS sg13g2_nor2_2
 XRST RST RSTB VDD VSS sg13g2_inv_2
 * SAMPLE takes one more stage than RST, so HOLD opens after the dump switch.
-XSMPD SMPD SQ_SAMPLE PD VDD VSS sg13g2_or2_1
+XSMPD SMPD SQ_SAMPLE HELD VDD VSS sg13g2_or2_1
 XSMPB SAMPLEB SMPD VDD VSS sg13g2_inv_1
 XSMP SAMPLE SAMPLEB VDD VSS sg13g2_inv_1
-XSTRB STROBEB SQ_STROBE PDB VDD VSS sg13g2_nand2_2
+XSTRB STROBEB SQ_STROBE RUN VDD VSS sg13g2_nand2_2
 
 * OUTPUT DRIVERS
-XREADY READY SQ_READY PDB VDD VSS sg13g2_and2_2
-XFLAG FLAG SQ_FLAG PDB VDD VSS sg13g2_and2_2
-XHIT HIT SQ_HIT PDB VDD VSS sg13g2_and2_2
+XREADY READY SQ_READY RUN VDD VSS sg13g2_and2_2
+XFLAG FLAG SQ_FLAG RUN VDD VSS sg13g2_and2_2
+XHIT HIT SQ_HIT RUN VDD VSS sg13g2_and2_2
 
 * ANALOG BLOCKS
 XBIAS VDD VSS PD PDB VREF VBN VBP BIASOK alkid_bias

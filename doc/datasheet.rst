@@ -155,6 +155,34 @@ errors.
 
 .. include:: datasheet_model.rst
 
+Model records
+-------------
+
+`make records` runs the model with the parameters that the model bench found at typical, and
+the false-wake record with the window noise that the noise bench found there. Its results are in
+doc/model_records.csv, with the parameters in its first lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Result
+   * - Trip against code, 25 MHz
+     - 16.14 mV rms at code 1 to 68.05 mV at code 15; 49.32 mV at code 8. At code 0 every window
+       passes the latch offset with no tone, so code 0 wakes on noise alone.
+   * - Trip against tone frequency, 5 to 100 MHz, code 8
+     - 48.6 to 50.0 mV from 19 to 100 MHz over the window's start phase; 45.3 to 54.8 mV at
+       5 MHz, where a window holds 0.8 periods. The model's G is flat; the conveyor's own rows
+       hold it within 0.5 dB from 10 to 150 MHz, and below 10 MHz the couplings' high-pass is
+       not in the model.
+   * - Window against level, code 0, 10 to 150 mV rms
+     - the curve above; the model bench holds it to the chain at 30 to 120 mV
+   * - Latency at 80 mV rms, 20, 25 and 30 MHz
+     - 270 to 440 ns over the burst's start within a frame, the same at the three frequencies
+   * - False wakes at 30 mV rms, code 8, 10^6 frames
+     - no hit and no wake, with 1.92 mV rms of window noise from .noise (an estimate); the
+       estimate from the window's distribution is below 1e-80 per hour
+
 Sequencer
 ---------
 

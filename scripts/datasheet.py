@@ -189,6 +189,13 @@ def q_function(x):
     return 0.5 * math.erfc(x / math.sqrt(2))
 
 
+def log10_q(x):
+    """log10 of the Gaussian tail Q(x), by its asymptotic form where Q itself underflows."""
+    if x < 20:
+        return math.log10(q_function(x))
+    return (-x * x / 2 - math.log(x * math.sqrt(2 * math.pi))) / math.log(10)
+
+
 def label(axes, xlabel, ylabel, title, legend=True):
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
@@ -234,11 +241,15 @@ def plots(found, comments, folder, run_folder):
     for hertz in sorted({item["hz"] for item in found["latency"]}):
         chosen = [item for item in found["latency"] if item["hz"] == hertz]
         axes.plot([item["offset_ns"] for item in chosen], [item["latency_ns"] for item in chosen], label=f"model, {hertz / 1e6:g} MHz")
+    # The burst deck starts each burst a time after PD falls. The first judged window opens on
+    # the clock edge 200 ns after READY's, and a new one every 180 ns.
     burst = command_figures(run_folder / "spec" / "burst" / "typical" / "command.log")
     starts = sorted((float(name.split("_")[1]), value) for name, value in burst.items() if name.startswith("latency_"))
+    ready = command_figures(run_folder / "spec" / "pdrel" / "typical" / "command.log")["ready_ns"]
     if not starts:
         raise DatasheetError("the burst bench printed no latency")
-    axes.plot([(start - starts[0][0]) % 180 for start, _ in starts], [value for _, value in starts], "ko", label="transistors, 25 MHz")
+    opened = math.floor(ready) + 200  # READY follows its clock edge by well under 1 ns
+    axes.plot([(start - opened) % 180 for start, _ in starts], [value for _, value in starts], "ko", label="transistors, 25 MHz")
     axes.axhline(600, color="grey", linestyle=":")
     label(axes, "burst start after a window opens (ns)", "burst to FLAG (ns)", "Latency at 80 mV rms, typical")
     save(fig, folder, "latency.png")
@@ -248,13 +259,13 @@ def plots(found, comments, folder, run_folder):
         raise DatasheetError("the records do not say the noise that the false-wake record used")
     sigma = float(noise_line[0].split("NOISE=")[1].split()[0])
     offset = float([text for text in comments if "VOS=" in text][0].split("VOS=")[1].split()[0])
-    level8 = [item for item in found["level"] if item["code"] == 8 and item["rms_mv"] <= 45]
-    rates = [3600 / FRAME * q_function((offset - item["window_mv"] * 1e-3) / sigma) ** 2 for item in level8]
+    level8 = [item for item in found["level"] if item["code"] == 8 and 20 <= item["rms_mv"] <= 50]
+    rates = [math.log10(3600 / FRAME) + 2 * log10_q((offset - item["window_mv"] * 1e-3) / sigma) for item in level8]
     fig, axes = figure("false wakes")
-    axes.semilogy([item["rms_mv"] for item in level8], [max(rate, 1e-30) for rate in rates])
+    axes.plot([item["rms_mv"] for item in level8], rates, "o-", markersize=3)
     axes.axvline(30, color="grey", linestyle=":")
-    axes.axhline(1, color="grey", linestyle=":")
-    label(axes, "tone (mV rms)", "false wakes per hour (estimate)", "False-wake estimate from .noise, code 8, typical", legend=False)
+    axes.axhline(0, color="grey", linestyle=":")
+    label(axes, "tone (mV rms)", "log10 of false wakes per hour", "False-wake estimate from .noise, code 8, typical", legend=False)
     save(fig, folder, "false_wake.png")
 
 

@@ -74,3 +74,7 @@ def test_q_function_known_values():
     assert datasheet.q_function(3.0) == pytest.approx(1.3499e-3, rel=1e-3)
     assert datasheet.q_function(-3.0) == pytest.approx(1 - 1.3499e-3, rel=1e-6)
     assert math.isfinite(datasheet.q_function(40.0))
+    # the asymptotic form joins the exact tail where both hold
+    assert datasheet.log10_q(19.9999999) == pytest.approx(datasheet.log10_q(20.0), abs=0.01)
+    assert datasheet.log10_q(20.0) == pytest.approx(math.log10(datasheet.q_function(20.0)), abs=0.01)
+    assert datasheet.log10_q(100.0) < -2000

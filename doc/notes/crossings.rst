@@ -49,3 +49,9 @@ commit 8e8e637 (extracted core, other blocks schematic) raised FLAG 790.4, 750.3
 770.4 ns after release at ss_cold_bcs, ff_hot_low, tt_wcs and tt_bcs. The quiet deck, run the
 same way with `--bench quiet`, gave no hit at ss_cold_bcs and tt_bcs, the two crossings where
 VGN sits furthest above T1's threshold (+6.4 and +3.6 mV). It was not run at the other two.
+
+With the stronger VR source and the sequencer's switched supply of commit 4c60a4e, wake and
+quiet were run again at all four crossings (`python3 scripts/crossings.py --bench wake --bench
+quiet`, extracted core, other blocks schematic). FLAG rose 770.5, 750.4, 750.4 and 750.4 ns
+after release at ss_cold_bcs, ff_hot_low, tt_wcs and tt_bcs, and the quiet deck gave no hit at
+any of the four. The block benches were not run again, because their cells did not change.

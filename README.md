@@ -4,9 +4,11 @@ ALKID is an activity-detect wake-up receiver for the idle lane of an optical-lin
 built as a hard macro on IHP SG13G2 with sg13_lv devices (1.14 to 1.32 V, -40 to 85 C). While
 the lane sleeps it measures the true RMS power of a differential wake tone in current mode and
 raises FLAG after two consecutive windows above the threshold. Every analog block is
-hand-written SPICE with the kit's devices and the sequencer is synthesisable SystemVerilog. The
-core (squarer, integrator and latch) is drawn by a KLayout script from the kit's PCells, and
-every whole-macro deck simulates it from extraction.
+hand-written SPICE with the kit's devices and the sequencer is synthesisable SystemVerilog, taken
+through the kit's stock OpenROAD flow. The core (squarer, integrator and latch) is drawn by a
+KLayout script from the kit's PCells, and every whole-macro deck simulates it from extraction. A
+real-number SystemVerilog model, whose parameters come from block runs at each corner, carries
+the records too long for ngspice. doc/datasheet.rst is the macro's datasheet.
 
 ## Block diagram
 
@@ -109,6 +111,13 @@ copied to doc/wake_typical.png.
   leaves under a quarter of the window on INT and VR is up within the settle time. Six diode
   copies take the extra units' current while SETTLE is high, so VR comes up to its running level
   and not above it (doc/notes/window-settling.rst).
+- VR's running source is eight bias units (40 uA) into a diode of W/L 16, not two units, because
+  at code 0 and 120 mV rms the diode must also sink 13 uA of squared current at slow; with two
+  units VR rose into the range where neither sampler switch conducts at 1.14 V
+  (doc/notes/vr-sink.rst). The supply grows by 30 uA.
+- The sequencer's supply is switched off in power-down by a PMOS header in alkid_top, and every
+  driver it feeds is forced by PD. Its 16 flip-flops alone leak 0.32 uA at fast, so with the
+  routed netlist counted the power-down row read 1.30 uA before the switch.
 
 ## Running it
 
@@ -119,6 +128,15 @@ Two commands do all the set-up on a fresh machine:
 | `make demo` | the main job: builds the sequencer, the core's layout and the venv, runs the wake deck at typical (the macro wakes on an 80 mV rms tone; alkid_core from its extracted layout, the other blocks schematic) and writes build/demo/wake_typical.png with INT, HOLD, READY, HIT and FLAG |
 | `make test` | what CI runs before sign-off: builds the sequencer for d_cosim and runs the pytest tests of the measurement scripts |
 
+Other targets, outside CI:
+
+| command | what it does |
+|---|---|
+| `make flow` | the sequencer through the kit's OpenROAD flow; writes the routed netlist that the supply deck runs |
+| `make records` | the model's long records (window against level, trip against code and frequency, latency, a false-wake record of 10^6 frames) into doc/model_records.csv, with parameters from the model and noise benches at typical |
+| `make datasheet` | doc/datasheet_rows.rst, doc/datasheet_model.rst and the plots in doc/plots/ from the records and the last whole `signoff run signoff/alkid.toml` |
+| `make crossings` | the block benches, wake and quiet at the crossings of the ranges |
+
 `.ci/run` first runs `make demo` on the clean checkout and fails when it fails, then builds
 everything, runs `make test`, then `signoff run` on every configuration in signoff/ (each
 signoff/*.toml that is not *.limits.toml), and prints signoff/pending.
@@ -126,7 +144,8 @@ signoff/*.toml that is not *.limits.toml), and prints signoff/pending.
 The project needs these tools of the machine image: `signoff` (the sign-off command; only its
 last line SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that failed is
 on signoff/pending), ngspice 45 with the d_cosim code model and Icarus Verilog's ivlng library,
-Icarus Verilog, and the IHP SG13G2 kit under $PDK_ROOT. The Python packages (pytest, numpy and
+Icarus Verilog, OpenROAD-flow-scripts in $FLOW_HOME with OpenROAD, OpenSTA and Yosys, KLayout,
+and the IHP SG13G2 kit under $PDK_ROOT. The Python packages (pytest, numpy and
 matplotlib) are pinned in requirements.txt and installed into build/venv. The bench scripts
 that signoff runs use Python's standard library only.
 
@@ -136,12 +155,14 @@ that signoff runs use Python's standard library only.
 |---|---|
 | cells/ | one subcircuit a file; alkid_core.sp holds the squarer, integrator and latch |
 | rtl/ | alkid_seq.sv, the frame sequencer |
-| benches/ | ngspice decks, named as the figures of signoff/alkid.limits.toml |
+| model/ | alkid_model.sv, the real-number model around the sequencer, and the testbenches that the model bench and the records run |
+| flow/ | the sequencer's SDC and the track and routing settings of its flow |
+| benches/ | ngspice decks, named as the figures of signoff/alkid.limits.toml, their fixtures, and the sequencer's SystemVerilog testbench and reset test |
 | scripts/ | the measurement code of the benches (Python), the demo, and the crossings runs |
 | scripts/layout/ | the core's layout script and the picture of it |
 | signoff/ | alkid.toml, the locked limits it includes, core.toml for the drawn core, and pending |
 | tests/ | pytest tests, and tests/faults with the planted faults |
-| doc/ | design review table and notes on the design failures met |
+| doc/ | the datasheet with its generated tables and plots, the model's records, the design review table and notes on the design failures met |
 
 ## Sign-off
 
@@ -152,7 +173,19 @@ through bridges with 100 ps edges into the macro's own kit-cell drivers. The tri
 threshold, headroom and noise benches drive the signal chain without the sequencer, from
 benches/chain_fixture.sp. Trip and trim, which run at typical, read windows 4 to 7; threshold,
 headroom and noise, which run at slow too, read from the sixth window, where the chain has
-settled at every corner.
+settled at every corner. The supply deck runs the routed sequencer on the kit's standard-cell
+SPICE in place of d_cosim (benches/macro_cells_fixture.sp), so both current rows count it.
+
+The model bench (scripts/model.py) takes the model's parameters from block runs at each corner
+(benches/model_fixture.sp and the latch's staircase in the chain), runs the model in Icarus and
+compares its windows with the chain's at code 0 from 30 to 120 mV rms. The sequencer's
+testbench and reset test run in Icarus (scripts/logic.py), and the flow bench (scripts/flow.py)
+runs the kit's stock OpenROAD flow on rtl/alkid_seq.sv with the slow and fast Liberty and a 5%
+derate; all three are command benches with no corner. The flow's `make lvs` fails as installed,
+so LVS of the routed sequencer is not claimed. The planted faults are a VT loop's filter
+capacitor on its loop node, the replica's output copy of the squarer drawn as a second diode
+(which moves the model's residual), a missing via on HOLD in the core's layout (core.toml), and
+FLAG raised after one hit in the sequencer.
 
 signoff/core.toml is a configuration of kind analog for the drawn core alone. `make layout`
 runs scripts/layout/alkid_core.py in KLayout and writes build/layout/alkid_core.gds, which signoff
