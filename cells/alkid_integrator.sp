@@ -12,7 +12,7 @@ XMRN INT RST VR VSS sg13_lv_nmos w=32u l=0.13u ng=4
 XMRP INT RSTB VR VDD sg13_lv_pmos w=16u l=0.13u ng=8
 
 * VR SOURCE
-* Eight bias units feed a diode that sits near 0.37 V at 40 uA, and the reservoir takes each
+* Eight bias units feed a diode that sits near 0.36 V at 45 uA, and the reservoir takes each
 * dump's charge. The diode must also sink the mean squared current, up to 13 uA at code 0 with
 * 120 mV rms at slow: with two units and W/L 4 VR rose by 0.15 V there, into the range where
 * neither sampler switch conducts at 1.14 V, and HOLD lost up to 70 mV of the dump.
@@ -24,7 +24,7 @@ XMVR17 VR VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 XMVR18 VR VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 XMVR19 VR VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 XMVR20 VR VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
-XMVRD VR VR VSS VSS sg13_lv_nmos w=16u l=1u ng=4    ; W/L 16 at four times the current keeps VGS near 0.37 V
+XMVRD VR VR VSS VSS sg13_lv_nmos w=16u l=1u ng=4    ; W/L 16 at four times the current keeps VR within 20 mV of its old level
 XCVR VR VSS cap_cmim w=115.5u l=115.5u              ; 20 pF, so a 10 ns dump leaves under a quarter of the window on INT
 
 * VR FAST START

@@ -117,11 +117,12 @@ Characteristics
 ---------------
 
 Every row of the specification and every project row, with its limit and its least, typical and
-greatest figure over the corners at which it is held. The view column says what was simulated:
+greatest figure over the corners at which it is held, from `signoff run signoff/alkid.toml` in CI
+on a clean clone of commit 7582221. The view column says what was simulated:
 "extracted" is the whole chain or macro with alkid_core from its extracted layout and the other
 blocks as schematics, "schematic" a block bench on schematics alone, "model" the real-number
-model, and "routed netlist" the sequencer after the flow. Rows that name no typical figure are
-held at one corner only.
+model, and "routed netlist" the sequencer after the flow. A row whose typical figure reads none
+is held at another corner only.
 
 .. include:: datasheet_rows.rst
 
@@ -160,7 +161,9 @@ Model records
 
 `make records` runs the model with the parameters that the model bench found at typical, and
 the false-wake record with the window noise that the noise bench found there. Its results are in
-doc/model_records.csv, with the parameters in its first lines.
+doc/model_records.csv, with the parameters in its first lines. The records below were run on the
+cells of commit 4c60a4e; the blocks that the model and noise benches simulate did not change in
+commit 7582221.
 
 .. list-table::
    :header-rows: 1
@@ -180,8 +183,8 @@ doc/model_records.csv, with the parameters in its first lines.
    * - Latency at 80 mV rms, 20, 25 and 30 MHz
      - 270 to 440 ns over the burst's start within a frame, the same at the three frequencies
    * - False wakes at 30 mV rms, code 8, 10^6 frames
-     - no hit and no wake, with 1.92 mV rms of window noise from .noise (an estimate); the
-       estimate from the window's distribution is below 1e-80 per hour
+     - no hit and no wake, with 1.92 mV rms of window noise from .noise (an estimate); the noise
+       bench's own estimate from the window's distribution is 4.2e-92 per hour
 
 Sequencer
 ---------
@@ -201,9 +204,9 @@ flow's `make lvs` fails as installed, so LVS of the routed sequencer is not clai
 Curves
 ------
 
-The curves come from `make datasheet`, which runs the model's records (scripts/records.py) with
-parameters from the model bench at typical and reads the transistor figures from the last whole
-`signoff run signoff/alkid.toml`.
+The curves come from `make datasheet` (scripts/datasheet.py), which reads the model's records
+and the transistor figures of the CI run named above. The model's curves are model figures; the
+transistor points are the chain or the whole macro with the extracted core.
 
 .. image:: plots/window_vs_rms.png
 

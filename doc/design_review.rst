@@ -463,3 +463,55 @@ the README.
      - `make demo` builds the layout, and .ci/run runs it first, on the clean checkout, and
        fails when it fails. The wake deck writes its own waveforms, so the demo runs one deck.
      - .ci/run's first step; in CI on 3a01ce9 it raised FLAG at typical and drew the plot.
+
+
+Review of the switched sequencer supply and the VR source
+---------------------------------------------------------
+
+Two changes of commit 4c60a4e reach the plan: the sequencer's supply is switched off in
+power-down by a PMOS header in alkid_top, and VR's running source is eight bias units into a
+diode of W/L 16. They were read by a reviewer who had no part in them, with hand calculations
+and runs of the digital part of alkid_top (header, decap, forced drivers and the routed
+sequencer with fixed loads in place of the analog blocks) at each corner. Cases that showed no
+fault: the header's on-resistance (173 ohm, 212 ohm at a 0.24 V drop at slow) and off-current
+(10.5 nA at fast), SQ_VDD's droop at clock edges (1.082 V at slow, with 9.1 ns of setup slack),
+PD toggling while running, a supply ramp with PD low, power-down at fast with the clock running
+(106 nA in the digital part, no node at mid-rail, no crowbar path), VR's level (0.401, 0.360 and
+0.336 V at slow, typical and fast, rising by 21 mV under 13 uA more at slow) and INT's headroom.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - S1
+     - After a long power-down SQ_VDD sits at 51 mV at slow and needs about 2 ns after PD falls
+       to come up, so SETTLE was low and the dump and sampler open from 0.87 to 2.5 ns after
+       PD fell (1.5 ns at typical, 1.0 ns at fast). No row moved, because the bias had not
+       started.
+     - minor
+     - Every driver is forced by PD or a low BIASOK, which is the sequencer's own reset, so
+       the drivers hold the reset state until BIASOK rises at least 88 ns after release.
+     - Commit 7582221; the whole-macro decks and the supply deck in CI.
+   * - S2
+     - No bench in CI runs the switched supply at slow: the supply deck, the only one with the
+       routed sequencer, runs at typical and fast, and the co-simulated decks' bridges do not
+       load SQ_VDD.
+     - minor
+     - No new bench. The review's run at slow (READY 160 ns after BIASOK, FLAG after two hits,
+       SQ_VDD 1.136 V on average and 1.082 V at its lowest) stands for it, and the flow times
+       the sequencer at the kit's slow Liberty of 1.08 V.
+     - The review's runs, outside CI.
+   * - S3
+     - At fast VR sits at 0.336 V, below the 0.35 V from which the DAC bench sweeps INT. At
+       the end of a code-8 window INT is at 0.277 V, where the DAC sinks 0.8% less than at
+       0.35 V (1.8% at code 15 and 0.22 V).
+     - minor
+     - None: near the trip INT stays near VR, so the trip does not move. The budget table of
+       the plan no longer adds up to its lines (bias 62.5 uA, conveyor 172 uA, the VR source
+       45 uA); the active-current row holds the total.
+     - threshold and supply in CI.

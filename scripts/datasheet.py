@@ -104,7 +104,7 @@ def limit_text(row):
 
 
 def number(value):
-    return "" if value is None else f"{value:.4g}"
+    return "none" if value is None else f"{value:.4g}"
 
 
 def table(spec_rows, figures, run):

@@ -13,7 +13,7 @@ drifts by 30 mV after SETTLE with a time constant near 120 ns at slow, and the g
 pass the drift to T1 and T2, so T1's mean current was still 12% below its settled value. The
 block runs now read 680 to 840 ns after SETTLE, with the tone crossing zero as SETTLE falls,
 and the bench prints how far the current moved over the four periods before
-(block_settle_pct, 0.85% at every corner with the cells of this change).
+(block_settle_pct, 0.83 to 0.86% in CI on a clean clone of commit 7582221).
 
 Window offset of the dump
 -------------------------
@@ -22,7 +22,7 @@ With the square law alone the model read 1.1 mV (6.6%) above the chain at 30 mV 
 The dump switch and the sampler leave INT about 0.8 mV below HOLD as each window opens (1.4 mV
 at slow). The model now takes this offset, VINJ, from the latch's step staircase in the chain:
 the line through the staircase's windows gives the window at zero current, less the residual
-current's share, and its slope gives INT's capacitance again (6.28 against 6.29 pF from the AC
+current's share, and its slope gives INT's capacitance again (6.27 against 6.29 pF from the AC
 run at typical).
 
 VR and HOLD at 120 mV rms
@@ -42,8 +42,8 @@ keeps the off half 0.18 V past VG's peak, and the halves then sum within 0.9% of
 Result
 ------
 
-With the cells of this change (extracted core), the model's window pairs against the chain's
-windows 8 and 9:
+In CI on a clean clone of commit 7582221 (extracted core, other blocks schematic), the model's
+window pairs against the chain's windows 8 and 9:
 
 .. list-table::
    :header-rows: 1

@@ -28,4 +28,6 @@ the same current density and its incremental resistance falls by four. The fast 
 twelve units into six copies, at the same density. With the schematic core at slow and 120 mV
 rms, VR settles at 0.495 V, HOLD follows INT within 9 mV, and the windows read 309, 308, 308
 and 308 mV from the fourth on (they read 268, 254, 243 and 239 mV before). At 60 mV the
-settled window moved by 0.7%. The supply grows by 30 uA.
+settled window moved by 0.7%. The supply grows by about 34 uA at typical (eight units of 5.6 uA against two). In CI on a clean clone of commit 7582221 the model bench's chain (extracted
+core) read windows 8 and 9 within 0.08% of windows 6 and 7 at every amplitude and corner, and
+the model met its row at slow (doc/notes/model-first-cut.rst).

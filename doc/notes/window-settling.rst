@@ -65,9 +65,9 @@ commits 452b960 and 408ab2e, unless the line says otherwise.
 5. XMS1 3 um and XMS2 8 um: +4.2%, but the gates' extra load lowered the settled window by 3.5%.
 6. Attempt 4 with half-size dummies on G1 and G2: +7.8%, and the settled window 6% lower.
 7. Attempt 4 with VR's source at eight bias units into a diode of W/L 16 (doc/notes/vr-sink.rst),
-   made for the model's windows at 120 mV rms: +6.05% at slow, +1.28% at typical and +0.21% at
-   fast, the quiet window 0.67 to 1.12% (whole run of signoff/alkid.toml on the working tree of
-   that change). Typical and fast are within their band at the first judged window.
+   made for the model's windows at 120 mV rms: +6.28% at slow, +1.23% at typical and +0.22% at
+   fast, the quiet window 0.65 to 1.03% (CI on a clean clone of commit 7582221). Typical and
+   fast are within their band at the first judged window.
 
 Fix
 ---
@@ -100,7 +100,7 @@ What stays open
 ---------------
 
 At slow the first judged window is outside its band, so ready_after_release, which counts the
-window's settling, and settle_margin are listed in signoff/pending (410.28 ns and -179.87 ns
+window's settling, and settle_margin are listed in signoff/pending (410.28 ns and -179.83 ns
 after attempt 7; typical and fast meet both). The offsets are
 set by the tone's phase as SETTLE falls and decay only through the couplings' corners, which
 the plan holds between 1 and 2 MHz, while the first judged window opens one frame after READY.

@@ -30,54 +30,79 @@ fires on the edge that closes the eighth, and INT is dumped half a cycle later.
 
 ## Results
 
-Figures from `signoff run signoff/alkid.toml` in `.ci/run` on a clean clone of commit 3a01ce9
-(2026-12-25, empty HOME). The run on commit 99ff1a1, after the review's mends, gave the same
-value for every row and took 2,145 s. Every whole-macro deck simulates alkid_core from its extracted layout
-and the other blocks from their schematics. Typical is tt, 1.2 V, 27 C; slow is ss, 1.14 V,
--40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. The run took 2,114 s and
-exited 0 with SIGNOFF OPEN for alkid and SIGNOFF PASS for core. Every failing row is on
-signoff/pending: ready_after_release and settle_margin at typical and slow, which now count the
-integrator's window settling (doc/notes/window-settling.rst), and the rows of the model, the
-sequencer's bench and reset test and its flow. The planted faults vt_filter_cap_on_loop_node
-and latch_hold_via_missing were caught. No deck needed ngspice's transient fallback for its
-operating point.
+Figures from `signoff run signoff/alkid.toml` in `.ci/run` on a clean clone of commit 7582221
+(empty HOME, ../shared beside it). The run exited 0 after 2,881 s with SIGNOFF OPEN for alkid and
+SIGNOFF PASS for core. Every whole-macro and chain deck simulates alkid_core from its extracted
+layout and the other blocks from their schematics; the block rows are schematic; model_window
+compares the real-number model with the extracted chain; the flow rows are the routed sequencer
+and are timed at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, so they stand
+in the typical column. Typical is tt, 1.2 V, 27 C; slow is ss, 1.14 V, -40 C with wcs passives;
+fast is ff, 1.32 V, 85 C with bcs passives. The table follows doc/datasheet.rst, which adds each
+row's meaning and the curves.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| wake_80mv (FLAG on 80 mV rms, 25 MHz) | 1 | 1 | 1 | 1 | met |
-| quiet_30mv (hits in 20 frames, 30 mV rms) | at most 0 | 0 | 0 | 0 | met |
-| ready_after_release (counting the first judged window's settling) | at most 300 ns | 370.26 ns | 390.28 ns | 190.31 ns | missed at typical and slow, pending |
-| first judged window against the settled one, 60 mV rms (within 2% or 0.5 mV) | | +3.37% | +6.85% | +0.49% | |
-| burst_to_flag (worst of four start phases) | at most 600 ns | 440 ns | 415 ns | 440 ns | met |
-| bias_startup_release | at most 150 ns | 88.3 ns | 147.7 ns | 107.6 ns | met |
-| bias_startup_ramp | at most 300 ns | 22.9 ns | 25.0 ns | 15.6 ns | met |
-| vt_loop_n_stability, vt_loop_p_stability | at least 60 deg | 77.8, 73.9 | 83.3, 75.1 | 70.9, 73.3 | met |
-| dac_level_loop_stability | at least 60 deg | 72.7 | 67.2 | 77.3 | met |
-| function_typical (failed steps) | at most 0 | 0 | | | met |
-| crest_triangle, crest_square | within 20% | +0.62%, +0.92% | | | met |
-| trip_mismatch (20 samples) | within 1.5 dB | -0.80 to +0.92 dB | | | met |
-| active_current (sequencer not counted) | at most 400 uA | 313.3 uA | | | met |
-| powerdown_current (sequencer not counted) | at most 1 uA | | | 0.733 uA | met |
-| threshold: settled nominal trip at code 8 (project row, R9) | 1 dB from 80 and 30 mV | 49.13 mV | 49.95 mV | 47.00 mV | met |
-| margins of that trip below 80 mV and above 30 mV | at least 1 dB | 4.24, 4.28 dB | 4.09, 4.43 dB | 4.62, 3.90 dB | met |
-| model_window, seq_bench, seq_reset, flow rows | | | | | not built yet |
-| false_wake_30mv (stretch, an estimate from .noise) | at most 1 per hour | 5.7e-93 | 2.1e-176 | 6.3e-53 | met |
-| burst_to_flag_20mhz and _30mhz (stretch) | at most 600 ns | 350 ns | 370 ns | 350 ns | met |
-| trip_after_trim (stretch, 20 samples) | within 0.5 dB | -0.35 to +0.26 dB | | | met |
+| wake_80mv | ≥ 1 1/0 | 1 | 1 | 1 | met |
+| quiet_30mv | ≤ 0 hits | 0 | 0 | 0 | met |
+| ready_after_release | ≤ 300 ns | 190.4 | 410.3 | 190.3 | pending |
+| burst_to_flag | ≤ 600 ns | 440.4 | 435.4 | 440.3 | met |
+| model_window | ≤ 10 % | 2.468 | 6.542 | 6.06 | met |
+| bias_startup_release | ≤ 150 ns | 88.31 | 147.7 | 107.6 | met |
+| bias_startup_ramp | ≤ 300 ns | 22.9 | 24.97 | 15.63 | met |
+| vt_loop_n_stability | ≥ 60 deg | 77.84 | 83.35 | 70.94 | met |
+| vt_loop_p_stability | ≥ 60 deg | 73.86 | 75.07 | 73.29 | met |
+| dac_level_loop_stability | ≥ 60 deg | 72.7 | 67.17 | 77.33 | met |
+| function_typical | ≤ 0 errors | 0 |  |  | met |
+| crest_triangle | ≥ -20 and ≤ 20 % | 0.621 |  |  | met |
+| crest_square | ≥ -20 and ≤ 20 % | 0.887 |  |  | met |
+| trip_mismatch | ≥ -1.5 and ≤ 1.5 dB | -0.6705 to 0.6784 (20 samples) |  |  | met |
+| active_current | ≤ 400 uA | 373.7 |  |  | met |
+| powerdown_current | ≤ 1 uA |  |  | 0.7618 | met |
+| seq_bench | ≤ 0 failures | 0 |  |  | met |
+| seq_reset | ≤ 0 outputs | 0 |  |  | met |
+| flow_setup_slow | ≥ 0 ns | 4.898 |  |  | met |
+| flow_hold_slow | ≥ 0 ns | 0.3001 |  |  | met |
+| flow_setup_fast | ≥ 0 ns | 5.541 |  |  | met |
+| flow_hold_fast | ≥ 0 ns | 0.1267 |  |  | met |
+| flow_routed | ≤ 0 violations | 0 |  |  | met |
+| burst_to_flag_20mhz | ≤ 600 ns | 350.4 | 390.5 | 350.3 | met (stretch) |
+| burst_to_flag_30mhz | ≤ 600 ns | 350.4 | 390.5 | 350.3 | met (stretch) |
+| trip_after_trim | ≥ -0.5 and ≤ 0.5 dB | -0.3141 to 0.2938 (20 samples) |  |  | met (stretch) |
+| false_wake_30mv | ≤ 1 per hour | 4.197e-92 | 1.416e-173 | 1.248e-52 | met (stretch) |
+| conveyor_gain | ≥ 2.375 and ≤ 2.625 V/V | 2.545 | 2.537 | 2.576 | met |
+| conveyor_flatness | ≤ 0.5 dB | 0.1561 | 0.3632 | 0.2609 | met |
+| conveyor_linearity | ≤ 3 % |  | 1.406 |  | met |
+| conveyor_highpass_low | ≥ 1 MHz | 1.426 | 1.196 | 1.727 | met |
+| conveyor_highpass_high | ≤ 2 MHz | 1.446 | 1.211 | 1.757 | met |
+| conveyor_saturation | ≥ 0 V |  | 0.02257 |  | met |
+| vgn_threshold | ≥ -2 and ≤ 2 mV | -1.087 | 1.121 | 0.2752 | met |
+| vgp_threshold | ≥ -2 and ≤ 2 mV | -0.6163 | 0.6366 | 0.3231 | met |
+| squarer_positive_half | ≥ 1 uA | 3.948 | 5.056 | 3.114 | met |
+| squarer_negative_half | ≥ 1 uA | 3.733 | 5.193 | 2.834 | met |
+| squarer_highpass_n | ≥ 1 and ≤ 2 MHz | 1.396 | 1.126 | 1.704 | met |
+| squarer_highpass_p | ≥ 1 and ≤ 2 MHz | 1.478 | 1.116 | 1.827 | met |
+| dac_square_law | ≥ 0.9 and ≤ 1.1 ratio | 0.9276 | 0.9188 | 0.9279 | met |
+| settle_margin | ≥ 0 ns | 44.98 | -179.8 | 74.53 | pending |
+| crest_repeat | ≥ -1 and ≤ 1 % | 0.298 |  |  | met |
+| trip_window_agree | ≤ 0.5 % | 0.0479 to 0.2903 (20 samples) |  |  | met |
+| cosim_ready_cycles | ≥ 8 and ≤ 8 cycles | 8 | 8 | 8 | met |
+| cosim_frame_min | ≥ 179.9 and ≤ 180.1 ns | 180 | 180 | 180 | met |
+| cosim_frame_max | ≥ 179.9 and ≤ 180.1 ns | 180 | 180 | 180 | met |
+| threshold_wake_margin | ≥ 1 dB | 4.256 | 4.19 | 4.639 | met |
+| threshold_quiet_margin | ≥ 1 dB | 4.264 | 4.329 | 3.88 | met |
+| threshold_window_agree | ≤ 0.5 % | 0.0045 | 0.1898 | 0.0033 | met |
+| noise_window_agree | ≤ 0.5 % | 0.0052 | 0.0133 | 0.002 | met |
+| window_headroom | ≥ 0 mV |  | 63.68 |  | met |
+| model_residual | ≤ 2 % | 0.581 |  |  | met |
 
-The trip's 20 samples have an RMS of 0.51 dB, above the 0.45 dB aimed at, with 0.58 dB of room
-to the row at the worst sample.
-
-The project's own rows hold the blocks' budgets, and each is met at every corner it is set at:
-the conveyor's gain (2.537 to 2.576), flatness (at most 0.36 dB), linearity (1.41% at slow),
-headroom (+22.6 mV at slow) and high-pass corners, VGN within 1.13 mV and VGP within 0.64 mV of
-their thresholds, the squarer's halves and high-pass corners (1.12 to 1.83 MHz), the DAC's
-square law (0.919 to 0.928), the co-simulated frame, crest_repeat (0.34%), the window
-agreement of the chain benches (trip at most 0.31%, threshold 0.165%, noise 0.072%),
-window_headroom (60.28 mV at slow) and, in core.toml, core_window_trip (46.05, 54.21 and
-42.66 mV against 42.4 to 63.6 mV). At the crossings of supply, temperature and passives, outside
-CI, VGN and VGP leave their band (doc/notes/crossings-bias-vt-dac.rst), which stays on
-signoff/pending.
+The only rows missed are ready_after_release and settle_margin at slow, which count the first
+judged window's settling after release (R7) and stand on signoff/pending with their figures and
+seven recorded attempts (doc/notes/window-settling.rst). Because a binding row is still pending,
+`signoff run --release` was not tried. The four planted faults were caught: FLAG after one hit by
+seq_bench (113 failures), the VT loop's filter capacitor on its loop node by vt_loop_n_stability
+(-0.02 deg), the replica's output copy drawn as a diode by model_residual (28.3%), and the missing
+via on HOLD by core.toml's LVS. At code 8 the settled trip is 49.01, 49.38 and 46.90 mV rms at
+typical, slow and fast (threshold bench), and the model puts it at 49.32 mV at typical.
 
 ![INT, HOLD, READY, HIT and FLAG in the wake deck at typical](doc/wake_typical.png)
 
@@ -114,7 +139,7 @@ copied to doc/wake_typical.png.
 - VR's running source is eight bias units (40 uA) into a diode of W/L 16, not two units, because
   at code 0 and 120 mV rms the diode must also sink 13 uA of squared current at slow; with two
   units VR rose into the range where neither sampler switch conducts at 1.14 V
-  (doc/notes/vr-sink.rst). The supply grows by 30 uA.
+  (doc/notes/vr-sink.rst). The supply grows by about 34 uA at typical (eight units of 5.6 uA against two).
 - The sequencer's supply is switched off in power-down by a PMOS header in alkid_top, and every
   driver it feeds is forced by PD. Its 16 flip-flops alone leak 0.32 uA at fast, so with the
   routed netlist counted the power-down row read 1.30 uA before the switch.
@@ -196,9 +221,9 @@ ranges, outside CI (doc/notes/crossings.rst).
 
 ![alkid_core as drawn](doc/core_layout.png)
 
-CI's wall time was 2,114 s on 8 cores for `.ci/run` on a clean clone of commit 3a01ce9, of which
-`make demo` took about 100 s (96 s when run alone here) and the models configuration's rows 1,943 s, against the 30
-minutes aimed at. The first clean-clone run of this work, on commit 408ab2e, took 2,908 s: the
-trip and trim benches then read windows 6 to 9 and rested three frames before the offset
-staircase, and the wide integrator switches were drawn as 2 um fingers, 50 more devices in every
-chain and macro run (doc/notes/run-time.rst).
+CI's wall time was 2,881 s on 8 cores for `.ci/run` on a clean clone of commit 7582221, of which
+the models configuration's rows took 2,262 s and its faults 434 s. That is over the 45 minutes
+that CI may take, and well over the 30 aimed at: the model bench at three corners, its fault's
+rerun of the model bench at typical (most of the faults' time), the supply deck with the routed
+sequencer and the flow added about 12 minutes to the 2,145 s of commit 99ff1a1. The earlier
+history of CI's time is in doc/notes/run-time.rst.
