@@ -1,7 +1,10 @@
-* Signal chain without the sequencer, for window and latch measurements. The blocks are wired
-* as in alkid_top, and the frame controls come from pulse sources through the same kit cells.
+* Signal chain without the sequencer, for window, latch and block measurements. The blocks are
+* wired as in alkid_top, and the frame controls come from pulse sources through the same kit
+* cells. With t_frame far beyond the run and rst_initial=0, one window stays open from the start.
+* tone_phase is the tone's phase at time zero (pi/4 by default).
+* shift_n and shift_p move the core's VGN and VGP off their loops.
 
-.param amp_mv=49 freq=25meg thr_code=8 vref_volts=0.5
+.param amp_mv=49 freq=25meg thr_code=8 vref_volts=0.5 tone_phase=0.7853981633974483 shift_n=0 shift_p=0
 .param thr3={floor(thr_code/8)} thr2={floor(thr_code/4)-2*floor(thr_code/8)}
 .param thr1={floor(thr_code/2)-2*floor(thr_code/4)} thr0={thr_code-2*floor(thr_code/2)}
 .param t_settle=300n t_frame=180n settle_initial=1 rst_initial=1
@@ -17,8 +20,8 @@ VTHR1 thr1 0 {thr1*vdd}
 VTHR0 thr0 0 {thr0*vdd}
 
 * TONE
-BTONEP srcp 0 V = 0.6 + {amp_mv*1e-3/sqrt(2)}*sin({2*pi*freq}*time + {pi/4})
-BTONEN srcn 0 V = 0.6 - {amp_mv*1e-3/sqrt(2)}*sin({2*pi*freq}*time + {pi/4})
+BTONEP srcp 0 V = 0.6 + {amp_mv*1e-3/sqrt(2)}*sin({2*pi*freq}*time + {tone_phase})
+BTONEN srcn 0 V = 0.6 - {amp_mv*1e-3/sqrt(2)}*sin({2*pi*freq}*time + {tone_phase})
 RSRCP srcp inp 50
 RSRCN srcn inn 50
 
@@ -42,7 +45,9 @@ XSTRB strobeb strobesrc pdb vdd 0 sg13g2_nand2_2
 
 * BLOCKS
 XBIAS vdd 0 pd pdb vref vbn vbp biasok alkid_bias
-XVT vdd 0 vbn vbp pd pdb vgnl vgpl vgnl vgpl vgn vgp settle alkid_vtbias
+XVT vdd 0 vbn vbp pd pdb vgnl vgpl vgnl vgpl vgnloop vgploop settle alkid_vtbias
+VSHIFTN vgnloop vgn {shift_n}
+VSHIFTP vgp vgploop {shift_p}
 XCONV vdd 0 vbn vbp pd pdb settle inp inn vg alkid_conveyor
 XCORE vdd 0 vbn vbp pd pdb settle rst rstb sample sampleb strobeb vg vgn vgp int dec alkid_core
 XDAC vdd 0 vbn vbp pd pdb vref vgnl thr3 thr2 thr1 thr0 int alkid_dac

@@ -1,6 +1,7 @@
 ALKID function: supply ramp, late reference, quiet, power-down, release, wake, quiet again, power-down
 .include ../cells/alkid_top.sp
 .include macro_fixture.sp
+.include sequencer_cosim.sp
 .param vdd=1.2 freq=25meg
 .param vref_start=0 vref_on=1.6u vref_rise=100n
 .param t_down1=3.0u t_up1=3.3u t_wake=4.2u t_quiet=4.9u t_down2=5.5u t_end=5.8u

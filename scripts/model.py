@@ -26,14 +26,17 @@ FREQUENCY = 25e6
 # half conducted at the peaks at fast, and the two halves summed 10% above both together.
 HALF_AMPLITUDES_MV = (45.0, 90.0)
 HALF_OFF_V = 0.5
-# Headroom: T1 alone at 90 mV with INT held this far above VR.
+# Headroom: T1 alone at 90 mV with INT held this far above VR, about where INT stands halfway
+# through a window at 120 mV rms and code 0.
 HEADROOM_STEP_V = 0.25
-# Currents are read over four tone periods from 680 ns after SETTLE falls, with the tone crossing
-# zero as SETTLE falls; the four periods before are read too, to show that the block has settled.
+# Currents are read over four tone periods from 680 ns after SETTLE falls at 100 ns, with the tone
+# crossing zero as SETTLE falls; the four periods before are read too, to show that the block has
+# settled.
 # VG's mean drifts by 30 mV after SETTLE with a time constant near 120 ns at slow, and the gate
 # couplings pass the drift, so T1's mean current was still 12% short 200 ns after SETTLE.
-# SETTLE falls at 100 ns in the fixture.
 READ_NS = (620.0, 780.0, 940.0)
+# INT's capacitance: at 1 MHz the 1 H inductor that holds INT's DC level is 6.3 Mohm against
+# about 25 kohm of Cint, and its admittance is taken back out of the reading.
 AC_HZ = 1e6
 AC_INDUCTOR_H = 1.0
 WINDOW = 160e-9
@@ -45,11 +48,26 @@ def block_deck(header, netlist):
         "* ALKID model parameters",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT}/benches/model_fixture.sp",
+        f".include {ROOT}/benches/chain_fixture.sp",
         f".param vdd={os.environ['SIGNOFF_VDD']}",
         ".options method=gear reltol=1e-3",
+        "* INT held at vint through lint: a short in transients, an open at 1 MHz for INT's capacitance",
+        ".param vint=0.42 lint=1p iac=0",
+        "VINT inthold 0 {vint}",
+        "LINT inthold int {lint}",
+        "IAC 0 int dc 0 ac {iac}",
         ".control",
         "save i(vint) v(vg) v(inp) v(inn) v(xcore.vr)",
+        "",
+        "* ONE OPEN WINDOW",
+        "* SETTLE falls at 100 ns as the tone crosses zero, so the couplings store none of it, and RST,",
+        "* SAMPLE and STROBE stay low.",
+        "alterparam t_settle=100n",
+        "alterparam tone_phase=0",
+        "alterparam t_frame=1",
+        "alterparam rst_initial=0",
+        "alterparam amp_mv=0",
+        "alterparam thr_code=0",
         "",
         "* CAPACITANCE AT INT",
         f"alterparam lint={AC_INDUCTOR_H}",

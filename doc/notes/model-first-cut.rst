@@ -3,7 +3,9 @@ Model against the chain, first cut
 
 The real-number model (model/alkid_model.sv) takes its parameters from block runs at the corner
 (scripts/model.py) and is held to the chain's window voltages at code 0 from 30 to 120 mV rms.
-Four misses came up before it held within 10% at the three corners.
+Four misses came up before it held within 10% at the three corners. Their figures come from
+`signoff sim signoff/alkid.toml model --corner C` on the working tree before commit 4c60a4e,
+the model against the chain with the extracted core and the other blocks schematic.
 
 Block currents read too early
 -----------------------------

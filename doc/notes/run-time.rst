@@ -71,3 +71,12 @@ s on 8 cores. Three changes brought the run on commit 3a01ce9 to 2,114 s:
 In a scratch run at typical on the same cells, a 2 ns largest step in the window runs saved a
 quarter of their time but moved the windows by
 0.15 to 0.22 mV (1%), so the runs keep 1 ns.
+
+The model, the sequencer's checks and the routed sequencer in the supply deck took CI on a clean
+clone of commit 7582221 to 2,881 s, over the 45 minutes that CI may take. Against the 2,145 s of
+commit 99ff1a1 the run added the model bench at three corners (972 s of runs in all), its
+fault's rerun of the model bench at typical (most of the faults' 434 s, which run after the
+rows), the supply deck with 68 standard cells (537 s against 182 s) and `make flow` before the
+tests (about 90 s). Not yet done: building the flow while `make demo` runs, reading the model
+chain's windows 4 to 7 once they are shown settled at slow, and a cheaper path for the model's
+fault.

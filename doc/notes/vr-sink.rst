@@ -1,7 +1,8 @@
 VR sink under the largest dump
 ==============================
 
-The first run of the model bench at slow put the model's window 38% above the chain's at
+The first run of the model bench at slow (`signoff sim`, working tree before commit 4c60a4e,
+extracted core) put the model's window 38% above the chain's at
 120 mV rms and code 0, while the other amplitudes agreed within 10%. The chain itself had not
 settled: its windows 6 to 9 read 236, 232, 226 and 224 mV.
 

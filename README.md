@@ -199,10 +199,10 @@ threshold, headroom and noise benches drive the signal chain without the sequenc
 benches/chain_fixture.sp. Trip and trim, which run at typical, read windows 4 to 7; threshold,
 headroom and noise, which run at slow too, read from the sixth window, where the chain has
 settled at every corner. The supply deck runs the routed sequencer on the kit's standard-cell
-SPICE in place of d_cosim (benches/macro_cells_fixture.sp), so both current rows count it.
+SPICE in place of d_cosim (benches/sequencer_cells.sp in place of sequencer_cosim.sp), so both current rows count it.
 
 The model bench (scripts/model.py) takes the model's parameters from block runs at each corner
-(benches/model_fixture.sp and the latch's staircase in the chain), runs the model in Icarus and
+(benches/chain_fixture.sp with one open window and INT held, and the latch's staircase in the chain), runs the model in Icarus and
 compares its windows with the chain's at code 0 from 30 to 120 mV rms. The sequencer's
 testbench and reset test run in Icarus (scripts/logic.py), and the flow bench (scripts/flow.py)
 runs the kit's stock OpenROAD flow on rtl/alkid_seq.sv with the slow and fast Liberty and a 5%
