@@ -48,13 +48,14 @@ XBIAS vdd 0 pd pdb vref vbn vbp biasok alkid_bias
 XVT vdd 0 vbn vbp pd pdb vgnl vgpl vgnl vgpl vgnloop vgploop settle alkid_vtbias
 VSHIFTN vgnloop vgn {shift_n}
 VSHIFTP vgp vgploop {shift_p}
-XCONV vdd 0 vbn vbp pd pdb settle inp inn vg alkid_conveyor
+XCONV vdd 0 vbn vbp pd pdb settle inp inn vg gateok alkid_conveyor
 XCORE vdd 0 vbn vbp pd pdb settle rst rstb sample sampleb strobeb vg vgn vgp int dec alkid_core
 XDAC vdd 0 vbn vbp pd pdb vref vgnl thr3 thr2 thr1 thr0 int alkid_dac
 CWVG vg 0 20f
 CWVGN vgn 0 20f
 CWVGP vgp 0 20f
 CDEC dec 0 5f
+CGATEOK gateok 0 3f
 
 * LATCH OFFSET STAIRCASE
 * Zero while windows are measured. For the latch offset, a bench current into INT steps by

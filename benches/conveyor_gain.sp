@@ -24,7 +24,8 @@ Vn sn cm dc 0 ac 0.5 180 sin(0 {-amp} 25meg)
 Rsp sp inp 50
 Rsn sn inn 50
 
-XDUT vddc 0 vbn vbp pd pdb settle inp inn vg alkid_conveyor
+XDUT vddc 0 vbn vbp pd pdb settle inp inn vg gateok alkid_conveyor
+CGATEOK gateok 0 3f
 
 * SQUARER INPUTS
 * The gate MIMs and pair of alkid_squarer, biased through large resistors. The MIM sizes are

@@ -26,7 +26,8 @@ BTONEN sn 0 V = 0.6 - {amp_mv*1e-3/sqrt(2)}*sin({2*pi*freq}*time + {pi/4})
 Rsp sp inp 50
 Rsn sn inn 50
 
-XDUT vddc 0 vbn vbp pd pdb settle inp inn vg alkid_conveyor
+XDUT vddc 0 vbn vbp pd pdb settle inp inn vg gateok alkid_conveyor
+CGATEOK gateok 0 3f
 
 * SQUARER INPUTS
 * Copies of the gate MIMs and pair of alkid_squarer, biased through large resistors.

@@ -1,4 +1,4 @@
-.subckt alkid_conveyor VDD VSS VBN VBP PD PDB SETTLE INP INN VG
+.subckt alkid_conveyor VDD VSS VBN VBP PD PDB SETTLE INP INN VG GATEOK
 
 * LOCAL REFERENCE
 * Two thirds of the current come from one bias unit on VBN, which holds over the supply. The
@@ -22,6 +22,36 @@ XMRN GNREF GNREF XR VSS sg13_lv_nmos w=4u l=0.5u ng=1 ; a third of a follower
 XMRP RPB VSS XR XR sg13_lv_pmos w=8u l=0.5u ng=2
 XMRS RPB PDB VSS VSS sg13_lv_nmos w=0.5u l=0.25u ng=1
 XMRU GNREF PDB VDD VDD sg13_lv_pmos w=0.5u l=0.25u ng=1
+
+* GATE DETECTOR
+* A copy of the replica stack with its gates on GNP and GNN carries the replica's current once
+* the follower gates are at their level, and GATEOK rises when it passes two thirds of that, 10
+* to 20 mV below the level. A power-up with PD low starts the couplings from 0 V, far below the
+* level that power-down leaves, so the sequencer waits for GATEOK. The stack runs only while
+* SETTLE is high, and its mirror hangs from the output header, so power-down leaves it no supply.
+XMDNP SD GNP XRS VSS sg13_lv_nmos w=4u l=0.5u ng=1    ; each as XMRN
+XMDNN SD GNN XRS VSS sg13_lv_nmos w=4u l=0.5u ng=1
+XMDP DPB VSS XRS XRS sg13_lv_pmos w=16u l=0.5u ng=4   ; two of XMRP
+XMDS DPB SETTLE DPQ VSS sg13_lv_nmos w=2u l=0.25u ng=1
+XMDQ DPQ PDB VSS VSS sg13_lv_nmos w=1u l=1u ng=1      ; long, since SETTLE is high in power-down too
+XMDM SD SD VDDO VDD sg13_lv_pmos w=20u l=0.5u ng=4    ; wide, so SD leaves the sensing pair 60 mV above VDSAT at slow
+XMDO DET SD VDDO VDD sg13_lv_pmos w=10u l=0.5u ng=2
+XMDK DET NREF VSS VSS sg13_lv_nmos w=6u l=1u ng=2     ; half of XMND, 0.65 to 0.67 of the mirrored level current
+* Until the bias runs, DET has no pull-down but XMDD in power-down, and a fast supply step can
+* lift it. BIASOK is low until then anyway, and the boost has no current to switch.
+XMDD DET PD VSS VSS sg13_lv_nmos w=0.3u l=0.25u ng=1
+XMDI1 DETB DET VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMDI2 DETB DET VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMDI3 GATEOK DETB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMDI4 GATEOK DETB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* CHARGE BOOST
+* About four replica currents into GNREF while SETTLE is high and the gates are low. The fast
+* path then charges the couplings from 0 V in about 200 ns at slow, where one replica current
+* took over 600 ns.
+XMBS BST PREF VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
+XMBW BSW DET BST VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMBX GNREF SETTLEB BSW VDD sg13_lv_pmos w=4u l=0.13u ng=1
 
 * SETTLE INVERTER
 XMI1 SETTLEB SETTLE VDD VDD sg13_lv_pmos w=1u l=0.25u ng=1
@@ -134,4 +164,10 @@ Cw5 XN VSS 10f
 Cw6 AP VSS 10f
 Cw7 BP VSS 10f
 Cw8 GNREF VSS 5f
+Cw9 SD VSS 5f
+Cw10 DET VSS 5f
+Cw11 DETB VSS 2f
+Cw12 GATEOK VSS 5f
+Cw13 XRS VSS 5f
+Cw14 BSW VSS 2f
 .ends alkid_conveyor

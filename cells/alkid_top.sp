@@ -16,6 +16,13 @@ XCLKG SQ_CLK CLK PDB VDD VSS sg13g2_and2_1
 XBOK SQ_BIASOK BIASOK VDD VSS sg13g2_buf_1
 XDEC SQ_DEC DEC VDD VSS sg13g2_buf_1
 
+* SEQUENCER RELEASE
+* The sequencer also waits for the conveyor's follower gates, which a power-up with PD low
+* leaves at 0 V. Once READY is up the check no longer counts, so a common-mode step at the input
+* cannot reset the frames.
+XGATEH GATEHOLD GATEOK SQ_READY VDD VSS sg13g2_or2_1
+XBIASOK BIASOK REFOK GATEHOLD VDD VSS sg13g2_and2_1
+
 * SEQUENCER RESET STATE
 * HELD is high while PD or a low BIASOK holds the sequencer in reset. It forces every driver to
 * the sequencer's reset state, which also covers the 2 ns that the switched supply takes to come
@@ -41,9 +48,9 @@ XFLAG FLAG SQ_FLAG RUN VDD VSS sg13g2_and2_2
 XHIT HIT SQ_HIT RUN VDD VSS sg13g2_and2_2
 
 * ANALOG BLOCKS
-XBIAS VDD VSS PD PDB VREF VBN VBP BIASOK alkid_bias
+XBIAS VDD VSS PD PDB VREF VBN VBP REFOK alkid_bias
 XVT VDD VSS VBN VBP PD PDB VGNL VGPL VGNL VGPL VGN VGP SETTLE alkid_vtbias
-XCONV VDD VSS VBN VBP PD PDB SETTLE INP INN VG alkid_conveyor
+XCONV VDD VSS VBN VBP PD PDB SETTLE INP INN VG GATEOK alkid_conveyor
 XCORE VDD VSS VBN VBP PD PDB SETTLE RST RSTB SAMPLE SAMPLEB STROBEB VG VGN VGP INT DEC alkid_core
 XDAC VDD VSS VBN VBP PD PDB VREF VGNL THR3 THR2 THR1 THR0 INT alkid_dac
 

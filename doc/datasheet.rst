@@ -23,8 +23,8 @@ Block diagram
      alkid_conveyor (G = 2.5)                 alkid_squarer                               +- Cint 6 pF to VSS, dump to VR
                                                                                           +- HOLD (INT as the window opens)
   VREF -> 0.3 VREF above VGN -> DAC unit gates (alkid_dac)                                +- StrongARM (INT against HOLD)
-  beta multiplier -> VBN, VBP, BIASOK (alkid_bias)   replica-VT loops -> VGN, VGP (alkid_vtbias)    -> NAND SR -> DEC
-  CLK, PD, BIASOK -> alkid_seq -> SETTLE, RST, SAMPLE, STROBE, READY, FLAG, HIT
+  beta multiplier -> VBN, VBP, REFOK (alkid_bias)    replica-VT loops -> VGN, VGP (alkid_vtbias)    -> NAND SR -> DEC
+  CLK, PD, BIASOK (REFOK, and GATEOK from alkid_conveyor until READY) -> alkid_seq -> SETTLE, RST, SAMPLE, STROBE, READY, FLAG, HIT
 
 A window trips when the mean squared current (k/2) (G v)^2 exceeds code x Iu. The DAC unit is a
 square-law replica of T1 with its gate 0.3 VREF above threshold, so the trip
@@ -59,7 +59,7 @@ Pins
      - static threshold code; code 8 is the code before trim
    * - READY
      - output
-     - high once the analog has settled after PD falls
+     - high once the analog has settled after PD falls or after a power-up with PD low
    * - FLAG
      - output
      - wake flag, held until PD (a low BIASOK inside the macro also clears it)
@@ -97,6 +97,16 @@ stopped at the input and the sequencer is held in reset. When PD falls the bias 
 The sequencer synchronises the release with two flip-flops and holds SETTLE high for six more
 cycles, which closes the fast-settle switches of the couplings and holds INT at VR. READY then
 rises and frames run.
+
+A power-up with PD low starts the conveyor's input couplings from 0 V, where power-down leaves
+them near their level. Until READY the sequencer is also held in reset until a detector in the
+conveyor finds the follower gates within about 20 mV of their level, and a boost charges them
+while SETTLE is high, so READY also means settled after a power-up with PD low. In a 1 us ramp
+at the slow corner READY comes 150 ns after the supply reaches 1.14 V. Note that the bias
+block's supply check compares VDD with VREF, so a host reference that rises in proportion to VDD
+passes it early. In a 1 us ramp of both, READY then rose at 1.09 V at typical and 1.04 V at
+fast, and the first judged window still followed the supply's last rise. Once READY is up, only
+PD and the bias block's own check reset the sequencer.
 
 A frame is nine clock cycles (180 ns):
 
@@ -189,10 +199,11 @@ commit 7582221.
 Sequencer
 ---------
 
-The sequencer is held in reset by PD or a low BIASOK. After release it counts two synchroniser
-and six settle cycles with SETTLE high, raises READY and runs frames. HIT is registered on the
-edge after each strobe from the latch's decision, except for the first window after READY, and
-FLAG rises after two hits in a row and holds until reset. Because the model gates the clock
+The sequencer is held in reset by PD or a low BIASOK, which inside the macro is the bias
+block's reference check and, until READY, the conveyor's gate check. After release it counts two
+synchroniser and six settle cycles with SETTLE high, raises READY and runs frames. HIT is
+registered on the edge after each strobe from the latch's decision, except for the first window
+after READY, and FLAG rises after two hits in a row and holds until reset. Because the model gates the clock
 with PD, as the macro does, a PD release while CLK is high lets the first synchroniser count
 that edge, so READY can come one cycle early.
 

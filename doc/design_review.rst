@@ -515,3 +515,22 @@ PD toggling while running, a supply ramp with PD low, power-down at fast with th
        the plan no longer adds up to its lines (bias 62.5 uA, conveyor 172 uA, the VR source
        45 uA); the active-current row holds the total.
      - threshold and supply in CI.
+
+Power-up with PD low
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - P1
+     - After a supply ramp with PD low the follower couplings start at 0 V; FLAG came 808 ns
+       after the burst at slow.
+     - serious
+     - A gate detector holds READY and a boost charges GNREF (doc/notes/powerup-gates.rst).
+     - burst_after_powerup at every corner.

@@ -19,8 +19,8 @@ INN =|MIM|=+ X across Rin, Z into Rz    +-|MIM|- T2 pmos (gate VGP + v) -+      
    alkid_conveyor (G = 2.5)                 alkid_squarer                               +- Cint 6 pF to VSS, dump to VR
                                                                                         +- HOLD (INT as the window opens)
 VREF -> 0.3 VREF above VGN -> DAC unit gates (alkid_dac)                                +- StrongARM (INT against HOLD)
-beta multiplier -> VBN, VBP, BIASOK (alkid_bias)   replica-VT loops -> VGN, VGP (alkid_vtbias)    -> NAND SR -> DEC
-CLK, PD, BIASOK -> rtl/alkid_seq.sv -> SETTLE, RST, SAMPLE, STROBE, READY, FLAG, HIT
+beta multiplier -> VBN, VBP, REFOK (alkid_bias)    replica-VT loops -> VGN, VGP (alkid_vtbias)    -> NAND SR -> DEC
+CLK, PD, BIASOK (REFOK, and GATEOK from alkid_conveyor until READY) -> rtl/alkid_seq.sv -> SETTLE, RST, SAMPLE, STROBE, READY, FLAG, HIT
 ```
 
 A window trips when the mean of the squared current, (k/2) G^2 v^2, exceeds code x Iu. The DAC
@@ -140,6 +140,10 @@ copied to doc/wake_typical.png.
   at code 0 and 120 mV rms the diode must also sink 13 uA of squared current at slow; with two
   units VR rose into the range where neither sampler switch conducts at 1.14 V
   (doc/notes/vr-sink.rst). The supply grows by about 34 uA at typical (eight units of 5.6 uA against two).
+- Until READY the sequencer's BIASOK also waits for the conveyor's follower gates, which a
+  power-up with PD low starts from 0 V, and a boost of about four replica currents charges them
+  while SETTLE is high (doc/notes/powerup-gates.rst). The plan released the sequencer on the
+  bias block's check alone.
 - The sequencer's supply is switched off in power-down by a PMOS header in alkid_top, and every
   driver it feeds is forced by PD. Its 16 flip-flops alone leak 0.32 uA at fast, so with the
   routed netlist counted the power-down row read 1.30 uA before the switch.
@@ -200,6 +204,9 @@ benches/chain_fixture.sp. Trip and trim, which run at typical, read windows 4 to
 headroom and noise, which run at slow too, read from the sixth window, where the chain has
 settled at every corner. The supply deck runs the routed sequencer on the kit's standard-cell
 SPICE in place of d_cosim (benches/sequencer_cells.sp in place of sequencer_cosim.sp), so both current rows count it.
+The powerup deck ramps VDD and VREF from zero in 1 us with PD held low, the start that a power-up
+gives, and times FLAG from an 80 mV rms burst that starts 112 ns after READY
+(burst_after_powerup).
 
 The model bench (scripts/model.py) takes the model's parameters from block runs at each corner
 (benches/chain_fixture.sp with one open window and INT held, and the latch's staircase in the chain), runs the model in Icarus and
