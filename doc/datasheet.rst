@@ -128,7 +128,7 @@ Characteristics
 
 Every row of the specification and every project row, with its limit and its least, typical and
 greatest figure over the corners at which it is held, from `signoff run signoff/alkid.toml` in CI
-on a clean clone of commit 7582221. The view column says what was simulated:
+on a clean clone of commit 5c610c5. The view column says what was simulated:
 "extracted" is the whole chain or macro with alkid_core from its extracted layout and the other
 blocks as schematics, "schematic" a block bench on schematics alone, "model" the real-number
 model, and "routed netlist" the sequencer after the flow. A row whose typical figure reads none
@@ -172,8 +172,9 @@ Model records
 `make records` runs the model with the parameters that the model bench found at typical, and
 the false-wake record with the window noise that the noise bench found there. Its results are in
 doc/model_records.csv, with the parameters in its first lines. The records below were run on the
-cells of commit 4c60a4e; the blocks that the model and noise benches simulate did not change in
-commit 7582221.
+cells of commit 4c60a4e and were not run again. Since then the conveyor has gained its gate
+detector and boost, which run only while SETTLE is high but load the follower gates, so G at
+typical fell from 2.545 to 2.537 (conveyor_gain in CI on commits 7582221 and 5c610c5).
 
 .. list-table::
    :header-rows: 1

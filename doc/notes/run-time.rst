@@ -80,3 +80,11 @@ rows), the supply deck with 68 standard cells (537 s against 182 s) and `make fl
 tests (about 90 s). Not yet done: building the flow while `make demo` runs, reading the model
 chain's windows 4 to 7 once they are shown settled at slow, and a cheaper path for the model's
 fault.
+
+CI on a clean clone of commit 5c610c5, which adds the powerup deck at three corners, took 3,513
+s, of which the rows took 2,859 s and the faults 437 s. From the run folders' file times the rows'
+runs add up to about 22,400 s of CPU, so on 8 cores they need at least 2,800 s. The trip and trim
+benches take 12,100 s of that, pdrel 2,400 s, and the powerup deck about 400 s. The wake deck at
+typical took 104.7 s on the cells of commit 4caf90c and 105.1 s on those of 5c610c5, run side by
+side, so the conveyor's new devices cost no time of their own. We have no per-run times of the
+2,881 s run to compare the rest with.

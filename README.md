@@ -30,8 +30,8 @@ fires on the edge that closes the eighth, and INT is dumped half a cycle later.
 
 ## Results
 
-Figures from `signoff run signoff/alkid.toml` in `.ci/run` on a clean clone of commit 7582221
-(empty HOME, ../shared beside it). The run exited 0 after 2,881 s with SIGNOFF OPEN for alkid and
+Figures from `signoff run signoff/alkid.toml` in `.ci/run` on a clean clone of commit 5c610c5
+(empty HOME, ../shared beside it). The run exited 0 after 3,513 s with SIGNOFF OPEN for alkid and
 SIGNOFF PASS for core. Every whole-macro and chain deck simulates alkid_core from its extracted
 layout and the other blocks from their schematics; the block rows are schematic; model_window
 compares the real-number model with the extracted chain; the flow rows are the routed sequencer
@@ -46,18 +46,18 @@ row's meaning and the curves.
 | quiet_30mv | ≤ 0 hits | 0 | 0 | 0 | met |
 | ready_after_release | ≤ 300 ns | 190.4 | 410.3 | 190.3 | pending |
 | burst_to_flag | ≤ 600 ns | 440.4 | 435.4 | 440.3 | met |
-| model_window | ≤ 10 % | 2.468 | 6.542 | 6.06 | met |
+| model_window | ≤ 10 % | 2.44 | 6.463 | 5.988 | met |
 | bias_startup_release | ≤ 150 ns | 88.31 | 147.7 | 107.6 | met |
 | bias_startup_ramp | ≤ 300 ns | 22.9 | 24.97 | 15.63 | met |
 | vt_loop_n_stability | ≥ 60 deg | 77.84 | 83.35 | 70.94 | met |
 | vt_loop_p_stability | ≥ 60 deg | 73.86 | 75.07 | 73.29 | met |
 | dac_level_loop_stability | ≥ 60 deg | 72.7 | 67.17 | 77.33 | met |
 | function_typical | ≤ 0 errors | 0 |  |  | met |
-| crest_triangle | ≥ -20 and ≤ 20 % | 0.621 |  |  | met |
-| crest_square | ≥ -20 and ≤ 20 % | 0.887 |  |  | met |
-| trip_mismatch | ≥ -1.5 and ≤ 1.5 dB | -0.6705 to 0.6784 (20 samples) |  |  | met |
-| active_current | ≤ 400 uA | 373.7 |  |  | met |
-| powerdown_current | ≤ 1 uA |  |  | 0.7618 | met |
+| crest_triangle | ≥ -20 and ≤ 20 % | 0.63 |  |  | met |
+| crest_square | ≥ -20 and ≤ 20 % | 0.952 |  |  | met |
+| trip_mismatch | ≥ -1.5 and ≤ 1.5 dB | -0.7422 to 0.7229 (20 samples) |  |  | met |
+| active_current | ≤ 400 uA | 373.8 |  |  | met |
+| powerdown_current | ≤ 1 uA |  |  | 0.785 | met |
 | seq_bench | ≤ 0 failures | 0 |  |  | met |
 | seq_reset | ≤ 0 outputs | 0 |  |  | met |
 | flow_setup_slow | ≥ 0 ns | 4.898 |  |  | met |
@@ -65,15 +65,15 @@ row's meaning and the curves.
 | flow_setup_fast | ≥ 0 ns | 5.541 |  |  | met |
 | flow_hold_fast | ≥ 0 ns | 0.1267 |  |  | met |
 | flow_routed | ≤ 0 violations | 0 |  |  | met |
-| burst_to_flag_20mhz | ≤ 600 ns | 350.4 | 390.5 | 350.3 | met (stretch) |
-| burst_to_flag_30mhz | ≤ 600 ns | 350.4 | 390.5 | 350.3 | met (stretch) |
-| trip_after_trim | ≥ -0.5 and ≤ 0.5 dB | -0.3141 to 0.2938 (20 samples) |  |  | met (stretch) |
-| false_wake_30mv | ≤ 1 per hour | 4.197e-92 | 1.416e-173 | 1.248e-52 | met (stretch) |
-| conveyor_gain | ≥ 2.375 and ≤ 2.625 V/V | 2.545 | 2.537 | 2.576 | met |
-| conveyor_flatness | ≤ 0.5 dB | 0.1561 | 0.3632 | 0.2609 | met |
-| conveyor_linearity | ≤ 3 % |  | 1.406 |  | met |
-| conveyor_highpass_low | ≥ 1 MHz | 1.426 | 1.196 | 1.727 | met |
-| conveyor_highpass_high | ≤ 2 MHz | 1.446 | 1.211 | 1.757 | met |
+| burst_to_flag_20mhz | ≤ 600 ns | 350.4 | 390.4 | 350.3 | met (stretch) |
+| burst_to_flag_30mhz | ≤ 600 ns | 350.4 | 390.4 | 350.3 | met (stretch) |
+| trip_after_trim | ≥ -0.5 and ≤ 0.5 dB | -0.1252 to 0.2689 (20 samples) |  |  | met (stretch) |
+| false_wake_30mv | ≤ 1 per hour | 6.904e-93 | 5.886e-175 | 3.411e-53 | met (stretch) |
+| conveyor_gain | ≥ 2.375 and ≤ 2.625 V/V | 2.537 | 2.529 | 2.566 | met |
+| conveyor_flatness | ≤ 0.5 dB | 0.1485 | 0.314 | 0.2519 | met |
+| conveyor_linearity | ≤ 3 % |  | 1.415 |  | met |
+| conveyor_highpass_low | ≥ 1 MHz | 1.425 | 1.196 | 1.726 | met |
+| conveyor_highpass_high | ≤ 2 MHz | 1.44 | 1.206 | 1.748 | met |
 | conveyor_saturation | ≥ 0 V |  | 0.02257 |  | met |
 | vgn_threshold | ≥ -2 and ≤ 2 mV | -1.087 | 1.121 | 0.2752 | met |
 | vgp_threshold | ≥ -2 and ≤ 2 mV | -0.6163 | 0.6366 | 0.3231 | met |
@@ -82,17 +82,18 @@ row's meaning and the curves.
 | squarer_highpass_n | ≥ 1 and ≤ 2 MHz | 1.396 | 1.126 | 1.704 | met |
 | squarer_highpass_p | ≥ 1 and ≤ 2 MHz | 1.478 | 1.116 | 1.827 | met |
 | dac_square_law | ≥ 0.9 and ≤ 1.1 ratio | 0.9276 | 0.9188 | 0.9279 | met |
-| settle_margin | ≥ 0 ns | 44.98 | -179.8 | 74.53 | pending |
-| crest_repeat | ≥ -1 and ≤ 1 % | 0.298 |  |  | met |
-| trip_window_agree | ≤ 0.5 % | 0.0479 to 0.2903 (20 samples) |  |  | met |
+| settle_margin | ≥ 0 ns | 46.38 | -179.8 | 75.93 | pending |
+| crest_repeat | ≥ -1 and ≤ 1 % | 0.311 |  |  | met |
+| trip_window_agree | ≤ 0.5 % | 0.0681 to 0.165 (20 samples) |  |  | met |
 | cosim_ready_cycles | ≥ 8 and ≤ 8 cycles | 8 | 8 | 8 | met |
 | cosim_frame_min | ≥ 179.9 and ≤ 180.1 ns | 180 | 180 | 180 | met |
 | cosim_frame_max | ≥ 179.9 and ≤ 180.1 ns | 180 | 180 | 180 | met |
-| threshold_wake_margin | ≥ 1 dB | 4.256 | 4.19 | 4.639 | met |
-| threshold_quiet_margin | ≥ 1 dB | 4.264 | 4.329 | 3.88 | met |
-| threshold_window_agree | ≤ 0.5 % | 0.0045 | 0.1898 | 0.0033 | met |
-| noise_window_agree | ≤ 0.5 % | 0.0052 | 0.0133 | 0.002 | met |
+| threshold_wake_margin | ≥ 1 dB | 4.226 | 4.163 | 4.608 | met |
+| threshold_quiet_margin | ≥ 1 dB | 4.293 | 4.356 | 3.912 | met |
+| threshold_window_agree | ≤ 0.5 % | 0.014 | 0.2134 | 0.0007 | met |
+| noise_window_agree | ≤ 0.5 % | 0.0045 | 0.0322 | 0.001 | met |
 | window_headroom | ≥ 0 mV |  | 63.68 |  | met |
+| burst_after_powerup | ≤ 600 ns | 448 | 448 | 448 | met |
 | model_residual | ≤ 2 % | 0.581 |  |  | met |
 
 The only rows missed are ready_after_release and settle_margin at slow, which count the first
@@ -101,8 +102,9 @@ seven recorded attempts (doc/notes/window-settling.rst). Because a binding row i
 `signoff run --release` was not tried. The four planted faults were caught: FLAG after one hit by
 seq_bench (113 failures), the VT loop's filter capacitor on its loop node by vt_loop_n_stability
 (-0.02 deg), the replica's output copy drawn as a diode by model_residual (28.3%), and the missing
-via on HOLD by core.toml's LVS. At code 8 the settled trip is 49.01, 49.38 and 46.90 mV rms at
-typical, slow and fast (threshold bench), and the model puts it at 49.32 mV at typical.
+via on HOLD by core.toml's LVS. At code 8 the settled trip is 49.18, 49.54 and 47.07 mV rms at
+typical, slow and fast (threshold bench), and the model puts it at 49.32 mV at typical (records
+on the cells of commit 4c60a4e).
 
 ![INT, HOLD, READY, HIT and FLAG in the wake deck at typical](doc/wake_typical.png)
 
@@ -228,9 +230,8 @@ ranges, outside CI (doc/notes/crossings.rst).
 
 ![alkid_core as drawn](doc/core_layout.png)
 
-CI's wall time was 2,881 s on 8 cores for `.ci/run` on a clean clone of commit 7582221, of which
-the models configuration's rows took 2,262 s and its faults 434 s. That is over the 45 minutes
-that CI may take, and well over the 30 aimed at: the model bench at three corners, its fault's
-rerun of the model bench at typical (most of the faults' time), the supply deck with the routed
-sequencer and the flow added about 12 minutes to the 2,145 s of commit 99ff1a1. The earlier
-history of CI's time is in doc/notes/run-time.rst.
+CI's wall time was 3,513 s on 8 cores for `.ci/run` on a clean clone of commit 5c610c5, of which
+the models configuration's rows took 2,859 s and its faults 437 s. That is over the 45 minutes
+that CI may take, and well over the 30 aimed at. The runs of the rows add up to about 22,400 s
+of CPU, so on 8 cores they cannot take less than about 2,800 s, and the trip and trim benches'
+20 samples take 12,100 s of that. The history of CI's time is in doc/notes/run-time.rst.
