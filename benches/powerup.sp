@@ -2,7 +2,9 @@ ALKID powerup: supply ramp with PD low, then an 80 mV rms burst from 112 ns afte
 .include ../cells/alkid_top.sp
 .include macro_fixture.sp
 .include sequencer_cosim.sp
+* t_stop leaves six windows after READY at slow, where READY comes latest.
 .param vdd=1.2 amp_mv=80 freq=25meg burst_after=112n t_ramp=1u t_stop=2.4u
+* The fixture's PWL needs rising times, so VREF's ramp starts 1 ps in.
 .param vref_start=0 vref_on=1p vref_rise={t_ramp}
 .csparam t_stop={t_stop} t_ramp={t_ramp} burst_after={burst_after}
 
@@ -19,7 +21,9 @@ XLHIT hit_load hit vdd 0 sg13g2_inv_1
 
 * BURST TIMING
 * TREADY holds the time in microseconds until READY rises, so the burst starts burst_after later
-* at zero phase, whatever the corner's READY time.
+* at zero phase, whatever the corner's READY time. The switch is controlled by -v(ready), so it is
+* closed while READY is low. With 1 ohm and 1 pF it follows the time within 1 ps, and off it holds
+* the time within 1 ps over the run.
 BTIME now 0 V = time*1e6
 SREADY now tready 0 ready ready_switch
 .model ready_switch sw vt={-0.5*vdd} vh=0 ron=1 roff=1e15

@@ -35,7 +35,7 @@ XMDP DPB VSS XRS XRS sg13_lv_pmos w=16u l=0.5u ng=4   ; two of XMRP
 XMDS DPB SETTLE DPQ VSS sg13_lv_nmos w=2u l=0.25u ng=1
 XMDQ DPQ PDB VSS VSS sg13_lv_nmos w=1u l=1u ng=1      ; long, since SETTLE is high in power-down too
 XMDM SD SD VDDO VDD sg13_lv_pmos w=20u l=0.5u ng=4    ; wide, so SD leaves the sensing pair 60 mV above VDSAT at slow
-XMDO DET SD VDDO VDD sg13_lv_pmos w=10u l=0.5u ng=2
+XMDO DET SD VDDO VDD sg13_lv_pmos w=10u l=0.5u ng=2   ; half of XMDM, one replica current at the level
 XMDK DET NREF VSS VSS sg13_lv_nmos w=6u l=1u ng=2     ; half of XMND, 0.65 to 0.67 of the mirrored level current
 * Until the bias runs, DET has no pull-down but XMDD in power-down, and a fast supply step can
 * lift it. BIASOK is low until then anyway, and the boost has no current to switch.

@@ -105,7 +105,9 @@ while SETTLE is high, so READY also means settled after a power-up with PD low. 
 at the slow corner READY comes 150 ns after the supply reaches 1.14 V. Note that the bias
 block's supply check compares VDD with VREF, so a host reference that rises in proportion to VDD
 passes it early. In a 1 us ramp of both, READY then rose at 1.09 V at typical and 1.04 V at
-fast, and the first judged window still followed the supply's last rise. Once READY is up, only
+fast, and the first judged window still followed the supply's last rise. These figures are the
+powerup deck in CI on a clean clone of commit 5c610c5, with alkid_core extracted and the other
+blocks schematic. Once READY is up, only
 PD and the bias block's own check reset the sequencer.
 
 A frame is nine clock cycles (180 ns):
@@ -174,7 +176,8 @@ the false-wake record with the window noise that the noise bench found there. It
 doc/model_records.csv, with the parameters in its first lines. The records below were run on the
 cells of commit 4c60a4e and were not run again. Since then the conveyor has gained its gate
 detector and boost, which run only while SETTLE is high but load the follower gates, so G at
-typical fell from 2.545 to 2.537 (conveyor_gain in CI on commits 7582221 and 5c610c5).
+typical fell from 2.545 to 2.537 (conveyor_gain, schematic, in CI on commits 7582221 and
+5c610c5).
 
 .. list-table::
    :header-rows: 1

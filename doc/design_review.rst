@@ -529,8 +529,8 @@ Power-up with PD low
      - Fix or reason
      - Covered by
    * - P1
-     - After a supply ramp with PD low the follower couplings start at 0 V; FLAG came 808 ns
-       after the burst at slow.
+     - After a supply ramp with PD low the couplings start at 0 V; FLAG came 808 ns after the
+       burst at slow (4caf90c, extracted).
      - serious
-     - A gate detector holds READY and a boost charges GNREF (doc/notes/powerup-gates.rst).
+     - A gate detector holds READY; a boost charges GNREF (doc/notes/powerup-gates.rst).
      - burst_after_powerup at every corner.

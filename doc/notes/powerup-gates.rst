@@ -11,13 +11,13 @@ the other blocks schematic.
 Cause
 -----
 
-Nothing precharges the NMOS follower couplings of alkid_conveyor (XCNP and XCNN, 1.5 pF each)
-when the supply comes up with PD low. Power-down holds GNREF, and through XRNP and XRNN the
-gates GNP and GNN, at VDD, close to their level, so every release from power-down found them
-charged. From a power-up they start at 0 V and GNREF, fed by XMSR's single replica current of
-4.6 uA at slow, has to charge them. SETTLE's fast path ties the gates to GNREF, which was itself
-the slow node. At slow, READY rose with GNP at 0.26 V and GNREF at 0.45 V against 0.94 V, and
-VG's swing was within 2% only about 1 us after READY (conveyor and bias alone, scratch runs).
+Nothing precharges the NMOS follower couplings of alkid_conveyor (XCNP and XCNN, 1.5 pF each) when
+the supply comes up with PD low. Power-down holds GNREF, and through XRNP and XRNN the gates GNP and
+GNN, at VDD, close to their level, so every release from power-down found them charged. From a
+power-up they start at 0 V and GNREF, fed by XMSR's single replica current of 4.6 uA at slow, has to
+charge them. SETTLE's fast path ties the gates to GNREF, which was itself the slow node. At slow,
+READY rose with GNP at 0.26 V and GNREF at 0.45 V against 0.94 V, and VG's swing was within 2% only
+about 1 us after READY (schematic scratch runs of the conveyor and bias alone).
 
 Every whole-macro deck started from the power-down operating point, and the only deck that
 ramps the supply (function) checked wake and latency only after a later power-down.
@@ -35,20 +35,22 @@ Fix
   GATEOK, and holds the sequencer in reset until then. Once READY is up the check no longer counts,
   so a common-mode step at the pins cannot reset the frames.
 
-Three first tries were dropped. Six replica stacks switched in by SETTLE made GNREF stiff, but
-after a release they pulled GNREF below its level before the bias had come up, and VG's swing
-in the first judged window read 1.4% low where it had read 0.6% high. Holding GNREF at VDD until
-BIASOK, as power-down does, delayed the release case: VG's swing read 5.8% high at the first
-judged window. A boost alone, switched by a detector on GNREF, met a 10 ns supply step, but in
-the 1 us ramp at slow GNREF reaches its level only as the supply does, near READY, and VG's swing
-still read 8.5% low in the first judged window. So READY now waits for the gates themselves.
+Three first tries were dropped, on schematic scratch runs of the conveyor and bias at slow. Six
+replica stacks switched in by SETTLE made GNREF stiff, but after a release they pulled GNREF below
+its level before the bias had come up, and VG's swing in the first judged window read 1.4% low where
+it had read 0.6% high. Holding GNREF at VDD until BIASOK, as power-down does, delayed the release
+case: VG's swing read 5.8% high at the first judged window. A boost alone, switched by a detector on
+GNREF, met a 10 ns supply step, but in the 1 us ramp at slow GNREF reaches its level only as the
+supply does, near READY, and VG's swing still read 8.5% low in the first judged window. So READY now
+waits for the gates themselves.
 
-The first cut of the detector drew its mirror from VDD and held DET down with a long NMOS whose
-gate sat at VDD. It added 63 nA to the power-down current at fast (0.825 against 0.762 uA), most
-of it the mirror's subthreshold current and that NMOS's gate current, so the mirror now hangs from
-the output header and the pull-down is gone. Its new nodes also had no wire loads, and the supply
-deck at typical then stopped with a too small time step 45 ns after release. Wire loads of 2 to
-5 fF on them, as on the block's other nodes, let it run through.
+The first cut of the detector drew its mirror from VDD and held DET down with a long NMOS whose gate
+sat at VDD. It added 63 nA to the power-down current at fast (0.825 against 0.762 uA, `signoff sim`
+of the supply deck, extracted core), most of it the mirror's subthreshold current and that NMOS's
+gate current, so the mirror now hangs from the output header and the pull-down is gone. Its new
+nodes also had no wire loads, and the supply deck at typical then stopped with a too small time step
+45 ns after release. Wire loads of 2 to 5 fF on them, as on the block's other nodes, let it run
+through.
 
 Results
 -------
