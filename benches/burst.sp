@@ -1,6 +1,7 @@
 ALKID burst: start of an 80 mV rms burst to FLAG, one start phase within a frame
 .include ../cells/alkid_top.sp
 .include macro_fixture.sp
+.include host_pins.sp
 .include sequencer_cosim.sp
 * The segments runner sets burst_after to each start phase; releases lie on the same clock phase.
 .param vdd=1.2 amp_mv=80 freq=25meg t_release=100n burst_after=400n t_stop=1.35u

@@ -1,6 +1,7 @@
 ALKID crest: window voltage of one 60 mV rms wave at DAC code 0, wave set by the segments runner
 .include ../cells/alkid_top.sp
 .include macro_fixture.sp
+.include host_pins.sp
 .include sequencer_cosim.sp
 * shape 0 is the sine, 1 the triangle and 2 the square wave; tone_delay moves the wave against
 * the clock, so a repeated sine shows that the window read does not depend on the start.

@@ -1,6 +1,7 @@
 ALKID frame: the co-simulated sequencer's settle count and frame period against its RTL
 .include ../cells/alkid_top.sp
 .include macro_fixture.sp
+.include host_pins.sp
 .include sequencer_cosim.sp
 .param vdd=1.2 t_release=100n t_stop=1.25u
 

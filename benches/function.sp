@@ -1,6 +1,7 @@
 ALKID function: supply ramp, late reference, quiet, power-down, release, wake, quiet again, power-down
 .include ../cells/alkid_top.sp
 .include macro_fixture.sp
+.include host_pins.sp
 .include sequencer_cosim.sp
 .param vdd=1.2 freq=25meg
 .param vref_start=0 vref_on=1.6u vref_rise=100n

@@ -1,6 +1,7 @@
 * Whole-macro fixture. The deck defines the supply node vdd, the PD source node pdsrc and the
-* tone legs srcp and srcn; this file adds the macro and the bench's other sources, and the deck
-* includes one of the sequencer's views after it (sequencer_cosim.sp or sequencer_cells.sp).
+* tone legs srcp and srcn; this file adds the macro, the host's reference and the tone's source
+* impedance. The deck then includes the clock and threshold pins (host_pins.sp, unless it drives
+* them itself) and one of the sequencer's views (sequencer_cosim.sp or sequencer_cells.sp).
 
 * SIMULATOR
 * The clock's edges set most time points, and reltol 1e-3 takes two fifths of them away.
@@ -23,20 +24,10 @@
 RSRCP srcp inp 50
 RSRCN srcn inn 50
 
-* HOST REFERENCE, CLOCK AND PINS
+* HOST REFERENCE AND PD
 VVREF vrefsrc 0 pwl(0 {vref_start} {vref_on} {vref_start} {vref_on+vref_rise} {vref_volts})
 RVREF vrefsrc vref 1k
-VCLK clksrc 0 pulse(0 {vdd} {clk_delay} 100p 100p {0.5/fclk-100p} {1/fclk})
-RCLK clksrc clk 50
 RPD pdsrc pd 50
-VTHR3 thr3src 0 {thr3*vdd}
-VTHR2 thr2src 0 {thr2*vdd}
-VTHR1 thr1src 0 {thr1*vdd}
-VTHR0 thr0src 0 {thr0*vdd}
-RTHR3 thr3src thr3 1k
-RTHR2 thr2src thr2 1k
-RTHR1 thr1src thr1 1k
-RTHR0 thr0src thr0 1k
 
 * MACRO
 XDUT vdd 0 inp inn vref clk pd thr3 thr2 thr1 thr0 ready flag hit

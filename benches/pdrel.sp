@@ -2,6 +2,7 @@ ALKID pdrel: power-down release to ready, and the chain's settling against READY
 * The segments runner sets amp_mv to a tone above the trip and to none.
 .include ../cells/alkid_top.sp
 .include macro_fixture.sp
+.include host_pins.sp
 .include sequencer_cosim.sp
 .param vdd=1.2 amp_mv=60 freq=25meg t_release=100n t_stop=2.7u
 .csparam t_release={t_release} t_stop={t_stop} freq={freq}

@@ -1,6 +1,7 @@
 ALKID powerup: supply ramp with PD low, then an 80 mV rms burst from 112 ns after READY to FLAG
 .include ../cells/alkid_top.sp
 .include macro_fixture.sp
+.include host_pins.sp
 .include sequencer_cosim.sp
 * t_stop leaves six windows after READY at slow, where READY comes latest.
 .param vdd=1.2 amp_mv=80 freq=25meg burst_after=112n t_ramp=1u t_stop=2.4u

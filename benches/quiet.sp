@@ -1,6 +1,7 @@
 ALKID quiet: 30 mV rms at 25 MHz gives no hit in 20 frames
 .include ../cells/alkid_top.sp
 .include macro_fixture.sp
+.include host_pins.sp
 .include sequencer_cosim.sp
 .param vdd=1.2 amp_mv=30 freq=25meg t_release=100n
 

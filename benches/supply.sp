@@ -1,6 +1,7 @@
 ALKID supply: active current while running frames, power-down current
 .include ../cells/alkid_top.sp
 .include macro_fixture.sp
+.include host_pins.sp
 .include sequencer_cells.sp
 .param vdd=1.2 amp_mv=30 freq=25meg t_release=1.5u
 .csparam t_release={t_release}

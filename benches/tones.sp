@@ -1,6 +1,7 @@
 ALKID tones: burst to FLAG at 80 mV rms, tone frequency set by the segments runner
 .include ../cells/alkid_top.sp
 .include macro_fixture.sp
+.include host_pins.sp
 .include sequencer_cosim.sp
 .param vdd=1.2 amp_mv=80 freq=20meg t_release=100n burst_after=400n t_stop=1.35u
 .param t_burst={t_release+burst_after}

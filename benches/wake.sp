@@ -1,6 +1,7 @@
 ALKID wake: 80 mV rms at 25 MHz raises FLAG
 .include ../cells/alkid_top.sp
 .include macro_fixture.sp
+.include host_pins.sp
 .include sequencer_cosim.sp
 .param vdd=1.2 amp_mv=80 freq=25meg t_release=100n
 .csparam t_release={t_release}
