@@ -24,6 +24,13 @@ XLPB dlpb vbpb vddb vddb sg13_lv_pmos w=320u l=2u ng=40
 VLNB dlnb 0 0.6
 VLPB dlpb 0 0.6
 
+* SLOW SUPPLY TRIANGLE WITH PD LOW
+* 0.9 to 1.2 V and back at 25 mV/us reads the supply level detector's trip and hysteresis.
+VDDD vddd 0 pwl(0 0 1u 0.9 13u 1.2 25u 0.9)
+VREFD vrefd_src 0 0.5
+RREFD vrefd_src vrefd 1k
+XBD vddd 0 0 vddd vrefd vbnd vbpd okd alkid_bias
+
 * VREF HELD AT 0.25 V
 VDDC vddc 0 {vdd}
 VREFC vrefc_src 0 0.25
@@ -31,7 +38,7 @@ RREFC vrefc_src vrefc 1k
 XBC vddc 0 0 vddc vrefc vbnc vbpc okc alkid_bias
 
 .control
-save i(vdda) i(vlna) i(vlpa) i(vlnb) i(vlpb) v(oka) v(okb) v(okc) v(vddb)
+save i(vdda) i(vlna) i(vlpa) i(vlnb) i(vlpb) v(oka) v(okb) v(okc) v(vddb) v(vddd) v(xbd.levelok)
 tran 0.2n 2u
 
 * final currents and leakage
@@ -63,5 +70,12 @@ meas tran ok_vref_low max v(okc) from=0.5u to=2u
 let biasok_ns = (tok - 101n)*1e9
 
 print release_ns ramp_ns biasok_ns ibias_ua ipd_na vdd_at_ok ok_vref_low
+
+* SUPPLY LEVEL TRIP
+* A second run, 25 us long with a coarser step, for the triangle.
+tran 2n 25u
+meas tran vdd_level_up find v(vddd) when v(xbd.levelok)=0.45 rise=1 td=1u
+meas tran vdd_level_down find v(vddd) when v(xbd.levelok)=0.45 fall=1 td=13u
+print vdd_level_up vdd_level_down
 .endc
 .end

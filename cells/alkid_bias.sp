@@ -96,8 +96,8 @@ XVW vdet VSS VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1      $ holds not-OK while t
 XVIP vrefok vdet VDD VDD sg13_lv_pmos w=0.5u l=0.2u ng=1
 XVIN vrefok vdet VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1
 
-* SUPPLY DETECTOR
-* The divider compares 0.476 VDD with VREF, so the trip sits at 1.05 V.
+* SUPPLY AGAINST VREF
+* The divider compares 0.476 VDD with VREF, so the trip sits at 1.05 V for VREF at 0.5 V.
 XRT VDD vdiv VSS rhigh w=0.5u l=190u b=0                  $ 0.52 Mohm
 XRB vdiv rsw VSS rhigh w=0.5u l=172u b=0                  $ 0.48 Mohm
 XRS rsw PDB VSS VSS sg13_lv_nmos w=0.5u l=0.2u ng=1
@@ -113,15 +113,95 @@ XCIP vddok cb VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 XCIN vddok cb VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1
 Cw6 vdiv VSS 2f
 
+* SUPPLY LEVEL DETECTOR
+* VREF can ramp with VDD, so the supply is also checked against a bandgap bridge of its own. The
+* trip is VEB1 + (R1/R2) VT ln 24 plus the comparator's offset, 1.00 V hot to 1.07 V cold, and
+* it falls by 25 to 36 mV once levelok is high.
+XLSW1 level_vddsw PD level_sw VDD sg13_lv_pmos w=4u l=0.5u ng=1   $ stacked for low leakage at fast
+XLSW2 level_sw PD VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
+XLSD level_vddsw PD VSS VSS sg13_lv_nmos w=0.5u l=0.2u ng=1
+
+* BANDGAP BRIDGE
+* Every resistor is made of the same 6.5 kohm rppd segment, so the ratios track.
+XLRHA level_vddsw level_xa VSS rppd w=0.5u l=12.5u b=2          $ 3 segments shorted once OK
+XLR1A level_xa level_x VSS rppd w=0.5u l=12.5u b=18             $ R1 = 22 segments
+XLRHB level_vddsw level_ya VSS rppd w=0.5u l=12.5u b=2
+XLR1B level_ya level_y VSS rppd w=0.5u l=12.5u b=18
+XLR2 level_y level_q2 VSS rppd w=0.5u l=12.5u b=6               $ 7 segments, 1.8 uA a branch at the trip
+XLQ1 VSS VSS level_x pnpMPA a=2p p=6u                           $ unit emitter
+XLQ2 VSS VSS level_q2 pnpMPA a=48p p=144u                       $ 24 units
+XLHYA level_xa level_okb level_vddsw VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XLHYB level_ya level_okb level_vddsw VDD sg13_lv_pmos w=1u l=0.13u ng=1
+Cw7 level_vddsw VSS 5f
+Cw8 level_x VSS 5f
+Cw9 level_y VSS 5f
+Cw10 level_xa VSS 2f
+Cw11 level_ya VSS 2f
+
+* COMPARATOR
+* The tail is a resistor on the bridge's own level, so the comparator decides as soon as the
+* bridge is up after a release and does not wait for VBN. Y - X moves by about a quarter of a
+* supply step, so the input offset counts about four times in the trip.
+XLIA level_ca level_x level_tail VSS sg13_lv_nmos w=8u l=2u ng=2
+XLIB level_cb level_y level_tail VSS sg13_lv_nmos w=8u l=2u ng=2
+XLRT level_tail level_ts VSS rppd w=0.5u l=12.5u b=18           $ about 3 uA
+XLTS level_ts PDB VSS VSS sg13_lv_nmos w=2u l=0.2u ng=1
+XLMH level_vddm PD VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2
+XLLA level_ca level_ca level_vddm VDD sg13_lv_pmos w=4u l=1u ng=1  $ small, so the gates move fast after a release
+XLLB level_cb level_cb level_vddm VDD sg13_lv_pmos w=4u l=1u ng=1
+XLCA level_out level_ca level_vddm VDD sg13_lv_pmos w=4u l=1u ng=1
+XLCB level_nm level_cb level_vddm VDD sg13_lv_pmos w=4u l=1u ng=1
+* The 8:9 mirror holds level_out high, not OK, when both sides carry the same current, as they
+* do below about 0.6 V where the PNPs are off.
+XLNM level_nm level_nm VSS VSS sg13_lv_nmos w=4.5u l=2u ng=1
+XLNO level_out level_nm level_ns VSS sg13_lv_nmos w=4u l=2u ng=1
+XLNS level_ns PDB VSS VSS sg13_lv_nmos w=2u l=0.2u ng=1
+Cw12 level_tail VSS 3f
+Cw13 level_vddm VSS 3f
+Cw14 level_ca VSS 3f
+Cw15 level_cb VSS 3f
+Cw16 level_nm VSS 3f
+Cw17 level_out VSS 3f
+
+* POWER-DOWN CLAMPS
+* Both mirror gates and level_out sit at VDD in power-down, so after a release level_out stays
+* high until the side with more current turns its own mirror on.
+XLCLA level_ca PDB VDD VDD sg13_lv_pmos w=0.5u l=0.2u ng=1
+XLCLB level_cb PDB VDD VDD sg13_lv_pmos w=0.5u l=0.2u ng=1
+XLCLM level_nm PD VSS VSS sg13_lv_nmos w=0.5u l=0.2u ng=1
+XLCLO level_out PDB VDD VDD sg13_lv_pmos w=0.5u l=0.2u ng=1
+
+* OUTPUT
+XLOIP level_outb level_out VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XLOIN level_outb level_out VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XLGP1 level_okb level_outb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XLGP2 level_okb PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XLGN1 level_okb level_outb level_g VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XLGN2 level_g PDB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XLOP levelok level_okb VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
+XLON levelok level_okb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* XLOC and XLOD hold level_okb high and levelok low on a fast ramp, while the supply is still
+* too low for the gates to drive.
+XLOC VDD level_okb cap_cmim w=5u l=5u                           $ 37 fF
+XLOD levelok VSS cap_cmim w=3u l=3u                             $ 14 fF
+Cw18 level_outb VSS 2f
+Cw19 level_okb VSS 2f
+Cw20 level_g VSS 1f
+Cw21 level_sw VSS 2f
+Cw22 level_ts VSS 1f
+Cw23 level_ns VSS 1f
+
 * BIASOK GATE
 XGN1 okb curok g1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XGN2 g1 vrefok g2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XGN3 g2 vddok g3 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XGN4 g3 PDB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XGN4 g3 PDB g4 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XGN5 g4 levelok VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XGP1 okb curok VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XGP2 okb vrefok VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XGP3 okb vddok VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XGP4 okb PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XGP5 okb levelok VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XOP BIASOK okb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XON BIASOK okb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 

@@ -59,7 +59,8 @@ Pins
      - static threshold code; code 8 is the code before trim
    * - READY
      - output
-     - high once the analog has settled after PD falls or after a power-up with PD low
+     - high once the analog has settled after PD falls or after a power-up with PD low, and
+       never before VDD has passed the supply level trip (1.00 to 1.07 V)
    * - FLAG
      - output
      - wake flag, held until PD (a low BIASOK inside the macro also clears it)
@@ -102,13 +103,14 @@ A power-up with PD low starts the conveyor's input couplings from 0 V, where pow
 them near their level. Until READY the sequencer is also held in reset until a detector in the
 conveyor finds the follower gates within about 20 mV of their level, and a boost charges them
 while SETTLE is high, so READY also means settled after a power-up with PD low. In a 1 us ramp
-at the slow corner READY comes 150 ns after the supply reaches 1.14 V. Note that the bias
-block's supply check compares VDD with VREF, so a host reference that rises in proportion to VDD
-passes it early. In a 1 us ramp of both, READY then rose at 1.09 V at typical and 1.04 V at
-fast, and the first judged window still followed the supply's last rise. These figures are the
-powerup deck in CI on a clean clone of commit 5c610c5, with alkid_core extracted and the other
-blocks schematic. Once READY is up, only
-PD and the bias block's own check reset the sequencer.
+at the slow corner READY comes 150 ns after the supply reaches 1.14 V (the powerup deck in CI on
+a clean clone of commit 5c610c5, with alkid_core extracted and the other blocks schematic).
+
+The bias block compares VDD with VREF, and it also holds BIASOK low until VDD passes the trip
+of a bandgap bridge of its own, 1.00 V hot to 1.07 V cold, which falls by 25 to 36 mV once
+passed. That check does not use VREF, so a host reference that rises with the supply cannot start
+the frames early. Once READY is up, only PD and the bias block's own
+checks reset the sequencer.
 
 A frame is nine clock cycles (180 ns):
 

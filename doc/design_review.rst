@@ -534,3 +534,9 @@ Power-up with PD low
      - serious
      - A gate detector holds READY; a boost charges GNREF (doc/notes/powerup-gates.rst).
      - burst_after_powerup at every corner.
+   * - P2
+     - With VREF ramping with VDD the supply check passed at any supply. READY rose at 0.96 V
+       and a 30 mV rms tone gave a hit at fast (3d56a76, extracted).
+     - serious
+     - A bandgap bridge checks VDD without VREF (doc/notes/powerup-supply.rst).
+     - quiet_after_powerup at every corner.

@@ -94,5 +94,5 @@ fast. At typical and fast GATEOK then passes early too, because the gates' level
 and READY rose with the supply at 1.09 and 1.04 V. In the first judged window GNP read 10.6 mV
 (typical) and 19.5 mV (fast) below its settled mean, and VG's swing 2.4% and 4.1% low. At fast that
 window read 38% high (98.2 against 71.0 mV) before and after this change, from the rest of the
-chain. The latency row is met at every corner, but READY does not yet wait for the supply when the
-host's reference ramps with it.
+chain. The latency row was met at every corner, but READY did not yet wait for the supply when
+the host's reference ramped with it. doc/notes/powerup-supply.rst mends that.

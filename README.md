@@ -131,8 +131,10 @@ copied to doc/wake_typical.png.
   off near its final value (doc/notes/settle-after-release.rst).
 - The macro closes the integrator's dump and HOLD's sampler in power-down on its own, so INT,
   HOLD and VR have a DC path before the sequencer runs (doc/notes/defined-start.rst).
-- BIASOK also needs VDD above about 1.05 V and VREF above about 0.4 V, so no frame runs before
-  the host's reference is valid.
+- BIASOK also needs VDD above 2.1 VREF and VREF above 0.36 to 0.42 V, and VDD above the trip of
+  a bandgap bridge in alkid_bias that does not use VREF (1.00 V hot to 1.07 V cold). So no frame
+  runs before the supply is up, even when the host's reference rises with it
+  (doc/notes/powerup-supply.rst).
 - The sequencer discards the first window after READY and never shows it on HIT.
 - VR has a 20 pF reservoir and twelve more bias units while SETTLE is high, so that a 10 ns dump
   leaves under a quarter of the window on INT and VR is up within the settle time. Six diode
