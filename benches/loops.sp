@@ -1,5 +1,9 @@
 VT and DAC level loop gains
 .param vdd=1.2
+* The operating point after the transient, with XRB raised, failed every gmin and source step at
+* slow once alkid_bias gained its supply level detector. 1e12 ohm from every node to ground lets it
+* converge, as in the macro fixture: a margin of the solver, not of the circuit.
+.options rshunt=1e12
 .include ../cells/alkid_bias.sp
 .include ../cells/alkid_vtbias.sp
 .include ../cells/alkid_dac.sp

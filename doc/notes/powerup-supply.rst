@@ -71,4 +71,6 @@ ss, 1.14 V, 85 C, bcs              1.014        0.979        49                 
 ff, 1.14 V, -40 C, wcs             1.060        1.034        61                 60
 =================================  ===========  ===========  =================  ===============
 
-The crossing ff at -40 C is the only case where levelok comes last, by 1 ns.
+The crossing ff at -40 C is the only case where levelok comes last, by 1 ns. The kit has no
+mismatch model for pnpMPA, so the trip's spread from the PNPs is not simulated. Every 0.1 mV of
+VEB mismatch between Q1 and Q2 moves the trip by about 0.5 mV.

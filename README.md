@@ -46,18 +46,18 @@ row's meaning and the curves.
 | quiet_30mv | ≤ 0 hits | 0 | 0 | 0 | met |
 | ready_after_release | ≤ 300 ns | 190.4 | 410.3 | 190.3 | pending |
 | burst_to_flag | ≤ 600 ns | 440.4 | 435.4 | 440.3 | met |
-| model_window | ≤ 10 % | 2.44 | 6.463 | 5.988 | met |
-| bias_startup_release | ≤ 150 ns | 88.31 | 147.7 | 107.6 | met |
+| model_window | ≤ 10 % | 2.441 | 6.462 | 5.993 | met |
+| bias_startup_release | ≤ 150 ns | 88.33 | 147.7 | 107.6 | met |
 | bias_startup_ramp | ≤ 300 ns | 22.9 | 24.97 | 15.63 | met |
 | vt_loop_n_stability | ≥ 60 deg | 77.84 | 83.35 | 70.94 | met |
 | vt_loop_p_stability | ≥ 60 deg | 73.86 | 75.07 | 73.29 | met |
 | dac_level_loop_stability | ≥ 60 deg | 72.7 | 67.17 | 77.33 | met |
 | function_typical | ≤ 0 errors | 0 |  |  | met |
-| crest_triangle | ≥ -20 and ≤ 20 % | 0.63 |  |  | met |
-| crest_square | ≥ -20 and ≤ 20 % | 0.952 |  |  | met |
-| trip_mismatch | ≥ -1.5 and ≤ 1.5 dB | -0.7422 to 0.7229 (20 samples) |  |  | met |
-| active_current | ≤ 400 uA | 373.8 |  |  | met |
-| powerdown_current | ≤ 1 uA |  |  | 0.785 | met |
+| crest_triangle | ≥ -20 and ≤ 20 % | 0.627 |  |  | met |
+| crest_square | ≥ -20 and ≤ 20 % | 0.957 |  |  | met |
+| trip_mismatch | ≥ -1.5 and ≤ 1.5 dB | -1.687 to 0.9272 (20 samples) |  |  | pending |
+| active_current | ≤ 400 uA | 387.7 |  |  | met |
+| powerdown_current | ≤ 1 uA |  |  | 0.7965 | met |
 | seq_bench | ≤ 0 failures | 0 |  |  | met |
 | seq_reset | ≤ 0 outputs | 0 |  |  | met |
 | flow_setup_slow | ≥ 0 ns | 4.898 |  |  | met |
@@ -67,8 +67,8 @@ row's meaning and the curves.
 | flow_routed | ≤ 0 violations | 0 |  |  | met |
 | burst_to_flag_20mhz | ≤ 600 ns | 350.4 | 390.4 | 350.3 | met (stretch) |
 | burst_to_flag_30mhz | ≤ 600 ns | 350.4 | 390.4 | 350.3 | met (stretch) |
-| trip_after_trim | ≥ -0.5 and ≤ 0.5 dB | -0.1252 to 0.2689 (20 samples) |  |  | met (stretch) |
-| false_wake_30mv | ≤ 1 per hour | 6.904e-93 | 5.886e-175 | 3.411e-53 | met (stretch) |
+| trip_after_trim | ≥ -0.5 and ≤ 0.5 dB | -1.034 to 0.403 (20 samples) |  |  | missed (stretch) |
+| false_wake_30mv | ≤ 1 per hour | 6.975e-93 | 5.944e-175 | 3.436e-53 | met (stretch) |
 | conveyor_gain | ≥ 2.375 and ≤ 2.625 V/V | 2.537 | 2.529 | 2.566 | met |
 | conveyor_flatness | ≤ 0.5 dB | 0.1485 | 0.314 | 0.2519 | met |
 | conveyor_linearity | ≤ 3 % |  | 1.415 |  | met |
@@ -83,15 +83,15 @@ row's meaning and the curves.
 | squarer_highpass_p | ≥ 1 and ≤ 2 MHz | 1.478 | 1.116 | 1.827 | met |
 | dac_square_law | ≥ 0.9 and ≤ 1.1 ratio | 0.9276 | 0.9188 | 0.9279 | met |
 | settle_margin | ≥ 0 ns | 46.38 | -179.8 | 75.93 | pending |
-| crest_repeat | ≥ -1 and ≤ 1 % | 0.311 |  |  | met |
-| trip_window_agree | ≤ 0.5 % | 0.0681 to 0.165 (20 samples) |  |  | met |
+| crest_repeat | ≥ -1 and ≤ 1 % | 0.314 |  |  | met |
+| trip_window_agree | ≤ 0.5 % | 0.0681 to 0.1897 (20 samples) |  |  | met |
 | cosim_ready_cycles | ≥ 8 and ≤ 8 cycles | 8 | 8 | 8 | met |
 | cosim_frame_min | ≥ 179.9 and ≤ 180.1 ns | 180 | 180 | 180 | met |
 | cosim_frame_max | ≥ 179.9 and ≤ 180.1 ns | 180 | 180 | 180 | met |
-| threshold_wake_margin | ≥ 1 dB | 4.226 | 4.163 | 4.608 | met |
-| threshold_quiet_margin | ≥ 1 dB | 4.293 | 4.356 | 3.912 | met |
-| threshold_window_agree | ≤ 0.5 % | 0.014 | 0.2134 | 0.0007 | met |
-| noise_window_agree | ≤ 0.5 % | 0.0045 | 0.0322 | 0.001 | met |
+| threshold_wake_margin | ≥ 1 dB | 4.226 | 4.164 | 4.608 | met |
+| threshold_quiet_margin | ≥ 1 dB | 4.293 | 4.356 | 3.911 | met |
+| threshold_window_agree | ≤ 0.5 % | 0.0135 | 0.2136 | 0.0004 | met |
+| noise_window_agree | ≤ 0.5 % | 0.0019 | 0.0225 | 0.001 | met |
 | window_headroom | ≥ 0 mV |  | 63.68 |  | met |
 | burst_after_powerup | ≤ 600 ns | 448 | 448 | 448 | met |
 | model_residual | ≤ 2 % | 0.581 |  |  | met |
@@ -121,9 +121,10 @@ copied to doc/wake_typical.png.
   unit and a third of Rin is rsil, so that G holds at the crossings of supply, temperature and
   passives (doc/notes/conveyor-crossings.rst). It draws 172 uA at typical against the plan's
   150 uA.
-- alkid_bias draws 62.5 uA at typical against the plan's 40 uA. The release within 150 ns at
-  slow and at 1.14 V with fast devices took the extra current
-  (doc/notes/bias-release.rst, bias-release-low-supply.rst).
+- alkid_bias draws 76.4 uA at typical against the plan's 40 uA. The release within 150 ns at
+  slow and at 1.14 V with fast devices took 22.5 uA more
+  (doc/notes/bias-release.rst, bias-release-low-supply.rst), and the supply level detector
+  takes 13.9 uA (doc/notes/powerup-supply.rst).
 - The squarer takes VGN and VGP through a 5 kohm and 9.6 pF filter at the outputs of
   alkid_vtbias, outside its loops, because the squarer's bias resistors carry the gate
   couplings' tone current. The DAC takes the loop node itself. While SETTLE is high, copies of
@@ -210,7 +211,9 @@ settled at every corner. The supply deck runs the routed sequencer on the kit's 
 SPICE in place of d_cosim (benches/sequencer_cells.sp in place of sequencer_cosim.sp), so both current rows count it.
 The powerup deck ramps VDD and VREF from zero in 1 us with PD held low, the start that a power-up
 gives, and times FLAG from an 80 mV rms burst that starts 112 ns after READY
-(burst_after_powerup).
+(burst_after_powerup). The powerup_quiet deck starts the same way with VREF ramping with VDD and
+CLK, PD and THR on kit buffers from the same supply, and counts hits of a 30 mV rms tone present
+throughout (quiet_after_powerup).
 
 The model bench (scripts/model.py) takes the model's parameters from block runs at each corner
 (benches/chain_fixture.sp with one open window and INT held, and the latch's staircase in the chain), runs the model in Icarus and
