@@ -109,7 +109,9 @@ a clean clone of commit 5c610c5, with alkid_core extracted and the other blocks 
 The bias block compares VDD with VREF, and it also holds BIASOK low until VDD passes the trip
 of a bandgap bridge of its own, 1.00 V hot to 1.07 V cold, which falls by 25 to 36 mV once
 passed. That check does not use VREF, so a host reference that rises with the supply cannot start
-the frames early. Once READY is up, only PD and the bias block's own
+the frames early. With VDD and VREF ramped together over 1 us, READY rose with VDD at 1.14,
+1.20 and 1.23 V at slow, typical and fast, and a 30 mV rms tone present throughout gave no hit in
+20 frames (the powerup_quiet deck in CI on a clean clone of commit 4d4d1a9). Once READY is up, only PD and the bias block's own
 checks reset the sequencer.
 
 A frame is nine clock cycles (180 ns):

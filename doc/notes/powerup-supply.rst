@@ -74,3 +74,37 @@ ff, 1.14 V, -40 C, wcs             1.060        1.034        61                 
 The crossing ff at -40 C is the only case where levelok comes last, by 1 ns. The kit has no
 mismatch model for pnpMPA, so the trip's spread from the PNPs is not simulated. Every 0.1 mV of
 VEB mismatch between Q1 and Q2 moves the trip by about 0.5 mV.
+
+The powerup_quiet deck before (`signoff sim` on commit 3d56a76) and after the change (CI on a
+clean clone of commit 4d4d1a9), with alkid_core extracted and the other blocks schematic. The
+windows are INT less HOLD before the first three strobes after READY, and the first is
+discarded.
+
+========  ==================  =====================  ==========================  =====
+corner    READY (ns)          VDD at READY (V)       windows 1, 2, 3 (mV)        hits
+========  ==================  =====================  ==========================  =====
+slow      1170.5 -> 1170.5    1.140 -> 1.140         -32.5, -35.6, -34.9 (same)  0 -> 0
+typical   930.5 -> 1030.4     1.117 -> 1.200         -9.7, -27.1, -28.6 ->       0 -> 0
+                                                     -25.1, -29.3, -29.1
+fast      730.5 -> 930.4      0.964 -> 1.228         +13.3, +6.9, -19.8 ->       1 -> 0
+                                                     -3.9, -23.0, -24.2
+========  ==================  =====================  ==========================  =====
+
+At every corner READY now comes with less than 0.1 V of the ramp to go, and the first judged
+window starts after the ramp has ended. In the powerup deck (80 mV rms burst) the first judged
+window at fast now reads 72.9 mV against 71.1 mV settled, where it read 98.2 mV against 71.0 mV
+on commit 5c610c5, and FLAG still comes 448.0 ns after the burst at every corner.
+
+Costs, from the same CI run against the one on commit 5c610c5:
+
+- Active current at typical 387.7 uA against 373.8 uA. The bias block draws 76.4 uA against
+  62.5 uA in the startup deck, so the detector takes 13.9 uA.
+- Power-down current at fast 0.797 uA against 0.785 uA.
+- ready_after_release 410.29, 190.38 and 190.33 ns at slow, typical and fast, as before. BIASOK
+  in the startup deck rises 80.6, 64.0 and 51.6 ns after a release, against 80.5, 64.0 and
+  51.5 ns.
+- The detector's devices take mismatch draws ahead of the chain's, so the 20 samples of
+  trip_mismatch are new draws. Sample 16 reads -1.69 dB, outside the specification's 1.5 dB,
+  and is listed in signoff/pending.
+- At slow the loops deck's operating point after its transient failed to converge, and it now
+  runs with 1e12 ohm from every node to ground.

@@ -94,6 +94,7 @@ row's meaning and the curves.
 | noise_window_agree | ≤ 0.5 % | 0.0019 | 0.0225 | 0.001 | met |
 | window_headroom | ≥ 0 mV |  | 63.68 |  | met |
 | burst_after_powerup | ≤ 600 ns | 448 | 448 | 448 | met |
+| quiet_after_powerup | ≤ 0 hits | 0 | 0 | 0 | met |
 | model_residual | ≤ 2 % | 0.581 |  |  | met |
 
 The only rows missed are ready_after_release and settle_margin at slow, which count the first
@@ -133,7 +134,8 @@ copied to doc/wake_typical.png.
 - The macro closes the integrator's dump and HOLD's sampler in power-down on its own, so INT,
   HOLD and VR have a DC path before the sequencer runs (doc/notes/defined-start.rst).
 - BIASOK also needs VDD above 2.1 VREF and VREF above 0.36 to 0.42 V, and VDD above the trip of
-  a bandgap bridge in alkid_bias that does not use VREF (1.00 V hot to 1.07 V cold). So no frame
+  a bandgap bridge in alkid_bias that does not use VREF (1.00 V hot to 1.07 V cold, the startup
+  deck in CI; the VREF figures from a scratch sweep of alkid_bias, schematic). So no frame
   runs before the supply is up, even when the host's reference rises with it
   (doc/notes/powerup-supply.rst).
 - The sequencer discards the first window after READY and never shows it on HIT.
