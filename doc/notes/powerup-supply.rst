@@ -105,6 +105,7 @@ Costs, from the same CI run against the one on commit 5c610c5:
   51.5 ns.
 - The detector's devices take mismatch draws ahead of the chain's, so the 20 samples of
   trip_mismatch are new draws. Sample 16 reads -1.69 dB, outside the specification's 1.5 dB,
-  and is listed in signoff/pending.
+  and is listed in signoff/pending. Its zero-signal window is 11 mV (24%) above nominal, where
+  the other 19 samples lie within 5 mV, while its squared term is within their spread.
 - At slow the loops deck's operating point after its transient failed to converge, and it now
   runs with 1e12 ohm from every node to ground.
