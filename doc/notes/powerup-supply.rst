@@ -106,6 +106,8 @@ Costs, from the same CI run against the one on commit 5c610c5:
 - The detector's devices take mismatch draws ahead of the chain's, so the 20 samples of
   trip_mismatch are new draws. Sample 16 reads -1.69 dB, outside the specification's 1.5 dB,
   and is listed in signoff/pending. Its zero-signal window is 11 mV (24%) above nominal, where
-  the other 19 samples lie within 5 mV, while its squared term is within their spread.
+  the other 19 samples lie within 5 mV, while its squared term is within their spread. An
+  operating point of that draw (a scratch run of the CI deck) puts the DAC's level at 141.2 mV
+  against 156.0 mV nominal.
 - At slow the loops deck's operating point after its transient failed to converge, and it now
   runs with 1e12 ohm from every node to ground.
