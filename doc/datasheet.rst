@@ -134,7 +134,7 @@ Characteristics
 
 Every row of the specification and every project row, with its limit and its least, typical and
 greatest figure over the corners at which it is held, from `signoff run signoff/alkid.toml` in CI
-on a clean clone of commit 5c610c5. The view column says what was simulated:
+on a clean clone of commit b33c196. The view column says what was simulated:
 "extracted" is the whole chain or macro with alkid_core from its extracted layout and the other
 blocks as schematics, "schematic" a block bench on schematics alone, "model" the real-number
 model, and "routed netlist" the sequencer after the flow. A row whose typical figure reads none

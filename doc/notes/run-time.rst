@@ -88,3 +88,7 @@ benches take 12,100 s of that, pdrel 2,400 s, and the powerup deck about 400 s. 
 typical took 104.7 s on the cells of commit 4caf90c and 105.1 s on those of 5c610c5, run side by
 side, so the conveyor's new devices cost no time of their own. We have no per-run times of the
 2,881 s run to compare the rest with.
+
+CI on a clean clone of commit b33c196, which adds the powerup_quiet deck at three corners and the
+startup deck's 25 us triangle, took 3,416 s, of which the rows took 2,858 s and the faults 400 s.
+The run on commit 4d4d1a9 took 4,345 s, but a helper's ngspice runs shared the machine with it.

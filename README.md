@@ -30,8 +30,8 @@ fires on the edge that closes the eighth, and INT is dumped half a cycle later.
 
 ## Results
 
-Figures from `signoff run signoff/alkid.toml` in `.ci/run` on a clean clone of commit 5c610c5
-(empty HOME, ../shared beside it). The run exited 0 after 3,513 s with SIGNOFF OPEN for alkid and
+Figures from `signoff run signoff/alkid.toml` in `.ci/run` on a clean clone of commit b33c196
+(empty HOME, ../shared beside it). The run exited 0 after 3,416 s with SIGNOFF OPEN for alkid and
 SIGNOFF PASS for core. Every whole-macro and chain deck simulates alkid_core from its extracted
 layout and the other blocks from their schematics; the block rows are schematic; model_window
 compares the real-number model with the extracted chain; the flow rows are the routed sequencer
@@ -51,7 +51,7 @@ row's meaning and the curves.
 | bias_startup_ramp | ≤ 300 ns | 22.9 | 24.97 | 15.63 | met |
 | vt_loop_n_stability | ≥ 60 deg | 77.84 | 83.35 | 70.94 | met |
 | vt_loop_p_stability | ≥ 60 deg | 73.86 | 75.07 | 73.29 | met |
-| dac_level_loop_stability | ≥ 60 deg | 72.7 | 67.17 | 77.33 | met |
+| dac_level_loop_stability | ≥ 60 deg | 72.69 | 67.16 | 77.37 | met |
 | function_typical | ≤ 0 errors | 0 |  |  | met |
 | crest_triangle | ≥ -20 and ≤ 20 % | 0.627 |  |  | met |
 | crest_square | ≥ -20 and ≤ 20 % | 0.957 |  |  | met |
@@ -97,9 +97,11 @@ row's meaning and the curves.
 | quiet_after_powerup | ≤ 0 hits | 0 | 0 | 0 | met |
 | model_residual | ≤ 2 % | 0.581 |  |  | met |
 
-The only rows missed are ready_after_release and settle_margin at slow, which count the first
+The rows missed are ready_after_release and settle_margin at slow, which count the first
 judged window's settling after release (R7) and stand on signoff/pending with their figures and
-seven recorded attempts (doc/notes/window-settling.rst). Because a binding row is still pending,
+seven recorded attempts (doc/notes/window-settling.rst), and trip_mismatch, where one of the 20
+draws reads -1.69 dB since the supply level detector's devices changed every draw. It stands on
+signoff/pending with what its operating point shows. Because a binding row is still pending,
 `signoff run --release` was not tried. The four planted faults were caught: FLAG after one hit by
 seq_bench (113 failures), the VT loop's filter capacitor on its loop node by vt_loop_n_stability
 (-0.02 deg), the replica's output copy drawn as a diode by model_residual (28.3%), and the missing
@@ -237,8 +239,8 @@ ranges, outside CI (doc/notes/crossings.rst).
 
 ![alkid_core as drawn](doc/core_layout.png)
 
-CI's wall time was 3,513 s on 8 cores for `.ci/run` on a clean clone of commit 5c610c5, of which
-the models configuration's rows took 2,859 s and its faults 437 s. That is over the 45 minutes
+CI's wall time was 3,416 s on 8 cores for `.ci/run` on a clean clone of commit b33c196, of which
+the models configuration's rows took 2,858 s and its faults 400 s. That is over the 45 minutes
 that CI may take, and well over the 30 aimed at. The runs of the rows add up to about 22,400 s
 of CPU, so on 8 cores they cannot take less than about 2,800 s, and the trip and trim benches'
 20 samples take 12,100 s of that. The history of CI's time is in doc/notes/run-time.rst.
