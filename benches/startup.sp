@@ -72,7 +72,8 @@ let biasok_ns = (tok - 101n)*1e9
 print release_ns ramp_ns biasok_ns ibias_ua ipd_na vdd_at_ok ok_vref_low
 
 * SUPPLY LEVEL TRIP
-* A second run, 25 us long with a coarser step, for the triangle.
+* A second run, 25 us long with a coarser step, for the triangle. levelok is read at 0.45 V, half
+* the triangle's lowest supply.
 tran 2n 25u
 meas tran vdd_level_up find v(vddd) when v(xbd.levelok)=0.45 rise=1 td=1u
 meas tran vdd_level_down find v(vddd) when v(xbd.levelok)=0.45 fall=1 td=13u

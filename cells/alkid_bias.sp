@@ -119,7 +119,7 @@ Cw6 vdiv VSS 2f
 * it falls by 25 to 36 mV once levelok is high.
 XLSW1 level_vddsw PD level_sw VDD sg13_lv_pmos w=4u l=0.5u ng=1   $ stacked for low leakage at fast
 XLSW2 level_sw PD VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
-XLSD level_vddsw PD VSS VSS sg13_lv_nmos w=0.5u l=0.2u ng=1
+XLSD level_vddsw PD VSS VSS sg13_lv_nmos w=0.5u l=0.2u ng=1        $ holds the bridge off the pair's gates
 
 * BANDGAP BRIDGE
 * Every resistor is made of the same 6.5 kohm rppd segment, so the ratios track.
@@ -130,7 +130,7 @@ XLR1B level_ya level_y VSS rppd w=0.5u l=12.5u b=18
 XLR2 level_y level_q2 VSS rppd w=0.5u l=12.5u b=6               $ 7 segments, 1.8 uA a branch at the trip
 XLQ1 VSS VSS level_x pnpMPA a=2p p=6u                           $ unit emitter
 XLQ2 VSS VSS level_q2 pnpMPA a=48p p=144u                       $ 24 units
-XLHYA level_xa level_okb level_vddsw VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XLHYA level_xa level_okb level_vddsw VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ a few kohm against 19.5 kohm
 XLHYB level_ya level_okb level_vddsw VDD sg13_lv_pmos w=1u l=0.13u ng=1
 Cw7 level_vddsw VSS 5f
 Cw8 level_x VSS 5f
@@ -142,11 +142,11 @@ Cw11 level_ya VSS 2f
 * The tail is a resistor on the bridge's own level, so the comparator decides as soon as the
 * bridge is up after a release and does not wait for VBN. Y - X moves by about a quarter of a
 * supply step, so the input offset counts about four times in the trip.
-XLIA level_ca level_x level_tail VSS sg13_lv_nmos w=8u l=2u ng=2
+XLIA level_ca level_x level_tail VSS sg13_lv_nmos w=8u l=2u ng=2  $ 16 um2, offset against gate load
 XLIB level_cb level_y level_tail VSS sg13_lv_nmos w=8u l=2u ng=2
 XLRT level_tail level_ts VSS rppd w=0.5u l=12.5u b=18           $ about 3 uA
-XLTS level_ts PDB VSS VSS sg13_lv_nmos w=2u l=0.2u ng=1
-XLMH level_vddm PD VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2
+XLTS level_ts PDB VSS VSS sg13_lv_nmos w=2u l=0.2u ng=1          $ breaks the pair's leakage path in power-down
+XLMH level_vddm PD VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2        $ long for low leakage at fast
 XLLA level_ca level_ca level_vddm VDD sg13_lv_pmos w=4u l=1u ng=1  $ small, so the gates move fast after a release
 XLLB level_cb level_cb level_vddm VDD sg13_lv_pmos w=4u l=1u ng=1
 XLCA level_out level_ca level_vddm VDD sg13_lv_pmos w=4u l=1u ng=1
@@ -155,7 +155,7 @@ XLCB level_nm level_cb level_vddm VDD sg13_lv_pmos w=4u l=1u ng=1
 * do below about 0.6 V where the PNPs are off.
 XLNM level_nm level_nm VSS VSS sg13_lv_nmos w=4.5u l=2u ng=1
 XLNO level_out level_nm level_ns VSS sg13_lv_nmos w=4u l=2u ng=1
-XLNS level_ns PDB VSS VSS sg13_lv_nmos w=2u l=0.2u ng=1
+XLNS level_ns PDB VSS VSS sg13_lv_nmos w=2u l=0.2u ng=1          $ as XLTS, under the output mirror
 Cw12 level_tail VSS 3f
 Cw13 level_vddm VSS 3f
 Cw14 level_ca VSS 3f

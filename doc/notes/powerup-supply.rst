@@ -73,7 +73,8 @@ ff, 1.14 V, -40 C, wcs             1.060        1.034        61                 
 
 The crossing ff at -40 C is the only case where levelok comes last, by 1 ns. The kit has no
 mismatch model for pnpMPA, so the trip's spread from the PNPs is not simulated. Every 0.1 mV of
-VEB mismatch between Q1 and Q2 moves the trip by about 0.5 mV.
+VEB mismatch between Q1 and Q2 moves the trip by about 0.4 mV, an estimate from the bridge's
+resistor ratio that was not simulated.
 
 The powerup_quiet deck before (`signoff sim` on commit 3d56a76) and after the change (CI on a
 clean clone of commit 4d4d1a9), with alkid_core extracted and the other blocks schematic. The
