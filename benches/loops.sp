@@ -40,8 +40,10 @@ VINTN intn 0 0.5
 CSQ vgp 0 30f
 
 * DAC LEVEL LOOP OPENED AT XMA'S GATE
-* A second VT bias with closed loops gives VGN. XRB is raised to 10 Gohm for the AC run, which
-* passes the gate's DC level as the usual large inductor would.
+* A second VT bias with closed loops gives VGN. XRB is raised to 100 Mohm for the AC run, which
+* passes the gate's DC level as the usual large inductor would. XMA's gate leaks about 65 pA at
+* fast, so 10 Gohm dropped the gate 0.26 V below OUTA and left the loop off its operating point;
+* 100 Mohm drops it under 10 mV, and its conductance is under 2% of the amplifier's output's.
 XVTD vdd 0 vbn vbp pd pdb vgnd vgpd vgnd vgpd vgndf vgpdf 0 alkid_vtbias
 XDAC vdd 0 vbn vbp pd pdb vref vgnd vdd 0 0 0 intd alkid_dac
 VINTD intd 0 0.5
@@ -67,8 +69,11 @@ let dac_step_settle_ns = (t_settle - 2u)*1e9
 print dac_step_overshoot_pct dac_step_settle_ns
 
 * open the DAC loop
-altermod xdac.xrb:rmod_rsil rsh=1e10
+altermod xdac.xrb:rmod_rsil rsh=1e8
 op
+* the opened gate's DC level against OUTA's, which the loop's operating point needs
+let dac_gate_drop_mv = (v(xdac.outa) - v(xdac.ag))*1e3
+print dac_gate_drop_mv
 let vgn_op = v(vgn)
 let vgp_op = v(vgp)
 echo "vgn = $&vgn_op"

@@ -17,11 +17,18 @@ XMDS DB PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; wide so its drop stays belo
 * LEVEL AMPLIFIER
 XMT1 TM VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1 ; two stacked units, about 2.5 uA
 XMT2 TAIL VBP TM VDD sg13_lv_pmos w=8u l=2u ng=1
-XMI1 N1 VD TAIL VDD sg13_lv_pmos w=4u l=2u ng=2 ; PMOS pair for the 0.15 V input level
-XMI2 OUTA X TAIL VDD sg13_lv_pmos w=4u l=2u ng=2
-XML1 N1 N1 VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ; as XMA
-XML2 OUTA N1 VSS VSS sg13_lv_nmos w=1u l=2u ng=1
-XCC OUTA VSS cap_cmim w=35u l=35u ; 1.8 pF dominant pole
+* PMOS pair for the 0.15 V input level, in weak inversion at 31 uS, 2.4 times the load's gm, so
+* the load's offset counts less than half at the input.
+XMI1 N1 VD TAIL VDD sg13_lv_pmos w=16u l=1u ng=4
+XMI2 OUTA X TAIL VDD sg13_lv_pmos w=16u l=1u ng=4
+* Load of 9 um2 at W/L 1/4, at a lower gm than the pair: its share of the level's spread is about
+* a fifth of the 1u x 2u load's. N1 stays 0.23 V below TAIL at slow.
+XML1 N1 N1 VSS VSS sg13_lv_nmos w=1.5u l=6u ng=1
+XML2 OUTA N1 VSS VSS sg13_lv_nmos w=1.5u l=6u ng=1
+XCC CZ VSS cap_cmim w=35u l=35u ; 1.8 pF dominant pole
+* 13 kohm in series: a zero near 7 MHz that gives back the phase of the N1 and DA poles
+XRZ1 OUTA RZ1 VSS rppd w=1u l=25u b=0
+XRZ2 RZ1 CZ VSS rppd w=1u l=25u b=0
 XMOFF OUTA PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * Silicided gate resistor of about 15 ohm. The loops bench raises its sheet resistance to
 * open the loop at XMA's gate, so rsil must stay unused elsewhere in that bench.
@@ -30,22 +37,24 @@ XRB OUTA AG VSS rsil w=1u l=1u b=0
 * START BOOST
 * XMQ is a copy of XMA. Until it carries about two fifths of the level current, KS stays high and
 * two bias units charge XCC beside the tail. The boost is off once the loop has settled, so
-* it takes no part in the loop's phase margin.
+* it takes no part in the loop's phase margin. XMQ reads XCC's plate CZ, not OUTA, so that the
+* boost current's drop across XRZ does not end the boost early.
 XMBS0 BS0 VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 XMBK0 BS0 KS OUTA VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMBS1 BS1 VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 XMBK1 BS1 KS OUTA VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMQ KS OUTA VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMQ KS CZ VSS VSS sg13_lv_nmos w=3u l=6u ng=1
 XMQR KS VBP VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 ; three sixteenths of a unit
 XMQU KS PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * LEVEL CURRENT
 * XMA runs at the current density of a load device, so the amplifier output rests where its
 * own load does and the systematic offset stays small.
-XMA DA AG VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XMPD DA DA SMD VDD sg13_lv_pmos w=1.5u l=2.8u ng=1 ; wide enough that DA keeps XMA saturated at 1.14 V
-XMPX X DA SMX VDD sg13_lv_pmos w=1.5u l=2.8u ng=1
-XMPG VGA DA SMG VDD sg13_lv_pmos w=1.5u l=2.8u ng=1
+XMA DA AG VSS VSS sg13_lv_nmos w=3u l=6u ng=1
+* 8 um2 each, so XMPX matches XMPG to about 0.5%; wide enough that DA keeps XMA saturated at 1.14 V
+XMPD DA DA SMD VDD sg13_lv_pmos w=2u l=4u ng=1
+XMPX X DA SMX VDD sg13_lv_pmos w=2u l=4u ng=1
+XMPG VGA DA SMG VDD sg13_lv_pmos w=2u l=4u ng=1
 XMPU DA PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XRMD VDD SMD VSS rhigh w=4u l=62u b=0 ; 50 mV of degeneration for the mirror's matching
 XRMX VDD SMX VSS rhigh w=4u l=62u b=0

@@ -540,3 +540,22 @@ Power-up with PD low
      - serious
      - A bandgap bridge checks VDD without VREF (doc/notes/powerup-supply.rst).
      - quiet_after_powerup at every corner.
+
+Mismatch of the DAC level
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - M1
+     - The level amplifier's 2 um2 loads set a level sigma of 2.6%. trip_mismatch read -1.69
+       dB at one sample (b33c196).
+     - minor
+     - Larger loads, a weak-inversion pair and a compensation zero (doc/notes/dac-level-offset.rst).
+     - dac_level_mismatch over 20 samples.

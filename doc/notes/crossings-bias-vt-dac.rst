@@ -49,11 +49,12 @@ figure                 ss_cold_bcs  ff_hot_low   tt_wcs  tt_bcs  row
 =====================  ===========  ===========  ======  ======  ===========
 startup.release_ns     101.1        145.9        98.7    118.9   at most 150
 startup.ramp_ns        27.2         22.6         21.2    24.4    at most 300
-loops.pm_dac_deg       70.9         78.5         71.5    74.7    at least 60
-dac.iu_law_ratio       0.906        0.928        0.935   0.918   0.9 to 1.1
+loops.pm_dac_deg       73.2         80.7         76.4    76.8    at least 60
+dac.iu_law_ratio       0.908        0.932        0.929   0.920   0.9 to 1.1
 vtbias_dc.vgn_err_mv   +6.36        -3.52        -5.25   +3.56   -2 to 2
 vtbias_dc.vgp_err_mv   +7.46        -1.73        -4.84   +4.18   -2 to 2
 =====================  ===========  ===========  ======  ======  ===========
 
 VGN at ff_hot_low moved from -2.99 to -3.52 mV, because the DAC now returns its full level
-current into VGN there. The VGN and VGP misses above remain.
+current into VGN there. The VGN and VGP misses above remain. The loops and dac rows were run
+again with the level amplifier of doc/notes/dac-level-offset.rst.

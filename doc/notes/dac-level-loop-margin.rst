@@ -74,3 +74,5 @@ within 0.8 mV 446, 531 and 384 ns after release (typical, slow, fast).
 
 The level loop was later reworked for a faster start (twice the level current on 63 kohm strings,
 a 1.8 pF pole), with its margins in doc/notes/settle-after-release.rst.
+Its amplifier and mirror were resized later for matching, with a zero in series with XCC
+(doc/notes/dac-level-offset.rst).
