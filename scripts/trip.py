@@ -50,10 +50,11 @@ COARSE_STEPS = 13
 FINE_STEPS = 9
 OFFSET_SETTLE_NS = 300
 # Largest time step and relative tolerance. At typical on the nominal models, window 6 at 40 mV
-# (-13.5 mV) moved by 5 uV with a 1 ns step against 0.5 ns, and by 14 uV more with reltol 1e-3
-# against 1e-4, under 0.002 dB in the trip, and the two together halve the run time. The
+# (-13.5 mV) moved by 5 uV with a 1 ns step against 0.5 ns, under 0.002 dB in the trip. The
 # staircase keeps 0.5 ns, because with 1 ns one sample stopped on a too small time step 2.5 ns
-# after the strobe of the frame where the latch turned.
+# after the strobe of the frame where the latch turned. reltol 1e-3 saved a fifth of the run
+# time, but mismatch sample 13 stopped on a too small time step 1 ns after SETTLE fell, at 1 ns
+# and at 0.5 ns alike, so the decks keep the project's 1e-4.
 WINDOW_MAX_STEP = "1n"
 STAIR_MAX_STEP = "0.5n"
 
@@ -65,7 +66,7 @@ def deck(header, netlist, body):
         f".include {netlist}",
         f".include {ROOT}/benches/chain_fixture.sp",
         f".param vdd={os.environ['SIGNOFF_VDD']} thr_code=8",
-        ".options method=gear reltol=1e-3",
+        ".options method=gear reltol=1e-4",
         ".control",
         "save v(int) v(xcore.hold) v(dec)",
         body,
