@@ -43,7 +43,7 @@ CSQ vgp 0 30f
 * A second VT bias with closed loops gives VGN. XRB is raised to 100 Mohm for the AC run, which
 * passes the gate's DC level as the usual large inductor would. XMA's gate leaks about 65 pA at
 * fast, so 10 Gohm dropped the gate 0.26 V below OUTA and left the loop off its operating point;
-* 100 Mohm drops it under 10 mV, and its conductance is under 2% of the amplifier's output's.
+* 100 Mohm drops it under 10 mV, and its conductance is about 2% of the amplifier's output's.
 XVTD vdd 0 vbn vbp pd pdb vgnd vgpd vgnd vgpd vgndf vgpdf 0 alkid_vtbias
 XDAC vdd 0 vbn vbp pd pdb vref vgnd vdd 0 0 0 intd alkid_dac
 VINTD intd 0 0.5

@@ -51,7 +51,8 @@ XMQU KS PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * XMA runs at the current density of a load device, so the amplifier output rests where its
 * own load does and the systematic offset stays small.
 XMA DA AG VSS VSS sg13_lv_nmos w=3u l=6u ng=1
-* 8 um2 each, so XMPX matches XMPG to about 0.5%; wide enough that DA keeps XMA saturated at 1.14 V
+* 8 um2 each, so XMPX against XMPG moves the level by about 0.5% rms. DA keeps XMA saturated
+* at 1.14 V.
 XMPD DA DA SMD VDD sg13_lv_pmos w=2u l=4u ng=1
 XMPX X DA SMX VDD sg13_lv_pmos w=2u l=4u ng=1
 XMPG VGA DA SMG VDD sg13_lv_pmos w=2u l=4u ng=1

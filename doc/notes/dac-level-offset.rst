@@ -77,23 +77,31 @@ The same split on the new cell (150 seeds a group) gives the load 0.54%, the mir
 pair 0.46%, the divider 0.33%, RX against RG 0.28% and RM 0.11%, and 1.0% with every device
 drawn.
 
-With `signoff sim signoff/alkid.toml BENCH --corner C` on the cells of this change (alkid_dac
-schematic, alkid_core extracted in the pdrel deck). The figures before come from the CI run on
-commit b33c196, and the crossover, the step and the level's settling from the same command on
-commit d5cdf05, whose cells are those of b33c196.
+These figures come from `signoff sim signoff/alkid.toml BENCH --corner C` on the cells of this
+change (alkid_dac schematic, alkid_core extracted in the pdrel deck). The rows marked before come
+from the CI run on commit b33c196, and for the crossover, the step and the level's settling from
+the same command on commit d5cdf05, whose cells are those of b33c196.
 
-==================================  ==============  ==============  ==============  ==================
-figure                              slow            typical         fast            before (slow, typ, fast)
-==================================  ==============  ==============  ==============  ==================
-level error, 20 samples (%)         -1.21..+1.85    -1.11..+1.87    -1.46..+1.41    typ -3.22..+3.88
-level error, nominal (%)            -0.03           +0.03           -0.36           +0.20, +0.14, -0.55
-dac_level_loop_stability (deg)      72.63           75.99           79.16           67.16, 72.69, 77.37
-crossover (MHz)                     4.39            3.96            3.68            2.94 at slow
-VREF step, 2% settling (ns)         187             177             166             165 at slow
-dac_square_law                      0.9145          0.9256          0.9312          0.9188, 0.9276, 0.9279
-level settled after release (ns)    313.6           272.4           262.2           301.0 at slow
-settle_margin (ns)                  -179.83         48.38           76.53           -179.83, 46.38, 75.93
-==================================  ==============  ==============  ==============  ==================
+=====================================  =============  =============  =============
+figure                                 slow           typical        fast
+=====================================  =============  =============  =============
+level error, 20 samples (%)            -1.21..+1.85   -1.11..+1.87   -1.46..+1.41
+level error, 20 samples, before (%)                   -3.22..+3.88
+level error, nominal (%)               -0.03          +0.03          -0.36
+level error, nominal, before (%)       +0.20          +0.14          -0.55
+dac_level_loop_stability (deg)         72.63          75.99          79.16
+dac_level_loop_stability, before       67.16          72.69          77.37
+crossover (MHz)                        4.39           3.96           3.68
+crossover, before (MHz)                2.94
+VREF step, 2% settling (ns)            187            177            166
+VREF step, before (ns)                 165
+dac_square_law                         0.9145         0.9256         0.9312
+dac_square_law, before                 0.9188         0.9276         0.9279
+level settled after release (ns)       313.6          272.4          262.2
+level settled, before (ns)             301.0
+settle_margin (ns)                     -179.83        +48.38         +76.53
+settle_margin, before (ns)             -179.83        +46.38         +75.93
+=====================================  =============  =============  =============
 
 ready_after_release reads 410.28, 190.38 and 190.33 ns as before, because the window, not the
 level, settles last. The DAC draws the same current, and active_current reads 387.68 uA at
