@@ -77,6 +77,14 @@ The same split on the new cell (150 seeds a group) gives the load 0.54%, the mir
 pair 0.46%, the divider 0.33%, RX against RG 0.28% and RM 0.11%, and 1.0% with every device
 drawn.
 
+The first CI run of the new cells (clean clone of commit 46ad5b5) gave no value for mismatch sample
+13 of the trip and trim benches. Its 40 mV window run stopped on a too small time step just over 1
+ns after SETTLE fell, at the trip decks' reltol of 1e-3. A scratch rerun of that deck stopped at
+the same time, and with the largest step at 0.5 ns its 60 mV run stopped there too. It ran through
+with XMQ's gate on OUTA, with a 0.2 ns largest step, or at reltol 1e-4, where its windows lay
+within 0.06 mV of the run with XMQ on OUTA. Around the edge VREF moves by 0.3 mV and X by 3 mV over
+5 ns, with no fast ringing, so the trip decks now run at the project's 1e-4.
+
 These figures come from `signoff sim signoff/alkid.toml BENCH --corner C` on the cells of this
 change (alkid_dac schematic, alkid_core extracted in the pdrel deck). The rows marked before come
 from the CI run on commit b33c196, and for the crossover, the step and the level's settling from

@@ -29,14 +29,15 @@ What we changed
   crest_square and crest_repeat read +0.57%, +0.26% and 0.022% (against +0.58%, +0.20% and
   0.027%), and active_current 308.84 uA (against 308.9 uA). pdrel keeps 1e-4, because its
   settling bands are fractions of a millivolt on nodes near 0.4 V.
-- The trip and trim chains run at reltol 1e-3 with a 1 ns largest step. Window 6 at 40 mV
+- The trip and trim chains ran at reltol 1e-3 with a 1 ns largest step. Window 6 at 40 mV
   (-13.5 mV) moved by 5 uV with the step and by 14 uV with the tolerance, under 0.002 dB in
   the trip. Two mismatch samples of the trip bench gave +0.447 and -0.961 dB. The
   first agrees with the CI run on commit 4b9854c (+0.450 dB) within 0.003 dB. The second
   read -0.855 dB there, but that run drew its offset staircase from -6 mV after one rest
   frame, turned across 1.67 mV and fell back on the wide search, whose resolution is 1.5 mV.
   With three rest frames the staircase steps by 1 mV from the start and turns between -3.1
-  and -2.1 mV.
+  and -2.1 mV. They are back at 1e-4 since mismatch sample 13 stopped on a too small time step
+  after SETTLE fell (doc/notes/dac-level-offset.rst), and a sample takes about a quarter longer.
 - The latch-offset staircase keeps the 0.5 ns step. In the CI run on commit 047390a mismatch
   sample 2 stopped with a too small time step 2.5 ns after the strobe of the frame where its
   latch turned (window 2.35 mV), in the trip and the trim bench alike. The same staircase ran
