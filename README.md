@@ -100,8 +100,11 @@ row's meaning and the curves.
 The rows missed are ready_after_release and settle_margin at slow, which count the first
 judged window's settling after release (R7) and stand on signoff/pending with their figures and
 seven recorded attempts (doc/notes/window-settling.rst), and trip_mismatch, where one of the 20
-draws reads -1.69 dB since the supply level detector's devices changed every draw. It stands on
-signoff/pending with what its operating point shows. Because a binding row is still pending,
+draws read -1.69 dB in that run. The DAC's level amplifier has since been resized for matching
+(doc/notes/dac-level-offset.rst), and the new row dac_level_mismatch holds the level's spread. In
+the CI run on commit 38337e9, the trip bench's 20 samples read -0.953 to +0.720 dB (read from
+the bench's own logs while that run went on); the table does not yet hold that run's figures.
+Because a binding row is still pending,
 `signoff run --release` was not tried. The four planted faults were caught: FLAG after one hit by
 seq_bench (113 failures), the VT loop's filter capacitor on its loop node by vt_loop_n_stability
 (-0.02 deg), the replica's output copy drawn as a diode by model_residual (28.3%), and the missing
